@@ -1,0 +1,15 @@
+mixdown: whole macro at code 8, rf at 4 f_lo + 40 MHz
+.include $ROOT/cir/trim_reg_cosim.sp
+.include $ROOT/benches/harness.inc
+.options num_threads=1 method=gear reltol=1e-4
+
+* reset released at 2 ns with no load strobe, so both codes stay at 8
+Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+Vpd pd 0 0
+
+.control
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n)
+tran 10p 150n
+write mixdown.raw
+.endc
+.end

@@ -1,0 +1,22 @@
+powerdown: vdd current with pd high, register as kit cells, reference source on
+.include $ROOT/build/trim_reg_cells.sp
+.include $ROOT/benches/harness.inc
+.options num_threads=1 method=gear reltol=1e-4
+
+* pd high throughout, reset pulsed so the flops start in a known state
+Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+Vpd pd 0 {vdd}
+
+.control
+save i(Vdd)
+tran 50p 60n
+meas tran ipd avg i(Vdd) from=40n to=60n
+if ipd = 0
+  echo power-down current measure failed
+  quit 1
+end
+let ipd_ua = -ipd*1e6
+echo "ipd_ua = $&ipd_ua"
+
+.endc
+.end

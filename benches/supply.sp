@@ -1,0 +1,22 @@
+supply: vdd current of the whole macro with the lo on, code 8
+.include $ROOT/cir/trim_reg_cosim.sp
+.include $ROOT/benches/harness.inc
+.options num_threads=1 method=gear reltol=1e-4
+
+* reset released at 2 ns with no load strobe, so both codes stay at 8
+Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+Vpd pd 0 0
+
+.control
+save i(Vdd)
+tran 10p 50n
+meas tran idd avg i(Vdd) from=25n to=50n
+if idd = 0
+  echo supply current measure failed
+  quit 1
+end
+let idd_ma = -idd*1e3
+echo "idd_ma = $&idd_ma"
+
+.endc
+.end

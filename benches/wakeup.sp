@@ -1,0 +1,15 @@
+wakeup: phase settling after pd falls, windowed fits
+.include $ROOT/cir/trim_reg_cosim.sp
+.include $ROOT/benches/harness.inc
+.options num_threads=1 method=gear reltol=1e-4
+
+* pd falls at 10 ns, codes stay at 8
+Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+Vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+
+.control
+save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n)
+tran 10p 285n
+write wakeup.raw
+.endc
+.end

@@ -1,0 +1,85 @@
+* squaring-difference doubler: C = c^2 - s^2, S = ((c+s)^2 - (c-s)^2)/2, 600 MHz in, 1.2 GHz out
+.subckt doubler cp cn sp sn ocp ocn osp osn vcm vbn vdd vss
+
+* sum and difference inputs, 35 fF over 51 fF plus a gate, 0.35 of the filter output
+XCS1 cp asxp cap_cmim w=4.8u l=4.8u
+XCS2 cn asxn cap_cmim w=4.8u l=4.8u
+XCS3 sp asyp cap_cmim w=4.8u l=4.8u
+XCS4 sn asyn cap_cmim w=4.8u l=4.8u
+XCD1 cp adxp cap_cmim w=4.8u l=4.8u
+XCD2 cn adxn cap_cmim w=4.8u l=4.8u
+XCD3 sn adyp cap_cmim w=4.8u l=4.8u
+XCD4 sp adyn cap_cmim w=4.8u l=4.8u
+
+* sum and difference shunts
+XCT1 asxp vss cap_cmim w=5.8u l=5.8u
+XCT2 asxn vss cap_cmim w=5.8u l=5.8u
+XCT3 asyp vss cap_cmim w=5.8u l=5.8u
+XCT4 asyn vss cap_cmim w=5.8u l=5.8u
+XCT5 adxp vss cap_cmim w=5.8u l=5.8u
+XCT6 adxn vss cap_cmim w=5.8u l=5.8u
+XCT7 adyp vss cap_cmim w=5.8u l=5.8u
+XCT8 adyn vss cap_cmim w=5.8u l=5.8u
+
+* gain stage dividers, 27 fF over 45 fF plus two gates, 1/sqrt(2) of the sum path after the cells' own difference
+XCG1 cp agcp cap_cmim w=4.25u l=4.25u
+XCG2 cn agcn cap_cmim w=4.25u l=4.25u
+XCG3 sp agsp cap_cmim w=4.25u l=4.25u
+XCG4 sn agsn cap_cmim w=4.25u l=4.25u
+XCH1 agcp vss cap_cmim w=5.5u l=5.5u
+XCH2 agcn vss cap_cmim w=5.5u l=5.5u
+XCH3 agsp vss cap_cmim w=5.5u l=5.5u
+XCH4 agsn vss cap_cmim w=5.5u l=5.5u
+
+* first-rank gate bias, 40k for a 47 MHz corner
+XRA1 vcm asxp vss rppd w=0.5u l=76u
+XRA2 vcm asxn vss rppd w=0.5u l=76u
+XRA3 vcm asyp vss rppd w=0.5u l=76u
+XRA4 vcm asyn vss rppd w=0.5u l=76u
+XRA5 vcm adxp vss rppd w=0.5u l=76u
+XRA6 vcm adxn vss rppd w=0.5u l=76u
+XRA7 vcm adyp vss rppd w=0.5u l=76u
+XRA8 vcm adyn vss rppd w=0.5u l=76u
+XRA9 vcm agcp vss rppd w=0.5u l=76u
+XRA10 vcm agcn vss rppd w=0.5u l=76u
+XRA11 vcm agsp vss rppd w=0.5u l=76u
+XRA12 vcm agsn vss rppd w=0.5u l=76u
+
+* first rank: gain on c and s, sum c+s, difference c-s
+Xgc agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn vdd vss sc
+Xgs agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn vdd vss sc
+Xsum asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn vdd vss sc
+Xdif adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn vdd vss sc
+
+* squarer coupling, 120 fF against one 14 fF gate
+XCQ1 c1p qcxp cap_cmim w=9u l=9u
+XCQ2 c1n qcxn cap_cmim w=9u l=9u
+XCQ3 s1p qcyp cap_cmim w=9u l=9u
+XCQ4 s1n qcyn cap_cmim w=9u l=9u
+XCQ5 a1p qsxp cap_cmim w=9u l=9u
+XCQ6 a1n qsxn cap_cmim w=9u l=9u
+XCQ7 d1p qsyp cap_cmim w=9u l=9u
+XCQ8 d1n qsyn cap_cmim w=9u l=9u
+XRQ1 vcm qcxp vss rppd w=0.5u l=76u
+XRQ2 vcm qcxn vss rppd w=0.5u l=76u
+XRQ3 vcm qcyp vss rppd w=0.5u l=76u
+XRQ4 vcm qcyn vss rppd w=0.5u l=76u
+XRQ5 vcm qsxp vss rppd w=0.5u l=76u
+XRQ6 vcm qsxn vss rppd w=0.5u l=76u
+XRQ7 vcm qsyp vss rppd w=0.5u l=76u
+XRQ8 vcm qsyn vss rppd w=0.5u l=76u
+
+* squarers: x drains to the negative output, y drains to the positive
+Xsqc qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn vdd vss sc
+Xsqs qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn vdd vss sc
+
+* wire loads
+XW1 c1p vss cparasitic c=4f
+XW2 c1n vss cparasitic c=4f
+XW3 s1p vss cparasitic c=4f
+XW4 s1n vss cparasitic c=4f
+XW5 a1p vss cparasitic c=4f
+XW6 a1n vss cparasitic c=4f
+XW7 d1p vss cparasitic c=4f
+XW8 d1n vss cparasitic c=4f
+.ends doubler

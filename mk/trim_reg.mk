@@ -1,0 +1,21 @@
+TRIM_REG_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+TRIM_REG_CELLS_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: rtl
+rtl: build/trim_reg.vvp build/trim_reg.v build/trim_reg_cells.sp
+
+# compiled model for d_cosim
+build/trim_reg.vvp: rtl/trim_reg.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@.tmp rtl/trim_reg.sv
+	mv $@.tmp $@
+
+build/trim_reg.v: rtl/trim_reg.sv tools/synth_trim_reg.tcl $(TRIM_REG_LIBERTY)
+	@mkdir -p $(@D)
+	rm -f $@
+	yosys -q -l build/trim_reg_synth.log -c tools/synth_trim_reg.tcl
+	@test -s $@ || { echo "yosys wrote no $@" >&2; exit 1; }
+
+build/trim_reg_cells.sp: build/trim_reg.v tools/cells_to_spice.tcl $(TRIM_REG_CELLS_SPICE)
+	tclsh tools/cells_to_spice.tcl build/trim_reg.v $(TRIM_REG_CELLS_SPICE) $@.tmp
+	mv $@.tmp $@

@@ -1,0 +1,3 @@
+package ifneeded ondquad::rawfile 1.0 [list source [file join $dir rawfile.tcl]]
+package ifneeded ondquad::sinefit 1.0 [list source [file join $dir sinefit.tcl]]
+package ifneeded ondquad::iq 1.0 [list source [file join $dir iq.tcl]]

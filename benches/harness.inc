@@ -1,6 +1,7 @@
 * whole-macro bench surroundings
 .include $ROOT/cir/doubler.sp
 .include $ROOT/cir/combiner.sp
+.include $ROOT/cir/driver.sp
 .include $ROOT/cir/lo_core.sp
 .include $ROOT/cir/ondquad.sp
 

@@ -1,30 +1,33 @@
 * bias and trim drivers: reference mirrors, replica bias lines, power-down clamps, code drivers
-.subckt bias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vcm vbt vrf pdi ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
+.subckt bias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vcm vbt vrf pdi pdb ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
 
 * reference diode on the iref pin, the sc and sct tails mirror it 8:1
-XMN0 iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN0 iref iref fr0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* footers at the cell tails' density, so the ratio holds with the cells' own footers
+XMF0 fr0 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF1 fr1 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* pmos mirror for the replica lines, 50 uA each
-XMN1 vbp iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* pmos mirror for the replica lines, 200 uA on vcm and vrf and 100 uA on vbt to charge their coupling caps within the wake-up time
+XMN1 vbp iref fr1 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMP0 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMP1 ncm vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMP2 nbt vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMP3 nrf vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XMP1 ncm vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+XMP2 nbt vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+XMP3 nrf vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
 
 * gate common mode: an sc input at its own density over 0.35 V of rppd, so every tail keeps its vds
-XMR1 ncm ncm scm vss sg13_lv_nmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XRR1 scm vss vss rppd w=0.5u l=13.2u
-XRF1 ncm vcm vss rppd w=0.5u l=9.4u
+XMR1 ncm ncm scm vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+XRR1 scm vss vss rppd w=1u l=6.5u
+XRF1 ncm vcm vss rppd w=1u l=1.65u
 
-* mixer tail gates: threshold replica plus 50 uA in rppd sets the overdrive as i*r
-XMR2 nbt nbt sbt vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRR2 sbt vss vss rppd w=1u l=7.4u
-XRF2 nbt vbt vss rppd w=0.5u l=9.4u
+* mixer tail gates: a tail replica at its own density plus i*r in rppd
+XMR2 nbt nbt sbt vss sg13_lv_nmos w=78u l=0.25u ng=98 as=15.1p ad=14.8p ps=117u pd=115u
+XRR2 sbt vss vss rppd w=1u l=3.2u
+XRF2 nbt vbt vss rppd w=1u l=1.65u
 
-* quad gate common mode
-XMR3 nrf nrf srf vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XRR3 srf vss vss rppd w=0.5u l=9.4u
-XRF3 nrf vrf vss rppd w=0.5u l=9.4u
+* quad gate common mode: one quad finger at its density over 0.32 V of rppd
+XMR3 nrf nrf srf vss sg13_lv_nmos w=25u l=0.13u ng=8 as=5.69p ad=4.75p ps=34.9u pd=28u
+XRR3 srf vss vss rppd w=1u l=5.9u
+XRF3 nrf vrf vss rppd w=1u l=1.65u
 
 * power-down clamps: iref held at vss (its source stays on), mirror line cut, replica lines grounded
 XMC0 iref pdi vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

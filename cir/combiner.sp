@@ -1,5 +1,5 @@
 * 45 degree combiner: P0 = C, P45 = C + S (phase trim), P90 = S, P135 = S - C
-.subckt combiner ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n vcm vbn ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
+.subckt combiner ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
 
 * shared coupling of C and S onto the P45 and P135 gates, 200 fF against two 28 fF gates
 XCK1 ocp kcp cap_cmim w=11.5u l=11.5u
@@ -28,8 +28,8 @@ XRB7 vcm g90p vss rppd w=0.5u l=76u
 XRB8 vcm g90n vss rppd w=0.5u l=76u
 
 * four cells, the three untrimmed ones held at code 8
-Xp0 g0p g0n g0p g0n p0n p0p p0n p0p p0p p0n vbn vss vss vss vdd vdd vdd vdd vss vdd vss sct
-Xp45 kcp kcn ksp ksn p45n p45p p45n p45p p45p p45n vbn ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss sct
-Xp90 g90p g90n g90p g90n p90n p90p p90n p90p p90p p90n vbn vss vss vss vdd vdd vdd vdd vss vdd vss sct
-Xp135 ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n vbn vss vss vss vdd vdd vdd vdd vss vdd vss sct
+Xp0 g0p g0n g0p g0n p0n p0p p0n p0p p0p p0n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss sct
+Xp45 kcp kcn ksp ksn p45n p45p p45n p45p p45p p45n vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss sct
+Xp90 g90p g90n g90p g90n p90n p90p p90n p90p p90p p90n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss sct
+Xp135 ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss sct
 .ends combiner

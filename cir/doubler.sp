@@ -1,5 +1,5 @@
 * squaring-difference doubler: C = c^2 - s^2, S = ((c+s)^2 - (c-s)^2)/2, 600 MHz in, 1.2 GHz out
-.subckt doubler cp cn sp sn ocp ocn osp osn vcm vbn vdd vss
+.subckt doubler cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss
 
 * sum and difference inputs, 35 fF over 51 fF plus a gate, 0.35 of the filter output
 XCS1 cp asxp cap_cmim w=4.8u l=4.8u
@@ -46,10 +46,10 @@ XRA11 vcm agsp vss rppd w=0.5u l=76u
 XRA12 vcm agsn vss rppd w=0.5u l=76u
 
 * first rank: gain on c and s, sum c+s, difference c-s
-Xgc agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn vdd vss sc
-Xgs agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn vdd vss sc
-Xsum asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn vdd vss sc
-Xdif adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn vdd vss sc
+Xgc agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss sc
+Xgs agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss sc
+Xsum asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss sc
+Xdif adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss sc
 
 * squarer coupling, 120 fF against one 14 fF gate
 XCQ1 c1p qcxp cap_cmim w=9u l=9u
@@ -70,8 +70,8 @@ XRQ7 vcm qsyp vss rppd w=0.5u l=76u
 XRQ8 vcm qsyn vss rppd w=0.5u l=76u
 
 * squarers: x drains to the negative output, y drains to the positive
-Xsqc qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn vdd vss sc
-Xsqs qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn vdd vss sc
+Xsqc qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss sc
+Xsqs qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn en vdd vss sc
 
 * wire loads
 XW1 c1p vss cparasitic c=4f

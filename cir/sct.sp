@@ -1,6 +1,6 @@
 * combiner cell: the matched source-coupled cell with drain-steered phase-trim segments
 * bit k high moves 2^k units from the x pair to the y pair; a unit is about 1% of a pair's strength
-.subckt sct xp xn yp yn dxp dxn dyp dyn op on vbn b0 b1 b2 b3 b0b b1b b2b b3b vdd vss
+.subckt sct xp xn yp yn dxp dxn dyp dyn op on vbn en b0 b1 b2 b3 b0b b1b b2b b3b vdd vss
 
 * main quad, 3 um2 each for matching, 0.1 mA at balance
 XM1 dxp xp cs vss sg13_lv_nmos w=12u l=0.25u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
@@ -67,7 +67,9 @@ XWyn3a dyn b3 syn3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XWyn3b vdd b3b syn3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * tail, same as the doubler cell
-XM5 cs vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+XM5 cs vbn cf vss sg13_lv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+* footer, opened in power-down: the long tail leaks more than a short switch at the fast corner
+XM6 cf en vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 
 * loads, 2 kohm for gain into the mixer tails
 XR1 vdd op vss rppd w=1u l=7.4u

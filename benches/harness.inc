@@ -32,15 +32,4 @@ Cqp bb_qp 0 1p
 Rqn bb_qn 0 10k
 Cqn bb_qn 0 1p
 
-* code pins held low; only the reset sets the codes
-Vload load 0 0
-Vph0 ph0 0 0
-Vph1 ph1 0 0
-Vph2 ph2 0 0
-Vph3 ph3 0 0
-Vgn0 gn0 0 0
-Vgn1 gn1 0 0
-Vgn2 gn2 0 0
-Vgn3 gn3 0 0
-
 Xdut vdd 0 lo_p lo_n rf_p rf_n bb_ip bb_in bb_qp bb_qn iref pd ph0 ph1 ph2 ph3 gn0 gn1 gn2 gn3 load rst_n ondquad

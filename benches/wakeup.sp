@@ -1,6 +1,7 @@
 wakeup: phase settling after pd falls, windowed fits
 .include $ROOT/cir/trim_reg_cosim.sp
 .include $ROOT/benches/harness.inc
+.include $ROOT/benches/codes_idle.inc
 .options num_threads=1 method=gear reltol=1e-4
 
 * pd falls at 10 ns, codes stay at 8

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names the failing case, its severity, the fix taken and the test or run that covers it. Findings R1 to R3 came from a second review of the plan and were checked against the built circuit where a simulation could show them.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names the failing case, its severity, the fix taken and the test or run that covers it. Findings R1 to R3 came from a second review of the plan and were checked against the built circuit where a simulation could show them. The lo driver rank between the combiner and the mixers was added after both reviews (see the design notes) and has not been reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - DR3
      - Conversion gain set by compounded small-signal gains collapses about 20 dB at the fast, hot corner.
      - high
-     - The doubler stays in its square-law range and the mixer tail overdrive comes from the reference current through an rppd replica. The first cut does not reach soft limiting in the combiner (see the design notes), so the corner spread is recorded, not yet held.
-     - conversion_gain at every corner; the slow and fast mixdown records.
+     - The doubler stays in its square-law range and the mixer tail overdrive comes from the reference current through an rppd replica. The first cut does not reach soft limiting in the combiner, and the spread is 23.7 dB (-13.8 dB at slow, -37.5 dB at fast). The constant-gm reference that the plan names as the fallback is not built.
+     - conversion_gain at every corner, pending at fast; the slow and fast mixdown records.
    * - DR4
      - Gain segments switched at their gates change the load on P45 and P135 and move the I/Q phase by 0.2 to 0.5 degree a step.
      - high
@@ -36,11 +36,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Mixer loads sized at the bias point drop 0.49 V at ss, -20 C, 1.08 V with the LO on and code 15, and the quad enters triode.
      - medium
      - Loads and load switches are sized at that corner with the LO on, code 15 and the 10 kohm loads.
-     - mixdown at the slow corner; the quad margin record at gain codes 0 and 15.
+     - mixdown at the slow corner; the margins record at the slow corner gives quad VDS - Vdsat of 0.48 V (code 0) and 0.44 V (code 15), and tail margins of 0.079 V and 0.057 V at the lo peaks.
    * - DR6
      - With pd high the tail gates sink the 50 uA reference, 25 times the power-down limit if it is fed from vdd.
      - medium
-     - The reference comes from its own source, an nMOS clamp holds the iref pin at vss, the pMOS mirror line is pulled to vdd, the replica lines are grounded and the load switches open.
+     - The reference comes from its own source, an nMOS clamp holds the iref pin at vss, the pMOS mirror line is pulled to vdd, the replica lines are grounded and the load switches open. Every cell tail also sits on a footer switch that pd opens, because the long tails leak at the fast corner.
      - powerdown_current. The planted fault that leaves one line unclamped is not yet built.
    * - DR7
      - Rows at the plan's run lengths need 95 to 205 minutes of CI on two cores.

@@ -3,7 +3,7 @@ export PDK_ROOT
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all check test signoff pending records clean
+.PHONY: all check test signoff pending clean
 
 all: rtl
 
@@ -28,6 +28,7 @@ check: rtl test signoff pending
 
 # corner records kept outside CI
 include mk/records.mk
+include mk/datasheet.mk
 
 clean:
 	rm -rf build

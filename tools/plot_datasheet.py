@@ -1,0 +1,57 @@
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def baseband(waves_csv, out_png):
+    rows = list(csv.DictReader(open(waves_csv)))
+    t = [float(r["time_ns"]) for r in rows]
+    plt.figure(figsize=(6, 3))
+    plt.plot(t, [float(r["i_mv"]) for r in rows], label="I")
+    plt.plot(t, [float(r["q_mv"]) for r in rows], label="Q")
+    plt.xlabel("time (ns)")
+    plt.ylabel("differential baseband (mV)")
+    plt.title("RF at 4 f_LO + 40 MHz, -30 dBm, typical, code 8 (schematic)")
+    plt.legend(loc="upper right")
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(out_png, dpi=90)
+    plt.close()
+
+
+def corners(values_csv, out_png):
+    # one line a row and corner, as signoff run leaves it in build/signoff/NAME/spec/values.csv
+    wanted = {"conversion_gain": "conversion gain (dB)", "function": "sideband rejection (dB)"}
+    order = ["slow", "typical", "fast"]
+    found = {key: {} for key in wanted}
+    for row in csv.DictReader(open(values_csv)):
+        name = row.get("row")
+        if name in wanted and row.get("where") in order:
+            found[name][row["where"]] = float(row["value"])
+    missing = [f"{k} {c}" for k in wanted for c in order if c not in found[k]]
+    if missing:
+        sys.exit("no value for " + ", ".join(missing))
+    fig, axes = plt.subplots(1, 2, figsize=(6, 2.6))
+    for axis, (key, label) in zip(axes, wanted.items()):
+        axis.bar(order, [found[key][c] for c in order], color="tab:blue")
+        axis.set_title(label, fontsize=9)
+        axis.grid(axis="y", alpha=0.3)
+    axes[0].axhline(-24, color="tab:red", lw=1)
+    axes[1].axhline(20, color="tab:red", lw=1)
+    plt.tight_layout()
+    plt.savefig(out_png, dpi=90)
+    plt.close()
+
+
+if __name__ == "__main__":
+    command = sys.argv[1]
+    if command == "baseband":
+        baseband(sys.argv[2], sys.argv[3])
+    elif command == "corners":
+        corners(sys.argv[2], sys.argv[3])
+    else:
+        sys.exit(f"unknown plot {command}")

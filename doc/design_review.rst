@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R2
      - In the gain cells x^2 + y^2 is not constant, so at 1.4 Vov a 3.5% third harmonic reaches the mixer tails and shifts I by about 1.6 degrees.
      - medium
-     - In the first cut the combiner inputs are about 40 mV, far below 1.4 Vov. A lo_core run at the typical corner shows 0.04 to 0.08% third harmonic at the four phases and no difference (0.00 degree) between the 2.4 GHz tail phase taken from the full waveforms and the one taken from the 1.2 GHz phasors alone. The case returns if the combiner is driven into soft limiting.
-     - the lo_core record in the design notes.
+     - In the first cut the combiner inputs are about 40 mV and the driver inputs about 90 mV, far below 1.4 Vov. A whole-macro mixdown run at the typical corner shows 0.08 to 0.13% third harmonic at the four lo inputs of the mixers, and 0.03 degree between the 2.4 GHz tail phase taken from the full waveforms and the one taken from the 1.2 GHz phasors alone. The case returns if the combiner or the drivers are driven into soft limiting.
+     - the harmonic check on the mixdown run above (a record, outside CI).
    * - R3
      - Signed phase and gain errors pass rows that have only an upper limit, and a worst case picked by signed value is wrong.
      - high

@@ -74,6 +74,6 @@ The test command is
 
 It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and its SPICE view), runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what is missing and calls it. `make records` runs the mixdown bench at the slow and fast corners outside CI, and `make datasheet` redraws the plots of doc/datasheet.rst.
 
-One CI run in a fresh clone with an empty HOME, on an 8-core machine, took 182 s of wall time and 14.7 CPU-minutes (user time), almost all of it in the eight bench runs of `signoff run`.
+Two CI runs in a fresh clone with an empty HOME, on an 8-core machine, took 182 and 200 s of wall time and 14.7 and 15.9 CPU-minutes (user time), almost all of it in the eight bench runs of `signoff run`.
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys, tclsh 8.6 with tcllib, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk).

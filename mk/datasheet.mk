@@ -8,4 +8,4 @@ datasheet: rtl
 	signoff sim signoff/ondquad.toml mixdown --corner typical
 	tclsh tools/datasheet_waves.tcl $(MIXDOWN_TYPICAL) 100e-9 150e-9 $(DATASHEET)/waves_typical.csv
 	python3 tools/plot_datasheet.py baseband $(DATASHEET)/waves_typical.csv doc/img/baseband_typical.png
-	python3 tools/plot_datasheet.py corners build/signoff/ondquad/spec/values.csv doc/img/corners.png
+	python3 tools/plot_datasheet.py corners build/signoff/ondquad/spec/values.csv signoff/ondquad.limits.toml doc/img/corners.png

@@ -1,5 +1,6 @@
 import csv
 import sys
+import tomllib
 
 import matplotlib
 
@@ -23,7 +24,12 @@ def baseband(waves_csv, out_png):
     plt.close()
 
 
-def corners(values_csv, out_png):
+def limits(path):
+    rows = tomllib.load(open(path, "rb"))["spec"]
+    return {row["name"]: row.get("min", row.get("max")) for row in rows}
+
+
+def corners(values_csv, limits_toml, out_png):
     # one line a row and corner, as signoff run leaves it in build/signoff/NAME/spec/values.csv
     wanted = {"conversion_gain": "conversion gain (dB)", "function": "sideband rejection (dB)"}
     order = ["slow", "typical", "fast"]
@@ -40,8 +46,9 @@ def corners(values_csv, out_png):
         axis.bar(order, [found[key][c] for c in order], color="tab:blue")
         axis.set_title(label, fontsize=9)
         axis.grid(axis="y", alpha=0.3)
-    axes[0].axhline(-24, color="tab:red", lw=1)
-    axes[1].axhline(20, color="tab:red", lw=1)
+    bounds = limits(limits_toml)
+    for axis, key in zip(axes, wanted):
+        axis.axhline(bounds[key], color="tab:red", lw=1)
     plt.tight_layout()
     plt.savefig(out_png, dpi=90)
     plt.close()
@@ -52,6 +59,6 @@ if __name__ == "__main__":
     if command == "baseband":
         baseband(sys.argv[2], sys.argv[3])
     elif command == "corners":
-        corners(sys.argv[2], sys.argv[3])
+        corners(sys.argv[2], sys.argv[3], sys.argv[4])
     else:
         sys.exit(f"unknown plot {command}")

@@ -10,7 +10,7 @@ Vpd pd 0 0
 
 .control
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n)
-tran 10p 150n
+tran 10p 75n
 write mixdown.raw
 .endc
 .end

@@ -47,3 +47,13 @@ Conversion gain collapses at the fast corner
 --------------------------------------------
 
 With the reference current fixed, every rank's gain goes as R/Vov and the squarer's as (a/Vov)^2, so the lo swing and the mixer's modulation fall together at ff, 85 C and 1.32 V. Conversion gain is -13.8 dB at slow, -23.5 dB at typical and -37.5 dB at fast, a spread of 23.7 dB against the 5 dB budget. The sideband rejection holds (26.2 to 28.6 dB). The fix that the plan names is a constant-gm reference on rppd for the tails, which makes gm times R a ratio of resistors and brings a start-up row. It is not built yet, and the row stands in signoff/pending.
+
+Phase trim narrower and less uniform than planned
+-------------------------------------------------
+
+The steps bench at typical reads the untrimmed phase error as -0.68, 1.32 and 5.03 degrees at phase codes 0, 8 and 15. From code 8 the trim reaches -2.0 to +3.7 degrees, against the planned -4.8 to +4.2, and a code step is worth 0.25 degree below code 8 and 0.53 degree above it, against 0.6 planned. Because the error at code 8 is positive, the short side of the range is the one that corrects it. The gain trim reaches -1.02 to +0.64 dB from code 8 (planned -1.2 to +1.05), at 0.128 dB a step below code 8 and 0.091 dB above.
+
+Gain trim moves the phase
+-------------------------
+
+At phase code 8 the phase error reads 1.72 degrees at gain code 0, 1.32 at code 8 and 1.84 at code 15, so both ends of the gain trim move the phase by about 0.4 to 0.5 degree against the goal of 0.03 degree a step. The move is not monotonic in the code, and reloading code 8 afterwards returns 1.32 degrees, so it is not a settling effect. The trim search, which runs phase, gain and phase again, must allow for this cross-coupling.

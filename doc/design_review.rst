@@ -41,11 +41,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With pd high the tail gates sink the 50 uA reference, 25 times the power-down limit if it is fed from vdd.
      - medium
      - The reference comes from its own source, an nMOS clamp holds the iref pin at vss, the pMOS mirror line is pulled to vdd, the replica lines are grounded and the load switches open. Every cell tail also sits on a footer switch that pd opens, because the long tails leak at the fast corner.
-     - powerdown_current. The planted fault that leaves one line unclamped is not yet built.
+     - powerdown_current, and the planted fault powerdown_clamp, which leaves the clamp drive pdi without its pull-up (503 uA at the fast corner). The loss of any single clamp device leaves the figure between 0.21 and 0.98 uA, because the footers also cut every mirror, so no such fault can fail the row.
    * - DR7
      - Rows at the plan's run lengths need 95 to 205 minutes of CI on two cores.
      - high
-     - Whole-macro benches at 4 f_LO + 40 MHz with a 25 ns common period, 150 ns simulated for mixdown.
+     - Whole-macro benches at 4 f_LO + 40 MHz with a 25 ns common period, 75 ns simulated for mixdown.
      - The README records each CI run's wall time and CPU time.
    * - DR8
      - The trimmed-phase budget sums to 1.05 degree when model agreement passes at 0.5.

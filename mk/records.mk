@@ -7,3 +7,57 @@ records: rtl
 	  signoff sim signoff/ondquad.toml mixdown --corner slow | tee $(RECORDS)/mixdown_slow.txt
 	signoff sim signoff/ondquad.toml mixdown --corner fast | tee $(RECORDS)/mixdown_fast.txt
 	cat $(RECORDS)/mixdown_slow_time.txt
+
+# whole macro at every crossing. A failed run is noted in its log and in the table, and fails the target.
+CROSSINGS := tt_1v08_m20 tt_1v32_85 tt_1v08_85 tt_1v32_m20 tt_1v20_27 \
+  ss_1v08_m20 ss_1v32_85 ss_1v08_85 ss_1v32_m20 ss_1v20_27 \
+  ff_1v08_m20 ff_1v32_85 ff_1v08_85 ff_1v32_m20 ff_1v20_27 \
+  ss_bcs_1v08_m20 ff_wcs_1v32_85
+RECORD_JOBS ?= 2
+CROSSING_DIR := $(RECORDS)/crossings
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(CROSSING_DIR)/mixdown/$(corner).log $(CROSSING_DIR)/tails/$(corner).log)
+
+.PHONY: crossings crossing-runs
+crossings: rtl
+	rm -rf $(CROSSING_DIR)
+	$(MAKE) --no-print-directory -j$(RECORD_JOBS) crossing-runs
+	tclsh tcl/records.tcl crossings $(CROSSING_DIR) $(CROSSINGS) > $(RECORDS)/crossings.md; \
+	  status=$$?; cat $(RECORDS)/crossings.md; exit $$status
+
+crossing-runs: $(CROSSING_LOGS)
+
+$(CROSSING_DIR)/mixdown/%.log:
+	@mkdir -p $(@D)
+	signoff sim records/crossings.toml mixdown --corner $* -j 1 --out $(CROSSING_DIR)/mixdown/$* > $@ 2>&1 \
+	  || echo "run failed, exit $$?" >> $@
+
+# the tail currents come from device probes, which need the schematic names
+$(CROSSING_DIR)/tails/%.log:
+	@mkdir -p $(@D)
+	signoff sim records/crossings.toml tails --corner $* --schematic -j 1 --out $(CROSSING_DIR)/tails/$* > $@ 2>&1 \
+	  || echo "run failed, exit $$?" >> $@
+
+# mismatch samples of the mixdown bench, seeded by signoff
+MISMATCH_CORNERS := typical slow fast
+MISMATCH_SAMPLES ?= 10
+MISMATCH_DIR := $(RECORDS)/mismatch
+
+.PHONY: mismatch mismatch-runs
+mismatch: rtl
+	rm -rf $(MISMATCH_DIR)
+	$(MAKE) --no-print-directory -j$(RECORD_JOBS) mismatch-runs
+	tclsh tcl/records.tcl mismatch $(MISMATCH_DIR) $(MISMATCH_SAMPLES) $(MISMATCH_CORNERS) > $(RECORDS)/mismatch.md; \
+	  status=$$?; cat $(RECORDS)/mismatch.md; exit $$status
+
+mismatch-runs: $(foreach corner,$(MISMATCH_CORNERS),$(MISMATCH_DIR)/$(corner).log)
+
+$(MISMATCH_DIR)/%.log:
+	@mkdir -p $(@D)
+	signoff sim records/mismatch.toml mixdown --corner $* --samples $(MISMATCH_SAMPLES) -j 1 \
+	  --out $(MISMATCH_DIR)/$* > $@ 2>&1 || echo "run failed, exit $$?" >> $@
+
+# trim codes 0, 8 and 15 at typical
+.PHONY: steps
+steps: rtl
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/ondquad.toml steps --corner typical -j 1 --out $(RECORDS)/steps | tee $(RECORDS)/steps.txt

@@ -104,21 +104,29 @@ proc iq::leakage {raw fLo t0 t1} {
         lo_leak_dbm [expr {10 * log10($amplitude ** 2 / 200.0 / 1e-3)}]
 }
 
-# settling of the phase error after power-down falls, in windows of equal length
-proc iq::wakeup {raw fIf tPd window floor {tolerance 1.0}} {
+# settling of the phase error after power-down falls, from windows of one common
+# period whose starts are a step apart
+proc iq::wakeup {raw fIf tPd window floor {tolerance 1.0} {step ""}} {
+    if {$step eq ""} {
+        set step $window
+    }
+    if {!($window > 0 && $step > 0 && $step <= $window * (1 + 1e-9))} {
+        error "iq: step $step must be positive and no longer than the window $window"
+    }
     set time [rawfile::vector $raw time]
-    lassign [baseband $raw] inphase quadrature
-    set count [expr {int(([lindex $time end] - $tPd) / $window * (1 + 1e-9))}]
-    if {$count < 2} {
+    set span [expr {[lindex $time end] - $tPd - $window}]
+    set count [expr {$span < 0 ? 0 : int($span / $step * (1 + 1e-9)) + 1}]
+    if {$count < 2 || $span < $window * (1 - 1e-9)} {
         error "iq: fewer than two windows of $window s after t_pd = $tPd"
     }
+    lassign [baseband $raw] inphase quadrature
 
     # fit every window
     set errors {}
     set usable {}
     for {set k 0} {$k < $count} {incr k} {
-        set t0 [expr {$tPd + $k * $window}]
-        set t1 [expr {min($tPd + ($k + 1) * $window, [lindex $time end])}]
+        set t0 [expr {$tPd + $k * $step}]
+        set t1 [expr {min($t0 + $window, [lindex $time end])}]
         set fitI [sinefit::fit $time $inphase $fIf $t0 $t1]
         set fitQ [sinefit::fit $time $quadrature $fIf $t0 $t1]
         set ampI [dict get $fitI amplitude]
@@ -140,18 +148,21 @@ proc iq::wakeup {raw fIf tPd window floor {tolerance 1.0}} {
         }
         set first $k
     }
-    if {$first == $count - 1} {
+
+    # windows that overlap the last one agree with it by their overlap alone, so the
+    # settled run must reach back to a window that ends before the last one starts
+    if {$first * $step + $window > ($count - 1) * $step * (1 + 1e-9)} {
         error "iq: phase error never settles within $tolerance deg\
             (last two windows [format %.3f [lindex $errors end-1]], [format %.3f $final])"
     }
-    dict create wake_ns [expr {($first + 1) * $window * 1e9}] \
+    dict create wake_ns [expr {($first * $step + $window) * 1e9}] \
         final_phase_error_signed_deg $final windows $count
 }
 
 proc iq::usage {} {
     return "usage: iq.tcl mixdown FILE --f-lo HZ --f-if HZ --t0 S --t1 S ?--f-rf HZ? ?--plot NAME?
        iq.tcl leakage FILE --f-lo HZ --t0 S --t1 S ?--plot NAME?
-       iq.tcl wakeup FILE --f-if HZ --t-pd S ?--window S? ?--floor V? ?--tolerance DEG? ?--plot NAME?"
+       iq.tcl wakeup FILE --f-if HZ --t-pd S ?--window S? ?--step S? ?--floor V? ?--tolerance DEG? ?--plot NAME?"
 }
 
 proc iq::main {argv} {
@@ -159,7 +170,7 @@ proc iq::main {argv} {
         error [usage]
     }
     set argv [lassign $argv command path]
-    set options [dict create --window 25e-9 --floor 1e-3 --tolerance 1.0 --plot "" --f-rf ""]
+    set options [dict create --window 25e-9 --step "" --floor 1e-3 --tolerance 1.0 --plot "" --f-rf ""]
     switch -- $command {
         mixdown {set required {--f-lo --f-if --t0 --t1}}
         leakage {set required {--f-lo --t0 --t1}}
@@ -198,7 +209,7 @@ proc iq::main {argv} {
         }
         wakeup {
             set figures [wakeup $raw [{*}$get --f-if] [{*}$get --t-pd] \
-                [{*}$get --window] [{*}$get --floor] [{*}$get --tolerance]]
+                [{*}$get --window] [{*}$get --floor] [{*}$get --tolerance] [{*}$get --step]]
         }
     }
     set lines {}

@@ -115,6 +115,38 @@ test iq-4.3 {dead q channel fails} -body {
     iq::wakeup [rawfile::read [wakeFile dead.raw 90.0 1e-5]] $fIf $tPd 25e-9 1e-3
 } -returnCodes error -result {iq: last window has no usable I/Q amplitude (floor 1e-3)}
 
+# q leads by 60 degrees more until 62 ns after pd falls, so the first clean window
+# on a 5 ns grid starts at 65 ns and ends at 90 ns, and on the 25 ns grid ends at 100 ns
+proc stepping {t} {
+    expr {$t < $::tPd + 62e-9 ? 150.0 : 90.0}
+}
+
+test iq-4.4 {phase step settles on a 5 ns grid} -body {
+    set raw [rawfile::read [wakeFile stepping.raw stepping]]
+    set fine [iq::wakeup $raw $fIf $tPd 25e-9 1e-3 1.0 5e-9]
+    set coarse [iq::wakeup $raw $fIf $tPd 25e-9 1e-3 1.0 25e-9]
+    list [within [dict get $fine wake_ns] 90.0 1e-6] [dict get $fine windows] \
+        [within [dict get $coarse wake_ns] 100.0 1e-6]
+} -result {ok 96 ok}
+
+# 12.64 exp(-a / 25 ns) is the window mean from start a, below 1 degree from 63.4 ns
+test iq-4.5 {exponential settling on a 5 ns grid} -body {
+    set raw [rawfile::read [scratchfile settling.raw]]
+    within [dict get [iq::wakeup $raw $fIf $tPd 25e-9 1e-3 1.0 5e-9] wake_ns] 90.0 1e-6
+} -result ok
+
+test iq-4.6 {drift still fails with overlapping windows} -body {
+    iq::wakeup [rawfile::read [scratchfile drifting.raw]] $fIf $tPd 25e-9 1e-3 1.0 5e-9
+} -returnCodes error -match glob -result {iq: phase error never settles within 1.0 deg *}
+
+test iq-4.7 {too short for two windows after pd} -body {
+    iq::wakeup [rawfile::read [scratchfile settling.raw]] $fIf 560e-9 25e-9 1e-3 1.0 5e-9
+} -returnCodes error -result {iq: fewer than two windows of 25e-9 s after t_pd = 560e-9}
+
+test iq-4.8 {step longer than the window} -body {
+    iq::wakeup [rawfile::read [scratchfile settling.raw]] $fIf $tPd 25e-9 1e-3 1.0 30e-9
+} -returnCodes error -result {iq: step 30e-9 must be positive and no longer than the window 25e-9}
+
 # command line
 set script [file join $root tcl iq.tcl]
 
@@ -195,6 +227,17 @@ test iq-5.7 {window outside the data} -body {
 test iq-5.8 {bad option value} -body {
     runIq mixdown [scratchfile mixdown.raw] --f-lo 600MHz --f-if 40e6 --t0 25e-9 --t1 75e-9
 } -result {failed {child process exited abnormally} {iq.tcl: option --f-lo needs a number, got '600MHz'}}
+
+test iq-5.9 {wake-up with a step from the command line} -body {
+    set figures [runIq wakeup [scratchfile stepping.raw] --f-if 40e6 --t-pd 100e-9 \
+        --window 25e-9 --step 5e-9 --floor 1e-4]
+    list [within [dict get $figures wake_ns] 90.0 1e-6] [dict get $figures windows]
+} -result {ok 96}
+
+test iq-5.10 {wake-up of a truncated file} -body {
+    runIq wakeup [rawgen::truncate [scratchfile stepping.raw] [scratchfile cut.raw] 100] \
+        --f-if 40e6 --t-pd 100e-9 --step 5e-9
+} -match glob -result {failed {child process exited abnormally} {iq.tcl: raw file */cut.raw: binary block * cut short, *}}
 
 file delete -force $scratch
 cleanupTests

@@ -19,10 +19,10 @@ Figures from `signoff sim signoff/ondquad.toml BENCH --corner CORNER` on the sch
 |---|---|---|---|---|---|
 | Sideband rejection at code 8 | 20 dB min | 27.9 dB | 28.6 dB | 26.2 dB | mixdown |
 | Conversion gain | -24 dB min | -23.5 dB | -13.8 dB | -37.5 dB, unmet | mixdown |
-| I/Q phase error at code 8 | | 1.32 deg | 2.17 deg | 3.11 deg | mixdown |
+| I/Q phase error at code 8 | | 1.32 deg | 2.16 deg | 3.11 deg | mixdown |
 | I/Q gain imbalance at code 8 | | 0.67 dB | 0.56 dB | 0.70 dB | mixdown |
-| LO leakage at the RF port (stretch) | -60 dBm max | -142.9 dBm | -142.5 dBm | -143.0 dBm | mixdown |
-| Wake-up | 200 ns max | 175 ns | 175 ns | 125 ns | wakeup |
+| LO leakage at the RF port (stretch) | -60 dBm max | -136.9 dBm | -134.9 dBm | -137.1 dBm | mixdown |
+| Wake-up | 200 ns max | 155 ns | 155 ns | 105 ns | wakeup |
 | Supply current | 9 mA max | 7.93 mA | | | supply |
 | Power-down current | 2 uA max | | | 0.96 uA | powerdown |
 
@@ -37,6 +37,10 @@ Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors a
 | Conversion gain spread against the 5 dB budget | 23.7 dB (-13.8 dB slow, -37.5 dB fast), unmet | mixdown at slow and fast |
 | Q mixer quad VDS - Vdsat at the slow corner, lo on | 0.48 V at gain code 0, 0.44 V at code 15 | `signoff sim ... margins --corner slow --schematic` |
 | Q mixer tail VDS - Vdsat at the slow corner, at the lo peaks | 0.079 V at code 0, 0.057 V at code 15 | the same run |
+| 2.4 GHz current of the four mixer tails at typical, code 8 | 27.3 to 31.0 uA (1.09 dB apart), on 222 to 227 uA of DC | `signoff sim ... tails --corner typical --schematic` |
+| Trim steps at typical | phase 0.38 degree a code (0.25 below code 8, 0.53 above), gain 0.111 dB a code, phase moved 0.52 degree by the gain trim | `make steps` |
+| Crossings of process, supply and temperature | build/records/crossings.md | `make crossings` |
+| Mismatch, 10 samples at each corner | build/records/mismatch.md | `make mismatch` |
 
 ## Ports
 
@@ -59,11 +63,12 @@ The phase error is (phi_Q - phi_I) - 90 degrees, wrapped to +-180, and the gain 
 |---|---|
 | cir/ | one subcircuit a file: ppf, sc (the matched source-coupled cell), sct (the combiner cell with phase-trim segments), doubler, combiner, driver, lo_core, mixer, bias, ondquad, and the d_cosim wrapper of the register |
 | rtl/ | trim_reg.sv |
-| benches/ | ngspice decks: mixdown, supply, powerdown, wakeup, and the margins record |
-| tcl/ | raw file reader, sine fit and I/Q figures, used as bench post-processing |
+| benches/ | ngspice decks: mixdown, supply, powerdown, wakeup, and the margins, tails and steps records |
+| tcl/ | raw file reader, sine fit, I/Q, tail-current and trim-step figures, used as bench post-processing, and the record tables |
 | tests/ | tcltest suite of the measurement code, with its inputs in tests/cases |
 | tools/, mk/ | register synthesis and its SPICE netlist, make rules |
 | signoff/ | the configuration, the locked limits and the pending list |
+| records/ | configurations of the crossing and mismatch records, which CI does not run |
 | doc/ | design review and design notes |
 
 ## Build and test
@@ -73,6 +78,9 @@ The test command is
     make check
 
 It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and its SPICE view), runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what is missing and calls it. `make records` runs the mixdown bench at the slow and fast corners outside CI, and `make datasheet` redraws the plots of doc/datasheet.rst.
+`make crossings` runs the mixdown and tails benches at every corner of records/crossings.toml, two runs at a time, and writes build/records/crossings.md.
+`make mismatch` runs 10 mismatch samples of the mixdown bench at each corner and writes build/records/mismatch.md.
+`make steps` runs the steps bench at typical.
 
 Two CI runs in a fresh clone with an empty HOME, on an 8-core machine, took 182 and 200 s of wall time and 14.7 and 15.9 CPU-minutes (user time), almost all of it in the eight bench runs of `signoff run`.
 

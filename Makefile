@@ -30,5 +30,8 @@ check: rtl test signoff pending
 include mk/records.mk
 include mk/datasheet.mk
 
+# drawn lo core
+include mk/layout.mk
+
 clean:
 	rm -rf build

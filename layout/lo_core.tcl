@@ -1,0 +1,1075 @@
+set out_dir build/layout
+file mkdir $out_dir
+
+# drawing primitives, all in um
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pad {layer x y {size 0.3}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A landing of 0.3 x 0.5 um meets the minimum metal area of 0.144 um2 where
+# nothing else joins the pad.
+proc via {cut x y {length 0.3}} {
+    set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+    set half [expr {$length / 2.0}]
+    foreach metal [dict get $metals $cut] {
+        rect $metal [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
+    }
+    pad $cut $x $y 0.2
+}
+
+proc hwire {layer x1 x2 y {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# every port leaves its cell on a metal4 column down to the lower edge
+proc drop {net x y {cut {}}} {
+    if {$cut ne ""} {
+        via $cut $x $y
+    }
+    vwire metal4 $x $y $::pin_edge
+    set positions {}
+    if {[dict exists $::pins $::cell $net]} {
+        set positions [dict get $::pins $::cell $net]
+    }
+    dict set ::pins $::cell $net [linsert $positions end [list $x $::pin_edge]]
+    box values [um [expr {$x - 0.1}]] [um [expr {$::pin_edge - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$::pin_edge + 0.1}]]
+    label $net FreeSans 0.2 0 0 0 c metal4
+    port make
+}
+
+# cells and their pins
+
+proc begin {cell edge} {
+    load $cell
+    set ::cell $cell
+    set ::pin_edge $edge
+    dict set ::pins $cell {}
+}
+
+proc finish {} {
+    select top cell
+    set ::bbox($::cell) [box values]
+    set ::edge($::cell) $::pin_edge
+    select clear
+}
+
+# labels of a cell that is used below a level go, so only the top cell names nets
+proc unlabel {cell} {
+    load $cell
+    box values {*}[lmap value $::bbox($cell) {um $value}]
+    erase labels
+}
+
+# a drawn cell with its origin at (x, y); returns its pins by port name
+proc child {cell name x y} {
+    lassign $::bbox($cell) x1 y1 x2 y2
+    box values [um [expr {$x + $x1}]] [um [expr {$y + $y1}]] [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
+    getcell $cell
+    identify $name
+    select clear
+    set placed {}
+    dict for {port positions} [dict get $::pins $cell] {
+        foreach position $positions {
+            lassign $position px py
+            dict lappend placed $port [list [expr {$x + $px}] [expr {$y + $py}]]
+        }
+    }
+    return $placed
+}
+
+proc size {key} {
+    return [dict get $::sizes $key]
+}
+
+# kit generators, placed by centre
+
+proc place {generator name cx cy parameters} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [um [expr {$cx - ($x2 - $x1) / 2.0}]] [um [expr {$cy - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# offset of the diffusion from the generated cell's centre, away from its gate contact
+proc contact_offset {w nf} {
+    return [expr {$nf == 1 && $w < 0.3 ? 0.0 : 0.095}]
+}
+
+# nMOS with its gate contacts on one side, "down" or "up"
+proc nmos {name cx cy w l nf gate} {
+    set top [expr {$gate eq "up"}]
+    set own [expr {$nf == 1 && $w < 0.3}]
+    set offset [contact_offset $w $nf]
+    place sg13_lv_nmos $name $cx $cy [list w $w l $l nf $nf guard 0 conn_gates [expr {$nf > 1}] \
+        viagate 0 topc [expr {$top && !$own}] botc [expr {!$top && !$own}]]
+    set pitch [expr {$l + 0.38}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+    }
+    if {$top} {
+        set low [expr {$cy - $offset - $w / 2.0}]
+        set high [expr {$cy - $offset + $w / 2.0}]
+        set bar [list [expr {$high + 0.14}] [expr {$high + 0.30}]]
+    } else {
+        set low [expr {$cy + $offset - $w / 2.0}]
+        set high [expr {$cy + $offset + $w / 2.0}]
+        set bar [list [expr {$low - 0.30}] [expr {$low - 0.14}]]
+    }
+
+    # Under 0.3 um the kit's gate contact comes within 0.18 um of the drain and
+    # source metal, so the gate is contacted here, 0.37 um off the diffusion.
+    if {$own} {
+        set half [expr {$l / 2.0}]
+        if {$top} {
+            set bar [list [expr {$high + 0.37}] [expr {$high + 0.53}]]
+            rect poly [expr {$cx - $half}] $high [expr {$cx + $half}] [expr {$high + 0.6}]
+        } else {
+            set bar [list [expr {$low - 0.53}] [expr {$low - 0.37}]]
+            rect poly [expr {$cx - $half}] [expr {$low - 0.6}] [expr {$cx + $half}] $low
+        }
+        set y [expr {[tcl::mathfunc::double [lindex $bar 0]] + 0.08}]
+        rect metal1 [expr {$cx - 0.15}] [expr {$y - 0.18}] [expr {$cx + 0.15}] [expr {$y + 0.18}]
+        pad pc $cx $y 0.16
+    }
+    return [dict create strips $strips diffusion [list $low $high] bar $bar side $gate w $w]
+}
+
+# The gate runs straight away from its first contact and then sideways to a
+# via1 at x, since a bar carried past the strips would come within 0.18 um of
+# a narrow device's contacts.
+proc gate_tap {device x} {
+    lassign [dict get $device bar] y1 y2
+    set strips [dict get $device strips]
+    set finger [expr {([lindex $strips 0] + [lindex $strips 1]) / 2.0}]
+    if {[dict get $device side] eq "up"} {
+        set y [expr {$y2 + 0.32}]
+    } else {
+        set y [expr {$y1 - 0.32}]
+    }
+    set middle [expr {($y1 + $y2) / 2.0}]
+    rect metal1 [expr {$finger - 0.15}] [expr {min($middle, $y)}] [expr {$finger + 0.15}] [expr {max($middle, $y)}]
+    hwire metal1 $x $finger $y 0.2
+    via via1 $x $y
+    return $y
+}
+
+# metal1 on the strips of a narrow device, away from the gate, for the minimum area
+proc strip_metal {device} {
+    lassign [dict get $device diffusion] low high
+    foreach x [dict get $device strips] {
+        if {[dict get $device side] eq "up"} {
+            rect metal1 [expr {$x - 0.1}] [expr {$low - 0.45}] [expr {$x + 0.1}] [expr {$low + 0.1}]
+        } else {
+            rect metal1 [expr {$x - 0.1}] [expr {$high - 0.1}] [expr {$x + 0.1}] [expr {$high + 0.45}]
+        }
+    }
+}
+
+# via2 onto the strips picked by parity (0 even, 1 odd), joined by a metal3 strap at y
+proc strap {device parity y {extend {}}} {
+    set xs {}
+    set k 0
+    foreach x [dict get $device strips] {
+        if {$k % 2 == $parity} {
+            via via2 $x $y
+            lappend xs $x
+        }
+        incr k
+    }
+    lappend xs {*}$extend
+    hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+}
+
+proc ptap_band {x1 x2 y} {
+    rect ptap $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect ptapc [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+    hwire metal1 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $y 0.4
+}
+
+# a row of {name size gate strip-nets}, gates toward the channel; returns taps and last strip
+proc device_row {devices x edge side} {
+    set taps {}
+    set last $x
+    foreach {name key gate nets} $devices {
+        lassign [dict values [size $key]] w l nf
+        set pitch [expr {$l + 0.38}]
+        set first [expr {$x + 0.6}]
+        set centre_x [expr {$first + $nf / 2.0 * $pitch}]
+        set offset [contact_offset $w $nf]
+        if {$side eq "down"} {
+            set centre_y [expr {$edge + $w / 2.0 - $offset}]
+            set middle [expr {$edge + $w / 2.0}]
+        } else {
+            set centre_y [expr {$edge - $w / 2.0 + $offset}]
+            set middle [expr {$edge - $w / 2.0}]
+        }
+        set device [nmos $name $centre_x $centre_y $w $l $nf $side]
+        if {$w < 0.6} {
+            strip_metal $device
+        }
+        if {[llength $nets] != $nf + 1} {
+            error "$name: [llength $nets] strip nets for $nf fingers"
+        }
+        lappend taps $gate $x [gate_tap $device $x]
+        foreach strip [dict get $device strips] net $nets {
+            lappend taps $net $strip $middle
+            set last $strip
+        }
+        set x [expr {$last + 0.7}]
+    }
+    return [list $taps $last]
+}
+
+# Metal3 tracks from the top down; an entry may hold short nets side by side.
+# Risers are metal2 of 0.2 um, because wider parallel lines need 0.24 um of space.
+proc channel {taps tracks top reach} {
+    set y $top
+    set rows {}
+    foreach entry $tracks {
+        foreach net $entry {
+            dict set rows $net $y
+        }
+        set y [expr {$y - 0.6}]
+    }
+    set spans {}
+    foreach {net x tap_y} $taps {
+        if {![dict exists $rows $net]} {
+            error "$::cell: no track for $net"
+        }
+        set track_y [dict get $rows $net]
+        vwire metal2 $x $tap_y $track_y 0.2
+        via via2 $x $track_y
+        dict lappend spans $net $x
+    }
+    dict for {net xs} $spans {
+        if {[dict exists $reach $net]} {
+            lappend xs [dict get $reach $net]
+        }
+        hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $rows $net]
+    }
+    return $rows
+}
+
+# Source-coupled cell. Each input device is split in halves on the diagonals
+# of two rows (A B C D over D C B A), so the four share one centroid, and each
+# load is two parallel rppd fingers in the order A B B A. Nets that leave the
+# cell or join the two channels run on metal4 columns at the left.
+proc draw_pair_cell {cell spec} {
+    begin $cell 0
+    set columns [dict get $spec columns]
+    set ports $::ports($cell)
+    set reach {}
+    set k 0
+    foreach net $columns {
+        if {$net ne "-"} {
+            dict set reach $net [expr {0.6 * $k}]
+        }
+        incr k
+    }
+    set x0 [expr {0.6 * $k + 0.6}]
+    set top [dict get $spec top]
+    set bottom [dict get $spec bottom]
+    set upper [dict get $spec upper]
+    set lower [dict get $spec lower]
+
+    # rows and channels
+    lassign [device_row $top $x0 0 down] top_taps top_right
+    set first_track -1.0
+    set upper_rows [channel $top_taps $upper $first_track $reach]
+    set lower_top [expr {$first_track - 0.6 * [llength $upper]}]
+    set last_track [expr {$lower_top - 0.6 * ([llength $lower] - 1)}]
+    set bottom_edge [expr {$last_track - 0.8}]
+    lassign [device_row $bottom $x0 $bottom_edge up] bottom_taps bottom_right
+    set lower_rows [channel $bottom_taps $lower $lower_top $reach]
+
+    # tail and footer above the top row
+    set tallest 0
+    foreach {name key gate nets} $top {
+        set tallest [expr {max($tallest, [dict get [size $key] w])}]
+    }
+    set tail_size [size [dict get $spec tail]]
+    set tail_w [dict get $tail_size w]
+    set tail_edge [expr {$tallest + 2.4}]
+    set tail_y [expr {$tail_edge + $tail_w / 2.0 - [contact_offset $tail_w 2]}]
+    set low_strap [expr {$tail_edge + 0.75}]
+    set high_strap [expr {$tail_edge + $tail_w - 0.75}]
+    set tail_first [expr {$x0 + 0.6}]
+    set tail_nf [dict get $tail_size nf]
+    set tail_pitch [expr {[dict get $tail_size l] + 0.38}]
+    set tail [nmos M5 [expr {$tail_first + $tail_nf / 2.0 * $tail_pitch}] $tail_y {*}[dict values $tail_size] down]
+    set footer_size [size [dict get $spec footer]]
+    set footer_first [expr {[lindex [dict get $tail strips] end] + 1.3}]
+    set footer_nf [dict get $footer_size nf]
+    set footer_pitch [expr {[dict get $footer_size l] + 0.38}]
+    set footer_x [expr {$footer_first + $footer_nf / 2.0 * $footer_pitch}]
+    set footer_y [expr {$tail_edge + [dict get $footer_size w] / 2.0 - [contact_offset [dict get $footer_size w] 2]}]
+    set footer [nmos M6 $footer_x $footer_y {*}[dict values $footer_size] down]
+    strap $tail 1 $low_strap [dict get $reach cs]
+    strap $tail 0 $high_strap [lindex [dict get $footer strips] end-1]
+    strap $footer 1 $high_strap
+    strap $footer 0 $low_strap
+    via via3 [dict get $reach cs] $low_strap
+    set bar_y [gate_tap $tail $x0]
+    via via2 $x0 $bar_y 0.5
+    hwire metal3 [dict get $reach vbn] $x0 $bar_y
+    set footer_tap [expr {$footer_first - 0.6}]
+    gate_tap $footer $footer_tap
+    set en_y [expr {$bar_y - 0.7}]
+    vwire metal2 $footer_tap $bar_y $en_y
+    via via2 $footer_tap $en_y 0.5
+    hwire metal3 [dict get $reach en] $footer_tap $en_y
+
+    # substrate tap and ground
+    set footer_right [lindex [dict get $footer strips] end]
+    set tap_y [expr {$tail_edge + max($tail_w, [dict get $footer_size w]) + 1.0}]
+    set band_right [expr {max($top_right, $bottom_right, $footer_right) + 0.6}]
+    ptap_band [expr {[dict get $reach vss] - 0.4}] $band_right $tap_y
+    vwire metal2 $footer_right $footer_y $tap_y 0.2
+    via via1 $footer_right $tap_y
+    via via1 [dict get $reach vss] $tap_y 0.5
+    via via2 [dict get $reach vss] $tap_y 0.5
+
+    # loads, A B B A
+    set load [size [dict get $spec load]]
+    set head [expr {[dict get $load l] / 2.0 + 0.24}]
+    set right [expr {max($top_right, $bottom_right, $footer_right) + 2.0}]
+    set centre_y [expr {($first_track + $last_track) / 2.0}]
+    set xs {}
+    foreach k {0 1 2 3} name {R1a R2a R2b R1b} {
+        set x [expr {$right + 1.5 * $k}]
+        lappend xs $x
+        place rppd $name $x $centre_y [list {*}$load bar 0 guard 0]
+        foreach y [list [expr {$centre_y + $head}] [expr {$centre_y - $head}]] {
+            rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+        }
+        via via2 $x [expr {$centre_y + $head}]
+    }
+    set load_top [expr {$centre_y + $head}]
+    set load_low [expr {$centre_y - $head}]
+    set load_lower [expr {$load_low - 0.76}]
+    hwire metal3 [lindex $xs 0] [expr {[lindex $xs end] + 0.6}] $load_top
+    foreach x [list [lindex $xs 0] [lindex $xs 3]] {
+        via via2 $x $load_low
+    }
+    hwire metal3 [lindex $xs 0] [lindex $xs 3] $load_low
+    foreach x [list [lindex $xs 1] [lindex $xs 2]] {
+        vwire metal2 $x $load_low $load_lower
+        via via2 $x $load_lower
+    }
+    hwire metal3 [lindex $xs 1] [lindex $xs 2] $load_lower
+
+    # columns and pins
+    set deepest 0
+    foreach {name key gate nets} $bottom {
+        set deepest [expr {max($deepest, [dict get [size $key] w])}]
+    }
+    set low_tap [expr {$bottom_edge - $deepest - 1.0}]
+    ptap_band [expr {[dict get $reach vss] - 0.4}] $band_right $low_tap
+    via via1 [dict get $reach vss] $low_tap 0.5
+    via via2 [dict get $reach vss] $low_tap 0.5
+    via via3 [dict get $reach vss] $low_tap 0.5
+    set ::pin_edge [expr {min($low_tap - 1.0, $load_lower - 1.0)}]
+    set starts [dict create cs $low_strap vbn $bar_y en $en_y vss $tap_y]
+    set joint [expr {$tap_y + 1.2}]
+    if {[lsearch $columns vdd] >= 0} {
+        dict set starts vdd $joint
+    }
+    foreach net [dict keys $reach] {
+        set x [dict get $reach $net]
+        set ys {}
+        foreach rows [list $upper_rows $lower_rows] {
+            if {[dict exists $rows $net]} {
+                lappend ys [dict get $rows $net]
+                via via3 $x [dict get $rows $net]
+            }
+        }
+        if {[dict exists $starts $net]} {
+            lappend ys [dict get $starts $net]
+            switch $net {
+                cs {}
+                vdd {via via4 $x $joint}
+                vss {via via3 $x $tap_y 0.5}
+                default {via via3 $x [dict get $starts $net]}
+            }
+        }
+        if {[lsearch $ports $net] >= 0} {
+            drop $net $x [tcl::mathfunc::max {*}$ys]
+        } else {
+            vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        }
+    }
+    set supply [expr {[lindex $xs end] + 0.6}]
+    via via3 $supply $load_top
+    drop vdd $supply $load_top
+
+    # a second vdd column, for the trim switches, joins on metal5 over the top
+    if {[dict exists $starts vdd]} {
+        vwire metal4 $supply $load_top $joint
+        via via4 $supply $joint
+        hwire metal5 [dict get $reach vdd] $supply $joint
+    }
+    via via3 [expr {[lindex $xs 0] + 0.75}] $load_low
+    drop op [expr {[lindex $xs 0] + 0.75}] $load_low
+    via via3 [expr {[lindex $xs 1] + 0.75}] $load_lower
+    drop on [expr {[lindex $xs 1] + 0.75}] $load_lower
+    finish
+}
+
+# the four input halves of a cross-quad in one row, sized by pair
+proc quad_row {x_pair y_pair order} {
+    set nets [list M1 [list xp dxp $x_pair] M2 [list xn dxn $x_pair] \
+        M3 [list yp dyp $y_pair] M4 [list yn dyn $y_pair]]
+    set row {}
+    foreach name $order {
+        lassign [dict get $nets [string range $name 0 1]] gate drain key
+        set fingers [dict get [size $key] nf]
+        set strips {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            lappend strips [expr {$k % 2 ? $drain : "cs"}]
+        }
+        lappend row $name $key $gate $strips
+    }
+    return $row
+}
+
+# A gate node of an AC-coupled stage: its coupling cap (top plate "in", bottom
+# plate "node"), an optional shunt to ground (top "node", bottom "vss") below it,
+# and its rppd bias to vcm in four series segments beside them. Top plates leave
+# on TopMetal1 and drop through TopVia1 beside the plates, since no via may land
+# on a plate.
+proc draw_divider {cell series shunt} {
+    set bias [size bias]
+    set segment [expr {[dict get $bias l] / 4.0}]
+    set head [expr {$segment / 2.0 + 0.24}]
+    set widest [expr {max($series, $shunt eq "" ? 0 : $shunt)}]
+    set side [expr {$widest / 2.0 + 1.8}]
+    if {$shunt eq ""} {
+        set node_y -1.0
+        set bottom [expr {-$series / 2.0 - 1.6}]
+    } else {
+        set drop [expr {$series / 2.0 + $shunt / 2.0 + 2.0}]
+        set node_y [expr {-$drop - 1.0}]
+        set bottom [expr {-$drop - $shunt / 2.0 - 1.6}]
+    }
+    set bottom [expr {min($bottom, $series / 2.0 + 0.6 - 2.0 * $head - 1.0)}]
+    begin $cell [expr {$bottom - 1.0}]
+    place cap_cmim C1 0 0 [list w $series l $series]
+
+    # input, from the top plate on the left
+    hwire metal6 -$side 0 0 1.64
+    landing -$side 0 -1.0
+    drop in -$side -1.0
+
+    # node, from the bottom plate on the right
+    set plate [expr {$series / 2.0 + 0.6}]
+    hwire metal5 $plate $side 0 1.0
+    vwire metal5 $side 0 $node_y 1.0
+    via via4 $side $node_y
+    drop node $side $node_y
+    if {$shunt ne ""} {
+        place cap_cmim C2 0 -$drop [list w $shunt l $shunt]
+        hwire metal6 0 $side -$drop 1.64
+        pad via5 $side -$drop 0.62
+
+        # ground, from the shunt's bottom plate
+        set ground_y [expr {-$drop - $shunt / 2.0 - 1.1}]
+        vwire metal5 0 [expr {-$drop - $shunt / 2.0}] $ground_y 1.0
+        via via4 0 $ground_y
+        drop vss 0 $ground_y
+    }
+
+    # bias, node to vcm through the segments in a meander
+    set low [expr {$bottom + 0.2}]
+    set centre [expr {$low + $head}]
+    set xs {}
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$side + 1.6 + 1.2 * $k}]
+        lappend xs $x
+        place rppd R$k $x $centre [list w [dict get $bias w] l $segment bar 0 guard 0]
+        foreach y [list [expr {$centre + $head}] $low] {
+            rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+        }
+    }
+    hwire metal2 [lindex $xs 0] [lindex $xs 1] [expr {$centre + $head}]
+    hwire metal2 [lindex $xs 1] [lindex $xs 2] $low
+    hwire metal2 [lindex $xs 2] [lindex $xs 3] [expr {$centre + $head}]
+    via via2 [lindex $xs 0] $low 0.5
+    via via3 [lindex $xs 0] $low 0.5
+    hwire metal4 $side [lindex $xs 0] $low
+    via via2 [lindex $xs 3] $low 0.5
+    via via3 [lindex $xs 3] $low 0.5
+    drop vcm [lindex $xs 3] $low
+    finish
+}
+
+# TopVia1 onto an island of metal5 that reaches down to a via4 at y
+proc landing {x y via_y} {
+    vwire metal5 $x $y $via_y 1.0
+    pad via5 $x $y 0.62
+    via via4 $x $via_y
+}
+
+# wire drawn for a net at a level, in um, children included
+proc count {net length} {
+    set sum 0.0
+    if {[dict exists $::wire($::cell) $net]} {
+        set sum [dict get $::wire($::cell) $net]
+    }
+    dict set ::wire($::cell) $net [expr {$sum + abs($length)}]
+}
+
+# append to a list two keys down in a dict
+proc extend {name outer inner value} {
+    upvar $name table
+    set values {}
+    if {[dict exists $table $outer $inner]} {
+        set values [dict get $table $outer $inner]
+    }
+    dict set table $outer $inner [linsert $values end $value]
+}
+
+proc widths {row} {
+    set x 0
+    set marks {}
+    foreach {kind name nets} [dict get $row children] {
+        switch $kind {
+            port {set x [expr {$x + 1.2}]}
+            joint {set x [expr {$x + 0.6 * [llength $nets] + 0.6}]}
+            align {lappend marks $x}
+            default {
+                lassign $::bbox($kind) x1 y1 x2 y2
+                set x [expr {$x + $x2 - $x1 + 1.8}]
+            }
+        }
+    }
+    return $marks
+}
+
+# A level: rows of children 1.8 um apart (TopMetal1 spacing is 1.64 um), each
+# with a channel of metal5 tracks below it that the child pins reach on metal4.
+# Past the last child, one metal4 column a net joins its tracks and, for a port,
+# leaves through the lower edge. In a row, "port NET" and "joint {NETS}" put
+# such columns in place, at the same x in every row from the net's first track
+# down; "align" starts the next child at one x in every row, and "-" leaves a
+# track empty between two signal tracks.
+proc draw_level {cell table} {
+    begin $cell 0
+    set ::wire($cell) {}
+    set pitch 0.6
+    set rows [dict get $table rows]
+    set ports $::ports($cell)
+
+    # alignment marks over all rows
+    set marks {}
+    foreach row $rows {
+        set k 0
+        foreach mark [widths $row] {
+            if {[llength $marks] <= $k} {
+                lappend marks $mark
+            } else {
+                lset marks $k [expr {max([lindex $marks $k], $mark)}]
+            }
+            incr k
+        }
+    }
+
+    # children and their channels
+    set y 0
+    set channel 0
+    set taps {}
+    set placed {}
+    set right 0
+    foreach row $rows {
+        set height 0
+        foreach {kind name nets} [dict get $row children] {
+            if {[info exists ::bbox($kind)]} {
+                set height [expr {max($height, [lindex $::bbox($kind) 3] - $::edge($kind))}]
+            }
+        }
+        if {$channel > 0} {
+            set y [expr {$bottom - 1.8 - $height}]
+        }
+        set x 0
+        set k 0
+        foreach {kind name nets} [dict get $row children] {
+            switch $kind {
+                port - joint {
+                    if {$kind eq "port"} {
+                        set nets [list $name]
+                    }
+                    foreach net $nets {
+                        if {[dict exists $placed $net] && [lindex [dict get $placed $net] 0] != $x} {
+                            error "$cell: column of $net marked at two places"
+                        }
+                        if {![dict exists $placed $net]} {
+                            dict set placed $net [list $x $channel]
+                        }
+                        set x [expr {$x + 0.6}]
+                    }
+                    set x [expr {$x + 0.6}]
+                }
+                align {
+                    set x [lindex $marks $k]
+                    incr k
+                }
+                default {
+                    lassign $::bbox($kind) x1 y1 x2 y2
+                    set pins [child $kind $name [expr {$x - $x1}] [expr {$y - $::edge($kind)}]]
+                    foreach port $::ports($kind) net $nets {
+                        foreach position [dict get $pins $port] {
+                            lappend taps $channel $net {*}$position
+                        }
+                        if {[info exists ::wire($kind)] && [dict exists $::wire($kind) $port]} {
+                            count $net [dict get $::wire($kind) $port]
+                        }
+                    }
+                    set x [expr {$x + $x2 - $x1 + 1.8}]
+                    set right [expr {max($right, $x)}]
+                }
+            }
+        }
+        set k 0
+        foreach net [dict get $row tracks] {
+            if {$net ne "-"} {
+                dict set track $channel $net [expr {$y - 0.8 - $pitch * $k}]
+                dict set span $channel $net {}
+            }
+            incr k
+        }
+        set bottom [expr {$y - 0.8 - $pitch * ($k - 1)}]
+        incr channel
+    }
+    set ::pin_edge [expr {$bottom - 0.9}]
+
+    # child pins down to their tracks
+    foreach {channel net x tap_y} $taps {
+        if {![dict exists $track $channel $net]} {
+            error "$cell: no track for $net in channel $channel"
+        }
+        set track_y [dict get $track $channel $net]
+        vwire metal4 $x $tap_y $track_y
+        via via4 $x $track_y
+        count $net [expr {$tap_y - $track_y}]
+        extend span $channel $net $x
+    }
+
+    # joining and port columns past the children
+    set x $right
+    dict for {net place} $placed {
+        set x [expr {max($x, [lindex $place 0] + 1.2)}]
+    }
+    set nets {}
+    dict for {channel tracks} $track {
+        foreach net [dict keys $tracks] {
+            dict lappend nets $net $channel
+        }
+    }
+    dict for {net channels} $nets {
+        set port [expr {[lsearch $ports $net] >= 0}]
+        if {!$port && [llength $channels] < 2} {
+            continue
+        }
+        if {[dict exists $placed $net]} {
+            lassign [dict get $placed $net] column row
+            if {[tcl::mathfunc::min {*}$channels] < $row} {
+                error "$cell: $net is marked from row $row but has tracks in $channels"
+            }
+        } else {
+            set column $x
+            set x [expr {$x + 2 * $pitch}]
+        }
+        set ys {}
+        foreach channel $channels {
+            set track_y [dict get $track $channel $net]
+            lappend ys $track_y
+            via via4 $column $track_y
+            extend span $channel $net $column
+        }
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$port} {
+            drop $net $column $high
+            count $net [expr {$high - $::pin_edge}]
+        } else {
+            set low [tcl::mathfunc::min {*}$ys]
+            vwire metal4 $column $high $low
+            count $net [expr {$high - $low}]
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            error "$cell: port $port has no track"
+        }
+    }
+
+    # tracks; matched nets get a dead end on their own track up to the longest
+    set ends {}
+    dict for {channel tracks} $span {
+        dict for {net xs} $tracks {
+            if {[llength $xs] < 2} {
+                error "$cell: $net reaches one pin only in channel $channel"
+            }
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+            count $net [expr {$high - $low}]
+            dict set ends [list $channel $net] [list $low $high]
+        }
+    }
+    if {[dict exists $table matched]} {
+        set longest 0
+        foreach net [dict get $table matched] {
+            set longest [expr {max($longest, [dict get $::wire($cell) $net])}]
+        }
+        foreach net [dict get $table matched] {
+            set key [list [lindex [dict get $nets $net] 0] $net]
+            lassign [dict get $ends $key] low high
+            set extra [expr {$longest - [dict get $::wire($cell) $net]}]
+            dict set ends $key [list $low [expr {$high + $extra}]]
+            count $net $extra
+            puts [format "%s: %s drawn %.1f um, %.1f um of it a dead end" $cell $net $longest $extra]
+        }
+    }
+    dict for {key end} $ends {
+        lassign $key channel net
+        lassign $end low high
+        hwire metal5 $low $high [dict get $track $channel $net]
+    }
+    finish
+}
+
+# device sizes, one entry a device kind; caps as {series shunt} in um
+set sizes {
+    sc_input      {w 2.0 l 0.2 nf 2}
+    sc_tail       {w 4.0 l 0.5 nf 8}
+    sc_footer     {w 4.0 l 0.13 nf 4}
+    sc_load       {w 0.5 l 7.4}
+    sct_x_input   {w 6.0 l 0.25 nf 1}
+    sct_y_input   {w 6.0 l 0.25 nf 1}
+    sct_dummy     {w 6.0 l 0.25 nf 1}
+    sct_unit      {w 0.24 l 0.45 nf 1}
+    sct_seg0      {w 0.24 l 0.45 nf 1}
+    sct_seg1      {w 0.48 l 0.45 nf 1}
+    sct_seg2      {w 0.96 l 0.45 nf 1}
+    sct_seg3      {w 1.92 l 0.45 nf 1}
+    sct_switch    {w 0.3 l 0.13 nf 1}
+    bias          {w 0.5 l 76}
+    doubler_sum   {4.8 5.8}
+    doubler_gain  {4.25 5.5}
+    doubler_pair  {9 {}}
+    combiner_pair {11.5 {}}
+    combiner_gain {9.7 6.2}
+    driver_pair   {10 {}}
+}
+
+# port order of the drawn cells, as in their subcircuits
+set ports(sc) {xp xn yp yn dxp dxn dyp dyn op on vbn en vdd vss}
+set ports(sct) {xp xn yp yn dxp dxn dyp dyn op on vbn en b0 b1 b2 b3 b0b b1b b2b b3b vdd vss}
+set ports(divider_sum) {in node vss vcm}
+set ports(divider_gain) {in node vss vcm}
+set ports(coupling_pair) {in node vcm}
+set ports(coupling_comb) {in node vcm}
+set ports(divider_comb) {in node vss vcm}
+set ports(coupling_drive) {in node vcm}
+set ports(doubler) {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
+set ports(combiner) {ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
+set ports(driver) {p0p p0n p45p p45n p90p p90n p135p p135n l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en vdd vss}
+set ports(lo_core) {cp cn sp sn l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
+
+# Source-coupled cells. The drain and gate tracks and columns stand one slot
+# apart, because a differential pair on neighbouring tracks sees their
+# coupling doubled.
+proc sc_spec {} {
+    set channel {dxp - dyp - dxn - dyn - cs - xp - xn - yp - yn}
+    return [dict create \
+        top [quad_row sc_input sc_input {M1a M2a M3a M4a}] \
+        bottom [quad_row sc_input sc_input {M4b M3b M2b M1b}] \
+        upper $channel lower $channel \
+        tail sc_tail footer sc_footer load sc_load \
+        columns {vss vbn en cs dxp - dyp - dxn - dyn - xp - xn - yp - yn}]
+}
+
+# A trim segment on one input: bit k moves 2^k units between the x and y
+# pairs by steering the segment's drain to the pair or to vdd.
+proc trim_group {input drain pair} {
+    set devices {}
+    for {set k 0} {$k < 4} {incr k} {
+        set node s$input$k
+        if {$pair eq "x"} {
+            lassign [list b${k}b b$k] steer spill
+        } else {
+            lassign [list b$k b${k}b] steer spill
+        }
+        lappend devices S$input$k sct_seg$k $input [list cs $node]
+        lappend devices Wa$input$k sct_switch $steer [list $node $drain]
+        lappend devices Wb$input$k sct_switch $spill [list $node vdd]
+    }
+    return $devices
+}
+
+# The combiner cell: the same quad with shorted dummies at both ends of each
+# row, so the four cells of the 2 x 2 group see the same neighbours.
+proc sct_spec {} {
+    set bits {vdd b0 b1 b2 b3 b0b b1b b2b b3b}
+    set mains {dxp - dyp - dxn - dyn - cs - xp - xn - yp - yn -}
+    set dummy {sct_dummy vss {vss vss}}
+    set top [list DMa {*}$dummy {*}[quad_row sct_x_input sct_y_input {M1a M2a M3a M4a}] DMb {*}$dummy]
+    lappend top MF1 sct_unit xp {cs dxp} {*}[trim_group xp dxp x] {*}[trim_group yp dyp y]
+    set bottom [list DMc {*}$dummy {*}[quad_row sct_x_input sct_y_input {M4b M3b M2b M1b}] DMd {*}$dummy]
+    lappend bottom MF2 sct_unit xn {cs dxn} {*}[trim_group xn dxn x] {*}[trim_group yn dyn y]
+    return [dict create \
+        top $top bottom $bottom \
+        upper [list {*}$mains {*}$bits {sxp0 sxp1 sxp2 sxp3 syp0 syp1 syp2 syp3} vss] \
+        lower [list {*}$mains {*}$bits {sxn0 sxn1 sxn2 sxn3 syn0 syn1 syn2 syn3} vss] \
+        tail sc_tail footer sc_footer load sc_load \
+        columns {vss vbn en cs dxp - dyp - dxn - dyn - xp - xn - yp - yn vdd b0 b1 b2 b3 b0b b1b b2b b3b}]
+}
+# doubler: first rank, squarers, dividers, couplings and bias, as in its
+# subcircuit; the sum and difference paths above, the gain paths below
+set doubler {
+    rows {
+        {
+            children {
+                port cp {}
+                port cn {}
+                port sp {}
+                port sn {}
+                divider_sum S1 {cp asxp vss vcm}
+                divider_sum S2 {cn asxn vss vcm}
+                sc Xsum {asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss}
+                divider_sum S3 {sp asyp vss vcm}
+                divider_sum S4 {sn asyn vss vcm}
+                coupling_pair Q5 {a1p qsxp vcm}
+                coupling_pair Q6 {a1n qsxn vcm}
+                divider_sum D1 {cp adxp vss vcm}
+                divider_sum D2 {cn adxn vss vcm}
+                sc Xdif {adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss}
+                divider_sum D3 {sn adyp vss vcm}
+                divider_sum D4 {sp adyn vss vcm}
+                coupling_pair Q7 {d1p qsyp vcm}
+                coupling_pair Q8 {d1n qsyn vcm}
+                sc Xsqs {qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn en vdd vss}
+            }
+            tracks {
+                cp - cn - sp - sn - vcm
+                asxp asxn asyp asyn adxp adxn adyp adyn vbn
+                a1p - a1n d1p - d1n en
+                qsxp qsxn qsyp qsyn vdd
+                osp - osn vss
+            }
+        }
+        {
+            children {
+                port cp {}
+                port cn {}
+                port sp {}
+                port sn {}
+                divider_gain G1 {cp agcp vss vcm}
+                divider_gain G2 {cn agcn vss vcm}
+                sc Xgc {agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss}
+                coupling_pair Q1 {c1p qcxp vcm}
+                coupling_pair Q2 {c1n qcxn vcm}
+                divider_gain G3 {sp agsp vss vcm}
+                divider_gain G4 {sn agsn vss vcm}
+                sc Xgs {agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss}
+                coupling_pair Q3 {s1p qcyp vcm}
+                coupling_pair Q4 {s1n qcyn vcm}
+                sc Xsqc {qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss}
+                port ocp {}
+                port ocn {}
+            }
+            tracks {
+                cp - cn - sp - sn - vcm
+                agcp agcn agsp agsn vbn
+                c1p - c1n s1p - s1n en
+                qcxp qcxn qcyp qcyn vdd
+                ocp - ocn vss
+            }
+        }
+    }
+}
+
+# Combiner: the I cells (P0, P90) on one diagonal of the 2 x 2 group and the
+# Q cells (P45, P135) on the other. Each I cell has its divider in its own row
+# and each Q cell takes one coupled pair from either row, so I and Q see the
+# same wiring. The untrimmed cells hold code 8.
+set combiner {
+    rows {
+        {
+            children {
+                port ocp {}
+                port ocn {}
+                port osp {}
+                port osn {}
+                coupling_comb K1 {ocp kcp vcm}
+                coupling_comb K2 {ocn kcn vcm}
+                divider_comb G1 {ocp g0p vss vcm}
+                divider_comb G2 {ocn g0n vss vcm}
+                align - {}
+                joint - {kcp kcn ksp ksn vcm vbn en vdd vss}
+                sct Xp0 {g0p g0n g0p g0n p0n p0p p0n p0p p0p p0n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+                sct Xp45 {kcp kcn ksp ksn p45n p45p p45n p45p p45p p45n vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
+            }
+            tracks {
+                ocp - ocn - vcm
+                kcp - kcn - g0p - g0n - ksp - ksn
+                p0p - - p0n - - p45p - - p45n - vbn en
+                ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
+            }
+        }
+        {
+            children {
+                port ocp {}
+                port ocn {}
+                port osp {}
+                port osn {}
+                coupling_comb K3 {osp ksp vcm}
+                coupling_comb K4 {osn ksn vcm}
+                divider_comb G3 {osp g90p vss vcm}
+                divider_comb G4 {osn g90n vss vcm}
+                align - {}
+                joint - {kcp kcn ksp ksn vcm vbn en vdd vss}
+                sct Xp135 {ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+                sct Xp90 {g90p g90n g90p g90n p90n p90p p90n p90p p90p p90n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+            }
+            tracks {
+                osp - osn - vcm
+                ksp - ksn - g90p - g90n - kcp - kcn
+                p135p - - p135n - - p90p - - p90n - vbn en vdd vss
+            }
+        }
+    }
+}
+
+# driver rank: four gain cells, both pairs of each on one phase
+set driver {
+    rows {
+        {
+            children {
+                port p0p {}
+                port p0n {}
+                port p45p {}
+                port p45n {}
+                port p90p {}
+                port p90n {}
+                port p135p {}
+                port p135n {}
+                coupling_drive C1 {p0p k0p vcm}
+                coupling_drive C2 {p0n k0n vcm}
+                sc Xd0 {k0p k0n k0p k0n l0n l0p l0n l0p l0p l0n vbn en vdd vss}
+                coupling_drive C3 {p45p k45p vcm}
+                coupling_drive C4 {p45n k45n vcm}
+                sc Xd45 {k45p k45n k45p k45n l45n l45p l45n l45p l45p l45n vbn en vdd vss}
+            }
+            tracks {
+                p0p - p0n - p45p - p45n - vcm
+                k0p - k0n - k45p - k45n - vbn en
+                l0p - l0n - l45p - l45n - vdd vss
+            }
+        }
+        {
+            children {
+                port p0p {}
+                port p0n {}
+                port p45p {}
+                port p45n {}
+                port p90p {}
+                port p90n {}
+                port p135p {}
+                port p135n {}
+                coupling_drive C5 {p90p k90p vcm}
+                coupling_drive C6 {p90n k90n vcm}
+                sc Xd90 {k90p k90n k90p k90n l90n l90p l90n l90p l90p l90n vbn en vdd vss}
+                port l90p {}
+                port l90n {}
+                coupling_drive C7 {p135p k135p vcm}
+                coupling_drive C8 {p135n k135n vcm}
+                sc Xd135 {k135p k135n k135p k135n l135n l135p l135n l135p l135p l135n vbn en vdd vss}
+                port l135p {}
+                port l135n {}
+            }
+            tracks {
+                p90p - p90n - p135p - p135n - vcm
+                k90p - k90n - k135p - k135n - vbn en
+                l90p - l90n - l135p - l135n - vdd vss
+            }
+        }
+    }
+}
+
+# lo core; the eight combiner outputs are drawn to one length, cells included
+set lo_core {
+    matched {p0p p0n p45p p45n p90p p90n p135p p135n}
+    rows {{
+        children {
+            port cp {}
+            port cn {}
+            port sp {}
+            port sn {}
+            doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
+            combiner Xcmb {
+                ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n
+                vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
+            }
+            driver Xdrv {
+                p0p p0n p45p p45n p90p p90n p135p p135n
+                l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en vdd vss
+            }
+        }
+        tracks {
+            cp - cn - sp - sn - ocp - ocn - osp - osn -
+            p0p - - p0n - - p45p - - p45n - - p90p - - p90n - - p135p - - p135n -
+            l0p - l0n - l45p - l45n - l90p - l90n - l135p - l135n -
+            vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
+        }
+    }}
+}
+
+proc write_cell {cell} {
+    load $cell
+    gds write $::out_dir/$cell.gds
+}
+
+if {[catch {
+    draw_pair_cell sc [sc_spec]
+    write_cell sc
+    unlabel sc
+    draw_pair_cell sct [sct_spec]
+    write_cell sct
+    unlabel sct
+    draw_divider divider_sum {*}[size doubler_sum]
+    draw_divider divider_gain {*}[size doubler_gain]
+    draw_divider coupling_pair {*}[size doubler_pair]
+    draw_divider coupling_comb {*}[size combiner_pair]
+    draw_divider divider_comb {*}[size combiner_gain]
+    draw_divider coupling_drive {*}[size driver_pair]
+    foreach level {doubler combiner driver} {
+        draw_level $level [set $level]
+        write_cell $level
+        unlabel $level
+    }
+    draw_level lo_core $lo_core
+    write_cell lo_core
+} message]} {
+    puts stderr "lo_core.tcl: $message"
+    exit 1
+}
+quit -noprompt

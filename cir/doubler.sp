@@ -1,7 +1,7 @@
 * squaring-difference doubler: C = c^2 - s^2, S = ((c+s)^2 - (c-s)^2)/2, 600 MHz in, 1.2 GHz out
 .subckt doubler cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss
 
-* sum and difference inputs, 35 fF over 51 fF plus a gate, 0.35 of the filter output
+* sum and difference inputs, 35 fF over 21 fF plus a gate, half the filter output
 XCS1 cp asxp cap_cmim w=4.8u l=4.8u
 XCS2 cn asxn cap_cmim w=4.8u l=4.8u
 XCS3 sp asyp cap_cmim w=4.8u l=4.8u
@@ -12,24 +12,24 @@ XCD3 sn adyp cap_cmim w=4.8u l=4.8u
 XCD4 sp adyn cap_cmim w=4.8u l=4.8u
 
 * sum and difference shunts
-XCT1 asxp vss cap_cmim w=5.8u l=5.8u
-XCT2 asxn vss cap_cmim w=5.8u l=5.8u
-XCT3 asyp vss cap_cmim w=5.8u l=5.8u
-XCT4 asyn vss cap_cmim w=5.8u l=5.8u
-XCT5 adxp vss cap_cmim w=5.8u l=5.8u
-XCT6 adxn vss cap_cmim w=5.8u l=5.8u
-XCT7 adyp vss cap_cmim w=5.8u l=5.8u
-XCT8 adyn vss cap_cmim w=5.8u l=5.8u
+XCT1 asxp vss cap_cmim w=3.75u l=3.75u
+XCT2 asxn vss cap_cmim w=3.75u l=3.75u
+XCT3 asyp vss cap_cmim w=3.75u l=3.75u
+XCT4 asyn vss cap_cmim w=3.75u l=3.75u
+XCT5 adxp vss cap_cmim w=3.75u l=3.75u
+XCT6 adxn vss cap_cmim w=3.75u l=3.75u
+XCT7 adyp vss cap_cmim w=3.75u l=3.75u
+XCT8 adyn vss cap_cmim w=3.75u l=3.75u
 
-* gain stage dividers, 27 fF over 45 fF plus two gates, 1/sqrt(2) of the sum path after the cells' own difference
+* gain stage dividers, 27 fF over 13 fF plus two gates, 1/sqrt(2) of the sum path, trimmed for equal C and S
 XCG1 cp agcp cap_cmim w=4.25u l=4.25u
 XCG2 cn agcn cap_cmim w=4.25u l=4.25u
 XCG3 sp agsp cap_cmim w=4.25u l=4.25u
 XCG4 sn agsn cap_cmim w=4.25u l=4.25u
-XCH1 agcp vss cap_cmim w=5.5u l=5.5u
-XCH2 agcn vss cap_cmim w=5.5u l=5.5u
-XCH3 agsp vss cap_cmim w=5.5u l=5.5u
-XCH4 agsn vss cap_cmim w=5.5u l=5.5u
+XCH1 agcp vss cap_cmim w=2.9u l=2.9u
+XCH2 agcn vss cap_cmim w=2.9u l=2.9u
+XCH3 agsp vss cap_cmim w=2.9u l=2.9u
+XCH4 agsn vss cap_cmim w=2.9u l=2.9u
 
 * first-rank gate bias, 40k for a 47 MHz corner
 XRA1 vcm asxp vss rppd w=0.5u l=76u
@@ -45,11 +45,11 @@ XRA10 vcm agcn vss rppd w=0.5u l=76u
 XRA11 vcm agsp vss rppd w=0.5u l=76u
 XRA12 vcm agsn vss rppd w=0.5u l=76u
 
-* first rank: gain on c and s, sum c+s, difference c-s
-Xgc agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss sc
-Xgs agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss sc
-Xsum asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss sc
-Xdif adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss sc
+* first rank at half current: gain on c and s, sum c+s, difference c-s
+Xgc agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss sch
+Xgs agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss sch
+Xsum asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss sch
+Xdif adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss sch
 
 * squarer coupling, 120 fF against one 14 fF gate
 XCQ1 c1p qcxp cap_cmim w=9u l=9u

@@ -1,7 +1,7 @@
-* lo driver rank: four identical gain cells between the combiner and the mixer tails
+* lo driver: two ranks of four identical gain cells between the combiner and the limiter
 .subckt driver p0p p0n p45p p45n p90p p90n p135p p135n l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en vdd vss
 
-* coupling, 150 fF against two tied 14 fF gates
+* first rank coupling, 150 fF against a 28 fF gate
 XC1 p0p k0p cap_cmim w=10u l=10u
 XC2 p0n k0n cap_cmim w=10u l=10u
 XC3 p45p k45p cap_cmim w=10u l=10u
@@ -21,9 +21,33 @@ XR6 vcm k90n vss rppd w=0.5u l=76u
 XR7 vcm k135p vss rppd w=0.5u l=76u
 XR8 vcm k135n vss rppd w=0.5u l=76u
 
-* gain cells, both pairs on one phase
-Xd0 k0p k0n k0p k0n l0n l0p l0n l0p l0p l0n vbn en vdd vss sc
-Xd45 k45p k45n k45p k45n l45n l45p l45n l45p l45p l45n vbn en vdd vss sc
-Xd90 k90p k90n k90p k90n l90n l90p l90n l90p l90p l90n vbn en vdd vss sc
-Xd135 k135p k135n k135p k135n l135n l135p l135n l135p l135p l135n vbn en vdd vss sc
+* first rank
+Xd0 k0p k0n e0p e0n vbn en vdd vss amp
+Xd45 k45p k45n e45p e45n vbn en vdd vss amp
+Xd90 k90p k90n e90p e90n vbn en vdd vss amp
+Xd135 k135p k135n e135p e135n vbn en vdd vss amp
+
+* second rank coupling, so each rank keeps its own gate bias
+XC9 e0p j0p cap_cmim w=10u l=10u
+XC10 e0n j0n cap_cmim w=10u l=10u
+XC11 e45p j45p cap_cmim w=10u l=10u
+XC12 e45n j45n cap_cmim w=10u l=10u
+XC13 e90p j90p cap_cmim w=10u l=10u
+XC14 e90n j90n cap_cmim w=10u l=10u
+XC15 e135p j135p cap_cmim w=10u l=10u
+XC16 e135n j135n cap_cmim w=10u l=10u
+XR9 vcm j0p vss rppd w=0.5u l=76u
+XR10 vcm j0n vss rppd w=0.5u l=76u
+XR11 vcm j45p vss rppd w=0.5u l=76u
+XR12 vcm j45n vss rppd w=0.5u l=76u
+XR13 vcm j90p vss rppd w=0.5u l=76u
+XR14 vcm j90n vss rppd w=0.5u l=76u
+XR15 vcm j135p vss rppd w=0.5u l=76u
+XR16 vcm j135n vss rppd w=0.5u l=76u
+
+* second rank
+Xe0 j0p j0n l0p l0n vbn en vdd vss amp
+Xe45 j45p j45n l45p l45n vbn en vdd vss amp
+Xe90 j90p j90n l90p l90n vbn en vdd vss amp
+Xe135 j135p j135n l135p l135n vbn en vdd vss amp
 .ends driver

@@ -1,7 +1,7 @@
 margins: q mixer quad and tail vds - vdsat with the lo on, gain codes 0 and 15
 .include $ROOT/cir/trim_reg_cosim.sp
 .include $ROOT/benches/harness.inc
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 klu
 
 * reset at 2 ns, then gain code 0 is loaded at 3 ns and code 15 at 23 ns
 Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})

@@ -2,7 +2,7 @@ powerdown: vdd current with pd high, register as kit cells, reference source on
 .include $ROOT/build/trim_reg_cells.sp
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/codes_idle.inc
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 klu
 
 * pd high throughout, reset pulsed so the flops start in a known state
 Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})

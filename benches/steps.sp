@@ -1,7 +1,7 @@
 steps: i/q phase and gain at trim codes 0, 8 and 15, loaded through the register
 .include $ROOT/cir/trim_reg_cosim.sp
 .include $ROOT/benches/harness.inc
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 klu
 
 * reset leaves both codes at 8, then each load edge takes the pins set 6 ns before it
 *   76 ns  phase 0, gain 8

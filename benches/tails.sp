@@ -2,7 +2,7 @@ tails: 2.4 GHz and dc current of the four mixer tails, whole macro at code 8
 .include $ROOT/cir/trim_reg_cosim.sp
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/codes_idle.inc
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 klu
 
 * reset released at 2 ns with no load strobe, so both codes stay at 8
 Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})

@@ -7,11 +7,11 @@ XCK2 ocn kcn cap_cmim w=16u l=16u
 XCK3 osp ksp cap_cmim w=16u l=16u
 XCK4 osn ksn cap_cmim w=16u l=16u
 
-* gate bias, 40k
-XRB1 vcm kcp vss rppd w=0.5u l=76u
-XRB2 vcm kcn vss rppd w=0.5u l=76u
-XRB3 vcm ksp vss rppd w=0.5u l=76u
-XRB4 vcm ksn vss rppd w=0.5u l=76u
+* gate bias, 10k: the 0.5 pF nodes must settle within the wake-up time
+XRB1 vcm kcp vss rppd w=0.5u l=19u
+XRB2 vcm kcn vss rppd w=0.5u l=19u
+XRB3 vcm ksp vss rppd w=0.5u l=19u
+XRB4 vcm ksn vss rppd w=0.5u l=19u
 
 * four cells, the three untrimmed ones held at code 8; P0 and P90 take one input and a quiet pair on vcm
 Xp0 kcp kcn vcm vcm p0n p0p p0n p0p p0p p0n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss scw

@@ -11,15 +11,15 @@ XC6 p90n k90n cap_cmim w=10u l=10u
 XC7 p135p k135p cap_cmim w=10u l=10u
 XC8 p135n k135n cap_cmim w=10u l=10u
 
-* gate bias, 40k
-XR1 vcm k0p vss rppd w=0.5u l=76u
-XR2 vcm k0n vss rppd w=0.5u l=76u
-XR3 vcm k45p vss rppd w=0.5u l=76u
-XR4 vcm k45n vss rppd w=0.5u l=76u
-XR5 vcm k90p vss rppd w=0.5u l=76u
-XR6 vcm k90n vss rppd w=0.5u l=76u
-XR7 vcm k135p vss rppd w=0.5u l=76u
-XR8 vcm k135n vss rppd w=0.5u l=76u
+* gate bias, 20k for wake-up
+XR1 vcm k0p vss rppd w=0.5u l=38u
+XR2 vcm k0n vss rppd w=0.5u l=38u
+XR3 vcm k45p vss rppd w=0.5u l=38u
+XR4 vcm k45n vss rppd w=0.5u l=38u
+XR5 vcm k90p vss rppd w=0.5u l=38u
+XR6 vcm k90n vss rppd w=0.5u l=38u
+XR7 vcm k135p vss rppd w=0.5u l=38u
+XR8 vcm k135n vss rppd w=0.5u l=38u
 
 * first rank
 Xd0 k0p k0n e0p e0n vbn en vdd vss amp
@@ -36,14 +36,14 @@ XC13 e90p j90p cap_cmim w=10u l=10u
 XC14 e90n j90n cap_cmim w=10u l=10u
 XC15 e135p j135p cap_cmim w=10u l=10u
 XC16 e135n j135n cap_cmim w=10u l=10u
-XR9 vcm j0p vss rppd w=0.5u l=76u
-XR10 vcm j0n vss rppd w=0.5u l=76u
-XR11 vcm j45p vss rppd w=0.5u l=76u
-XR12 vcm j45n vss rppd w=0.5u l=76u
-XR13 vcm j90p vss rppd w=0.5u l=76u
-XR14 vcm j90n vss rppd w=0.5u l=76u
-XR15 vcm j135p vss rppd w=0.5u l=76u
-XR16 vcm j135n vss rppd w=0.5u l=76u
+XR9 vcm j0p vss rppd w=0.5u l=38u
+XR10 vcm j0n vss rppd w=0.5u l=38u
+XR11 vcm j45p vss rppd w=0.5u l=38u
+XR12 vcm j45n vss rppd w=0.5u l=38u
+XR13 vcm j90p vss rppd w=0.5u l=38u
+XR14 vcm j90n vss rppd w=0.5u l=38u
+XR15 vcm j135p vss rppd w=0.5u l=38u
+XR16 vcm j135n vss rppd w=0.5u l=38u
 
 * second rank
 Xe0 j0p j0n l0p l0n vbn en vdd vss amp

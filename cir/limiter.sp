@@ -11,15 +11,15 @@ XC6 p90n k90n cap_cmim w=10u l=10u
 XC7 p135p k135p cap_cmim w=10u l=10u
 XC8 p135n k135n cap_cmim w=10u l=10u
 
-* gate bias, 40k
-XR1 vcm k0p vss rppd w=0.5u l=76u
-XR2 vcm k0n vss rppd w=0.5u l=76u
-XR3 vcm k45p vss rppd w=0.5u l=76u
-XR4 vcm k45n vss rppd w=0.5u l=76u
-XR5 vcm k90p vss rppd w=0.5u l=76u
-XR6 vcm k90n vss rppd w=0.5u l=76u
-XR7 vcm k135p vss rppd w=0.5u l=76u
-XR8 vcm k135n vss rppd w=0.5u l=76u
+* gate bias, 20k for wake-up
+XR1 vcm k0p vss rppd w=0.5u l=38u
+XR2 vcm k0n vss rppd w=0.5u l=38u
+XR3 vcm k45p vss rppd w=0.5u l=38u
+XR4 vcm k45n vss rppd w=0.5u l=38u
+XR5 vcm k90p vss rppd w=0.5u l=38u
+XR6 vcm k90n vss rppd w=0.5u l=38u
+XR7 vcm k135p vss rppd w=0.5u l=38u
+XR8 vcm k135n vss rppd w=0.5u l=38u
 
 * limiting cells
 Xl0 k0p k0n l0p l0n vbn en vdd vss lim

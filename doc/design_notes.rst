@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and the fix. Figures come from schematic runs with `signoff sim` at the corner named, unless stated otherwise.
+Each entry is a design failure met while building the lo chain, with its cause and the fix. Figures come from schematic runs with `signoff sim` at the corner named, unless stated otherwise.
 
 Quadrature filter gave s leading c
 ----------------------------------
@@ -57,3 +57,43 @@ Gain trim moves the phase
 -------------------------
 
 At phase code 8 the phase error reads 1.72 degrees at gain code 0, 1.32 at code 8 and 1.84 at code 15, so both ends of the gain trim move the phase by about 0.4 to 0.5 degree against the goal of 0.03 degree a step. The move is not monotonic in the code, and reloading code 8 afterwards returns 1.32 degrees, so it is not a settling effect. The trim search, which runs phase, gain and phase again, must allow for this cross-coupling.
+
+Limited lo gave 3 degrees of phase error
+----------------------------------------
+
+The first limiting trial put a limiter rank of four 0.2 mA cells after the driver rank and read -2.97 degrees of phase error at typical, against 1.32 degrees without it. The squarer outputs differed by 1.5 dB (C low) after the doubler's dividers were changed, and P90 reached the limiter 1 dB above P135. A partly limited cell turns its input amplitude into phase through its third harmonic and its load pole, so the I and Q tails lagged by different amounts. The gain-stage shunts of the doubler were trimmed to bring C within 3% of S, and the pair widths of the single-phase cells were set by simulation to 16.2 and 7.8 um, which brings the four combiner outputs within 0.3 dB of each other and the phase error to -1.5 degrees before the fix below.
+
+Limiter did not limit at the fast crossing
+------------------------------------------
+
+At ff, 1.08 V and 85 C the squarers gave 75 mV and the limiter saw 135 mV, too little to switch, so conversion gain fell to -28.3 dB against -18.4 dB at typical. More gain ahead of the limiter came from three changes at no extra current: the doubler's first rank runs at half current with twice the load (its gain rises at 600 MHz, where the 4 kohm pole costs nothing), its inputs take half the filter output instead of 0.35, and the driver is two ranks of 0.2 mA cells with 4 kohm loads in place of one rank of 0.4 mA cells. The limiter input is wider (24 um) and its loads 1.6 kohm. The fast crossing now reads -22.3 dB and typical -17.1 dB. The limiter still does not switch fully at that crossing, so it sits 5.3 dB below typical against the 4 dB budget.
+
+Sum cells moved a degree with the supply
+----------------------------------------
+
+With the lo limited, the crossing runs showed the phase error rising by 1.5 to 2.7 degrees from 1.20 V to 1.32 V at every process corner. The four combiner outputs, compared with the ideal sums of the measured C and S phasors, showed the sum cells (P45, P135) lagging 1 degree more than the single-phase cells at 1.32 V, and a run with the trim segments removed showed no such lag. Every segment and fixed unit drained through one 0.3 um switch whatever its current, so each path had its own cascode pole, which moved with the supply. Every main device, fixed unit and segment now drains through a switch of 0.3 um a unit of current (27 um for a main device), so all paths share one pole. The sum cells' lag against the supply fell to about 0.1 degree a cell at 1.32 V.
+
+Sum cells lag the single-phase cells
+------------------------------------
+
+After the cascodes, the sum cells lag the single-phase cells by about 1 degree each at 1.2 GHz at typical, which read as +2.4 degrees of phase error at code 8. The cause was not found: a 150 fF capacitor on the common source node, which would have removed a mixing product of the single-phase cells' second harmonic there, changed nothing. The sum cells carry a fixed weight of 7.8 units on their x pair instead of 1 unit, found by two runs and interpolation, which brings the error at code 8 to 0.01 degree at typical. This offset is fixed, while the lag behind it drifts, so it is part of the drift that the crossing record shows.
+
+Wake-up slowed by the added ranks
+---------------------------------
+
+With the driver's second rank, the limiter and the shared 400 fF combiner couplings, wake-up read 180 ns at typical and 215 ns at slow. Each coupled gate is pulled back to the gate bias through its rppd after pd falls, and the combiner's nodes (about 0.5 pF on 40 kohm, 20 ns) were the slowest. The combiner's bias resistors are now 10 kohm and the driver's and limiter's 20 kohm, still far above the nodes' reactance at 1.2 GHz. Wake-up now reads 130, 140 and 105 ns at typical, slow and fast on the schematic.
+
+Tail current follows mobility
+-----------------------------
+
+Limiting holds the lo amplitude at the tail gates, but a square-law tail turns it into a 2.4 GHz current of K A^2/2, and K falls with temperature. Over the crossings the 2.4 GHz tail current spans 35 to 95 uA, 8.6 dB against the 1.5 dB budget, and the conversion gain spans -13.6 to -22.3 dB. A limiter whose tail current follows the mixer tail's overdrive, so that K A^2 stays a ratio, would remove most of this. It is not built.
+
+Trim steps after the cascodes
+-----------------------------
+
+With every segment behind a switch scaled to its current, the steps record at typical reads 0.76 degree of phase a code, uniform within 0.04 degree on both sides of code 8 (the first cut read 0.25 and 0.53 degree), and a phase range of -6.2 to +5.2 degrees. The step is larger than the planned 0.6 degree because a code step moves a whole unit (1% of a pair) from one pair to the other. The gain trim reads 0.122 dB a code. It still moves the phase: 0.76 degree at gain code 15 and none at code 0, so the Q mixer's drain steering loads its quad differently when segments are steered to it. The trim search, which runs phase, gain and phase again, must take this up.
+
+Extracted runs did not finish
+-----------------------------
+
+With the extracted lo core (about 900 transistors once the fingers are split, 450 resistor segments and 6,500 capacitors) a 75 ns mixdown had not finished after 20 minutes, while the schematic takes about a minute. ngspice used its Sparse 1.3 solver. Every deck now sets the klu option, and the same run takes about 2.5 minutes. On the schematic both solvers give the same figures to the printed digits.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names the failing case, its severity, the fix taken and the test or run that covers it. Findings R1 to R3 came from a second review of the plan and were checked against the built circuit where a simulation could show them. The lo driver rank between the combiner and the mixers was added after both reviews (see the design notes) and has not been reviewed.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names the failing case, its severity, the fix taken and the test or run that covers it. Findings R1 to R3 came from a second review of the plan and were checked against the built circuit where a simulation could show them. DR10 to DR14 came from the review of the plan's revision after the first cut. The lo chain as built after that revision (limiting, two driver ranks, cascoded combiner cells) departs from the reviewed plan, so it was given with the requirements alone to one more reviewer, whose findings are LC1 to LC8. Figures are from schematic runs unless the row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -65,10 +65,80 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R2
      - In the gain cells x^2 + y^2 is not constant, so at 1.4 Vov a 3.5% third harmonic reaches the mixer tails and shifts I by about 1.6 degrees.
      - medium
-     - In the first cut the combiner inputs are about 40 mV and the driver inputs about 90 mV, far below 1.4 Vov. A whole-macro mixdown run at the typical corner shows 0.08 to 0.13% third harmonic at the four lo inputs of the mixers, and 0.03 degree between the 2.4 GHz tail phase taken from the full waveforms and the one taken from the 1.2 GHz phasors alone. The case returns if the combiner or the drivers are driven into soft limiting.
-     - the harmonic check on the mixdown run above (a record, outside CI).
+     - In the first cut the lo stayed linear (0.08 to 0.13% third harmonic at the mixer tail gates). The limiter brought the case back by design: the tail gates now carry 10 to 12% third harmonic at typical. It cancels between I and Q while the four limiter inputs are equal in amplitude (LC5).
+     - the crossing record, in which the phase error at code 8 stays within 2 degrees at every crossing.
    * - R3
      - Signed phase and gain errors pass rows that have only an upper limit, and a worst case picked by signed value is wrong.
      - high
      - Every reported phase error, gain error and model difference is a magnitude, the phase wrapped to +-180 degrees first. Worst cases are picked by magnitude. Signed values are kept for the trim search under their own names.
      - tcltest cases for the wrap, the magnitude and the worst of +0.5 and -4 in both orders.
+   * - DR10
+     - With identical source networks a single-input cell gives g or 2g and a sum cell 1.41 g, so the Q tails see 3 dB more lo than the I tails and I and Q convert 6 dB apart.
+     - high
+     - The four combiner cells share one pair of coupled nodes (C and S, 400 fF each). P0 and P90 are scw cells whose x pair (16.2 um) takes the signal and whose y pair (7.8 um) sits on vcm, with the total width, tail and load of the sum cells. The widths were set by simulation rather than by the 1.41 to 0.59 ratio, because the segments and the fixed unit count in each pair.
+     - mixdown at typical, gain error 0.02 dB at code 8; the core row of signoff/lo_core.toml, amplitude spread of the four core outputs.
+   * - DR11
+     - A gain control that moves the driver's output level reaches the ac-coupled tail gates and fights an amplitude loop.
+     - high
+     - Not applicable: the lo amplitude is held by limiting, with no loop. The regulation trial (C1) kept the driver's load current constant with a signal pair and a dummy pair and was stable (4.9% overshoot at typical), but it was not adopted.
+     - C1 trial runs.
+   * - DR12
+     - The sensed rise of the tail current is a small difference of two large currents, so sense-pair mismatch moves the held tail current by decibels.
+     - high
+     - Not applicable to the limiting chain, which senses nothing. In the regulation trial the sense pair and its twin (4.8 um2 a group) gave 32% sigma of the held rise, so the loop would rail at 3 sigma.
+     - C1 trial estimate; the mismatch record for conversion gain and gain error of the built chain.
+   * - DR13
+     - A loop that holds K V^2 moves V as K^-1/2, so the lo allocation fails over temperature and the conversion-gain budget does not close.
+     - medium
+     - The chain holds V instead, so the 2.4 GHz tail current follows K. Over the crossings it spans 35 to 95 uA (8.6 dB against the 1.5 dB budget) and conversion gain spans -13.6 to -22.3 dB against -17.1 dB at typical, 5.3 dB below at ff, 1.08 V, 85 C against the 4 dB budget. Both budgets are unmet. The locked -24 dB row holds at every corner and crossing.
+     - conversion_gain at every corner; the crossing record with the tails bench.
+   * - DR14
+     - The phase-after-trim budget had no margin, and the first cut drifted 1.4 degrees at tt between 1.20 V, 27 C and 1.32 V, 85 C.
+     - medium
+     - Drift allocated 0.2 degree. The sum cells' supply-dependent lag was removed (design notes), but the crossing record still shows drifts against 1.20 V, 27 C of up to 0.67 degree at tt, 1.49 degrees at ss (1.32 V, -20 C) and 0.50 degree at ff, unmet. The trimmed rows that must hold a code found at 1.20 V and 27 C are not built yet.
+     - the crossing record (drift column); trimmed_phase, pending.
+   * - C1
+     - Change 1 of the revision: the lo amplitude at the mixer tails must not follow mobility and the resistor corner. Regulation and limiting were each tried at the fast crossing (ff, 1.08 V, 85 C) and at slow.
+     - high
+     - Limiting was chosen. Regulation (driver cells steered between a signal and a dummy pair by a loop on the sensed tail rise, 0.38 mA more) read -45.3 dB at the fast crossing and -25.8 dB at slow (-29.1 dB at typical, 8.31 mA), because the driver rank reached only 53 mV of lo at the fast crossing at full gain, the dc rise differed from the 2.4 GHz tail current by 2.2 dB between corners, and the sense pair's mismatch was 32% sigma. Limiting, first as one limiter rank after the existing driver, read -28.3 dB at the fast crossing and -15.0 dB at slow (-18.4 dB at typical, 9.04 mA). With the gain moved ahead of the limiter at no extra current (design notes) it reads -22.3 dB at the fast crossing, -14.2 dB at slow and -17.1 dB at typical, at 8.41 mA.
+     - mixdown at the three corners; the crossing record.
+   * - LC1
+     - A limited lo gives a tail current K A^2/2 that falls 4.5 dB with mobility from -20 C to 85 C, and the rppd corner moves A by another 1.6 dB, so the tail-current budget cannot close and the fast crossing lands 5 dB below typical.
+     - high
+     - Confirmed by simulation (DR13 row). The proposed fix, a limiter tail current taken from a replica of the mixer tail's overdrive over a matched rppd so that K A^2 and R cancel, is not built.
+     - the crossing record; conversion_gain.
+   * - LC2
+     - The fixed 7.8-unit offset of the sum cells is a width ratio, while the lag it cancels moves with gm, R and C, so a code found at 1.20 V and 27 C drifts by up to 1 to 1.5 degrees.
+     - high
+     - Confirmed: the crossing record shows drifts of up to 1.49 degrees. The proposed fix, giving the single-phase cells the same drain structure as the sum cells so that no offset is needed, was not tried, because the cause of the lag is not known (design notes).
+     - the crossing record (drift column).
+   * - LC3
+     - A unit of 0.24/0.45 um against a 12/0.25 um pair moves P45 by about 0.3 degree, not 0.6, so the trim step and range do not match the plan.
+     - medium
+     - With every segment behind a switch scaled to its current, the steps record at typical reads 0.76 degree a code (0.77 below code 8, 0.74 above), a range of -6.2 to +5.2 degrees from code 8, and a gain step of 0.122 dB (-1.07 to +0.76 dB). The range covers the plan's, but half a step is 0.38 degree against the 0.3 degree allocation. The gain trim moves the phase by 0.76 degree at gain code 15, far above the 0.03 degree a step goal of DR4.
+     - make steps.
+   * - LC4
+     - At ss, 1.08 V, -20 C with wcs passives the combiner outputs sit at 0.64 V, and drain switches with their gates at vdd leave little swing before they enter triode, so the sum cells' phase depends on amplitude and supply.
+     - medium
+     - Not changed. The crossing with the largest drift is ss at 1.32 V and -20 C (1.49 degrees), where the combiner amplitude is largest, which fits this case. Lower combiner loads with the gain moved into the driver are the proposed fix.
+     - the crossing record.
+   * - LC5
+     - The single-phase and sum cells do not give equal amplitudes from their widths alone, and each phase code moves the amplitude of P45, so a partly limited cell turns the difference into phase.
+     - medium
+     - The scw widths were set by simulation: the four core outputs are within 0.03 dB at typical. The effect of the phase code is in the steps record.
+     - the core row (amplitude spread); make steps.
+   * - LC6
+     - The 0.5 pF combiner nodes on 40 kohm (21 ns) and the driver and limiter nodes (8 ns) delay wake-up towards the 150 ns budget.
+     - medium
+     - Confirmed (215 ns at slow). The combiner bias resistors are 10 kohm and the driver and limiter ones 20 kohm. Wake-up reads 130 ns at typical, 140 ns at slow and 105 ns at fast on the schematic.
+     - wakeup at every corner.
+   * - LC7
+     - The limited lo's third harmonic is in antiphase with its main term, so the 2.4 GHz tail current is 1.9 to 2.6 dB lower than A^2/2 suggests, and a 4.8 GHz tail term adds a response near 4.8 GHz.
+     - low
+     - None. The loss is inside the measured conversion gain.
+     - mixdown.
+   * - LC8
+     - A footer on each tail that the reference diode lacks cuts every tail current by about 11% for each 10 mV of footer drop.
+     - low
+     - Already in the design: both reference-side devices of the bias block sit on footers at the cell tails' density (design notes of the first cut).
+     - supply_current; the tails bench.

@@ -3,7 +3,7 @@ export PDK_ROOT
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all check test signoff pending clean
+.PHONY: all check test signoff pending typical clean
 
 all: rtl
 
@@ -14,11 +14,16 @@ test:
 	tclsh tests/all.tcl
 
 # every configuration, whole
-signoff: rtl
+signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the whole macro at typical: conversion, phase and gain at code 8, then supply current
+typical: rtl
+	signoff sim signoff/ondquad.toml mixdown --corner typical --out build/typical/mixdown
+	signoff sim signoff/ondquad.toml supply --corner typical --out build/typical/supply
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -267,10 +267,11 @@ proc channel {taps tracks top reach} {
         }
         hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $rows $net]
     }
-    return $rows
+    return [dict filter $rows script {net y} {dict exists $spans $net}]
 }
 
-# Source-coupled cell. Each input device is split in halves on the diagonals
+# Source-coupled cell. The lower channel takes its tracks in reverse, so the
+# drains of both rows lie on the tracks next to them. Each input device is split in halves on the diagonals
 # of two rows (A B C D over D C B A), so the four share one centroid, and each
 # load is two parallel rppd fingers in the order A B B A. Nets that leave the
 # cell or join the two channels run on metal4 columns at the left.
@@ -290,7 +291,7 @@ proc draw_pair_cell {cell spec} {
     set top [dict get $spec top]
     set bottom [dict get $spec bottom]
     set upper [dict get $spec upper]
-    set lower [dict get $spec lower]
+    set lower [lreverse [dict get $spec lower]]
 
     # rows and channels
     lassign [device_row $top $x0 0 down] top_taps top_right
@@ -389,6 +390,13 @@ proc draw_pair_cell {cell spec} {
     via via2 [dict get $reach vss] $low_tap 0.5
     via via3 [dict get $reach vss] $low_tap 0.5
     set ::pin_edge [expr {min($low_tap - 1.0, $load_lower - 1.0)}]
+    set tied {}
+    if {[dict exists $spec tied]} {
+        set ::pin_edge [expr {$::pin_edge - 1.8}]
+        foreach net [dict get $spec tied] offset {0.6 1.2} {
+            dict set tied $net [expr {$::pin_edge + $offset}]
+        }
+    }
     set starts [dict create cs $low_strap vbn $bar_y en $en_y vss $tap_y]
     set joint [expr {$tap_y + 1.2}]
     if {[lsearch $columns vdd] >= 0} {
@@ -412,7 +420,11 @@ proc draw_pair_cell {cell spec} {
                 default {via via3 $x [dict get $starts $net]}
             }
         }
-        if {[lsearch $ports $net] >= 0} {
+        if {[dict exists $tied $net]} {
+            lappend ys [dict get $tied $net]
+            via via4 $x [dict get $tied $net]
+            vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        } elseif {[lsearch $ports $net] >= 0} {
             drop $net $x [tcl::mathfunc::max {*}$ys]
         } else {
             vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
@@ -432,13 +444,23 @@ proc draw_pair_cell {cell spec} {
     drop op [expr {[lindex $xs 0] + 0.75}] $load_low
     via via3 [expr {[lindex $xs 1] + 0.75}] $load_lower
     drop on [expr {[lindex $xs 1] + 0.75}] $load_lower
+
+    # drains that are the outputs meet the load drops on metal5 near the edge
+    foreach net {op on} k {0 1} {
+        if {[dict exists $tied $net]} {
+            set x [expr {[lindex $xs $k] + 0.75}]
+            set y [dict get $tied $net]
+            via via4 $x $y
+            hwire metal5 [dict get $reach $net] $x $y
+        }
+    }
     finish
 }
 
 # the four input halves of a cross-quad in one row, sized by pair
-proc quad_row {x_pair y_pair order} {
-    set nets [list M1 [list xp dxp $x_pair] M2 [list xn dxn $x_pair] \
-        M3 [list yp dyp $y_pair] M4 [list yn dyn $y_pair]]
+proc quad_row {x_pair y_pair order {prefix d}} {
+    set nets [list M1 [list xp ${prefix}xp $x_pair] M2 [list xn ${prefix}xn $x_pair] \
+        M3 [list yp ${prefix}yp $y_pair] M4 [list yn ${prefix}yn $y_pair]]
     set row {}
     foreach name $order {
         lassign [dict get $nets [string range $name 0 1]] gate drain key
@@ -452,14 +474,38 @@ proc quad_row {x_pair y_pair order} {
     return $row
 }
 
+# the two input halves of a pair in one row; each drain is an output
+proc pair_row {key order} {
+    set nets {M1 {xp on} M2 {xn op}}
+    set row {}
+    foreach name $order {
+        lassign [dict get $nets [string range $name 0 1]] gate drain
+        set strips {}
+        for {set k 0} {$k <= [dict get [size $key] nf]} {incr k} {
+            lappend strips [expr {$k % 2 ? $drain : "cs"}]
+        }
+        lappend row $name $key $gate $strips
+    }
+    return $row
+}
+
+# strips of a multi-finger switch, source and drain in turn
+proc alternate {source drain key} {
+    set strips {}
+    for {set k 0} {$k <= [dict get [size $key] nf]} {incr k} {
+        lappend strips [expr {$k % 2 ? $drain : $source}]
+    }
+    return $strips
+}
+
 # A gate node of an AC-coupled stage: its coupling cap (top plate "in", bottom
 # plate "node"), an optional shunt to ground (top "node", bottom "vss") below it,
-# and its rppd bias to vcm in four series segments beside them. Top plates leave
-# on TopMetal1 and drop through TopVia1 beside the plates, since no via may land
-# on a plate.
-proc draw_divider {cell series shunt} {
+# and its rppd bias to vcm folded into an even number of series segments beside
+# them. Top plates leave on TopMetal1 and drop through TopVia1 beside the plates,
+# since no via may land on a plate.
+proc draw_divider {cell series shunt length segments} {
     set bias [size bias]
-    set segment [expr {[dict get $bias l] / 4.0}]
+    set segment [expr {$length / double($segments)}]
     set head [expr {$segment / 2.0 + 0.24}]
     set widest [expr {max($series, $shunt eq "" ? 0 : $shunt)}]
     set side [expr {$widest / 2.0 + 1.8}]
@@ -501,24 +547,25 @@ proc draw_divider {cell series shunt} {
     # bias, node to vcm through the segments in a meander
     set low [expr {$bottom + 0.2}]
     set centre [expr {$low + $head}]
+    set high [expr {$centre + $head}]
     set xs {}
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < $segments} {incr k} {
         set x [expr {$side + 1.6 + 1.2 * $k}]
         lappend xs $x
         place rppd R$k $x $centre [list w [dict get $bias w] l $segment bar 0 guard 0]
-        foreach y [list [expr {$centre + $head}] $low] {
+        foreach y [list $high $low] {
             rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
         }
+        if {$k > 0} {
+            hwire metal2 [lindex $xs $k-1] $x [expr {$k % 2 ? $high : $low}]
+        }
     }
-    hwire metal2 [lindex $xs 0] [lindex $xs 1] [expr {$centre + $head}]
-    hwire metal2 [lindex $xs 1] [lindex $xs 2] $low
-    hwire metal2 [lindex $xs 2] [lindex $xs 3] [expr {$centre + $head}]
     via via2 [lindex $xs 0] $low 0.5
     via via3 [lindex $xs 0] $low 0.5
     hwire metal4 $side [lindex $xs 0] $low
-    via via2 [lindex $xs 3] $low 0.5
-    via via3 [lindex $xs 3] $low 0.5
-    drop vcm [lindex $xs 3] $low
+    via via2 [lindex $xs end] $low 0.5
+    via via3 [lindex $xs end] $low 0.5
+    drop vcm [lindex $xs end] $low
     finish
 }
 
@@ -721,7 +768,8 @@ proc draw_level {cell table} {
         }
     }
 
-    # tracks; matched nets get a dead end on their own track up to the longest
+    # tracks; matched nets get a dead end on their own track up to the longest,
+    # toward the left, where it stays inside the level
     set ends {}
     dict for {channel tracks} $span {
         dict for {net xs} $tracks {
@@ -734,18 +782,33 @@ proc draw_level {cell table} {
             dict set ends [list $channel $net] [list $low $high]
         }
     }
+    set groups {}
     if {[dict exists $table matched]} {
+        set groups [dict get $table matched]
+    }
+    foreach group $groups {
         set longest 0
-        foreach net [dict get $table matched] {
+        foreach net $group {
             set longest [expr {max($longest, [dict get $::wire($cell) $net])}]
         }
-        foreach net [dict get $table matched] {
+        foreach net $group {
             set key [list [lindex [dict get $nets $net] 0] $net]
             lassign [dict get $ends $key] low high
             set extra [expr {$longest - [dict get $::wire($cell) $net]}]
-            dict set ends $key [list $low [expr {$high + $extra}]]
+            dict set ends $key [list [expr {$low - $extra}] $high]
             count $net $extra
             puts [format "%s: %s drawn %.1f um, %.1f um of it a dead end" $cell $net $longest $extra]
+        }
+    }
+    # The stubs come from the extracted wiring of the lines drawn to one
+    # length, since the cells and crossings load the four phases unequally.
+    # They need new values after any change of the routes.
+    if {[dict exists $table stubs]} {
+        dict for {net extra} [dict get $table stubs] {
+            set key [list [lindex [dict get $nets $net] 0] $net]
+            lassign [dict get $ends $key] low high
+            dict set ends $key [list [expr {$low - $extra}] $high]
+            count $net $extra
         }
     }
     dict for {key end} $ends {
@@ -756,55 +819,87 @@ proc draw_level {cell table} {
     finish
 }
 
-# device sizes, one entry a device kind; caps as {series shunt} in um
+# device sizes, one entry a device kind; caps as {series shunt bias segments},
+# with the series and shunt sides and the bias length in um
 set sizes {
-    sc_input      {w 2.0 l 0.2 nf 2}
-    sc_tail       {w 4.0 l 0.5 nf 8}
-    sc_footer     {w 4.0 l 0.13 nf 4}
-    sc_load       {w 0.5 l 7.4}
-    sct_x_input   {w 6.0 l 0.25 nf 1}
-    sct_y_input   {w 6.0 l 0.25 nf 1}
-    sct_dummy     {w 6.0 l 0.25 nf 1}
-    sct_unit      {w 0.24 l 0.45 nf 1}
-    sct_seg0      {w 0.24 l 0.45 nf 1}
-    sct_seg1      {w 0.48 l 0.45 nf 1}
-    sct_seg2      {w 0.96 l 0.45 nf 1}
-    sct_seg3      {w 1.92 l 0.45 nf 1}
-    sct_switch    {w 0.3 l 0.13 nf 1}
-    bias          {w 0.5 l 76}
-    doubler_sum   {4.8 5.8}
-    doubler_gain  {4.25 5.5}
-    doubler_pair  {9 {}}
-    combiner_pair {11.5 {}}
-    combiner_gain {9.7 6.2}
-    driver_pair   {10 {}}
+    sc_input         {w 2.0 l 0.2 nf 2}
+    sc_tail          {w 4.0 l 0.5 nf 8}
+    sc_footer        {w 4.0 l 0.13 nf 4}
+    sc_load          {w 0.5 l 7.4}
+    sch_tail         {w 4.0 l 0.5 nf 4}
+    sch_footer       {w 4.0 l 0.13 nf 2}
+    sch_load         {w 0.5 l 15}
+    sct_x_input      {w 6.0 l 0.25 nf 1}
+    sct_y_input      {w 6.0 l 0.25 nf 1}
+    sct_x_switch     {w 3.0 l 0.13 nf 9}
+    sct_y_switch     {w 3.0 l 0.13 nf 9}
+    sct_unit         {w 1.88 l 0.45 nf 1}
+    sct_unit_switch  {w 2.35 l 0.13 nf 1}
+    scw_x_input      {w 8.1 l 0.25 nf 1}
+    scw_y_input      {w 3.9 l 0.25 nf 1}
+    scw_x_switch     {w 2.43 l 0.13 nf 15}
+    scw_y_switch     {w 3.51 l 0.13 nf 5}
+    scw_unit         {w 0.24 l 0.45 nf 1}
+    scw_unit_switch  {w 0.3 l 0.13 nf 1}
+    dummy            {w 6.0 l 0.25 nf 1}
+    segment0         {w 0.24 l 0.45 nf 1}
+    segment1         {w 0.48 l 0.45 nf 1}
+    segment2         {w 0.96 l 0.45 nf 1}
+    segment3         {w 1.92 l 0.45 nf 1}
+    switch0          {w 0.3 l 0.13 nf 1}
+    switch1          {w 0.6 l 0.13 nf 1}
+    switch2          {w 1.2 l 0.13 nf 1}
+    switch3          {w 2.4 l 0.13 nf 1}
+    amp_input        {w 2.0 l 0.2 nf 4}
+    lim_input        {w 2.0 l 0.13 nf 6}
+    lim_load         {w 0.5 l 6}
+    bias             {w 0.5}
+    doubler_sum      {4.8 3.75 76 8}
+    doubler_gain     {4.25 2.9 76 8}
+    doubler_pair     {9 {} 76 8}
+    combiner_pair    {16 {} 19 2}
+    driver_pair      {10 {} 38 4}
 }
 
 # port order of the drawn cells, as in their subcircuits
 set ports(sc) {xp xn yp yn dxp dxn dyp dyn op on vbn en vdd vss}
+set ports(sch) $ports(sc)
 set ports(sct) {xp xn yp yn dxp dxn dyp dyn op on vbn en b0 b1 b2 b3 b0b b1b b2b b3b vdd vss}
+set ports(scw) $ports(sct)
+set ports(amp) {xp xn op on vbn en vdd vss}
+set ports(lim) $ports(amp)
 set ports(divider_sum) {in node vss vcm}
 set ports(divider_gain) {in node vss vcm}
 set ports(coupling_pair) {in node vcm}
 set ports(coupling_comb) {in node vcm}
-set ports(divider_comb) {in node vss vcm}
 set ports(coupling_drive) {in node vcm}
 set ports(doubler) {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
 set ports(combiner) {ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
 set ports(driver) {p0p p0n p45p p45n p90p p90n p135p p135n l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en vdd vss}
+set ports(limiter) $ports(driver)
 set ports(lo_core) {cp cn sp sn l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
 
 # Source-coupled cells. The drain and gate tracks and columns stand one slot
 # apart, because a differential pair on neighbouring tracks sees their
 # coupling doubled.
-proc sc_spec {} {
+proc sc_spec {kind} {
     set channel {dxp - dyp - dxn - dyn - cs - xp - xn - yp - yn}
     return [dict create \
         top [quad_row sc_input sc_input {M1a M2a M3a M4a}] \
         bottom [quad_row sc_input sc_input {M4b M3b M2b M1b}] \
         upper $channel lower $channel \
-        tail sc_tail footer sc_footer load sc_load \
+        tail ${kind}_tail footer ${kind}_footer load ${kind}_load \
         columns {vss vbn en cs dxp - dyp - dxn - dyn - xp - xn - yp - yn}]
+}
+
+# driver and limiter cells: one pair, crossed over the two rows
+proc pair_spec {input tail footer load} {
+    set channel {op - on - cs - xp - xn}
+    return [dict create \
+        top [pair_row $input {M1a M2a}] bottom [pair_row $input {M2b M1b}] \
+        upper $channel lower $channel \
+        tail $tail footer $footer load $load \
+        columns {vss vbn en cs op - on - xp - xn} tied {op on}]
 }
 
 # A trim segment on one input: bit k moves 2^k units between the x and y
@@ -818,30 +913,39 @@ proc trim_group {input drain pair} {
         } else {
             lassign [list b$k b${k}b] steer spill
         }
-        lappend devices S$input$k sct_seg$k $input [list cs $node]
-        lappend devices Wa$input$k sct_switch $steer [list $node $drain]
-        lappend devices Wb$input$k sct_switch $spill [list $node vdd]
+        lappend devices S$input$k segment$k $input [list cs $node]
+        lappend devices Wa$input$k switch$k $steer [list $node $drain]
+        lappend devices Wb$input$k switch$k $spill [list $node vdd]
     }
     return $devices
 }
 
-# The combiner cell: the same quad with shorted dummies at both ends of each
-# row, so the four cells of the 2 x 2 group see the same neighbours.
-proc sct_spec {} {
+# The combiner cells: the quad behind its always-on switches, with shorted
+# dummies at both ends of each row, so the four cells of the 2 x 2 group see
+# the same neighbours. Each row holds one x and one y switch, which keeps the
+# rows of scw, whose pairs differ, about equally long.
+proc combiner_spec {kind} {
     set bits {vdd b0 b1 b2 b3 b0b b1b b2b b3b}
-    set mains {dxp - dyp - dxn - dyn - cs - xp - xn - yp - yn -}
-    set dummy {sct_dummy vss {vss vss}}
-    set top [list DMa {*}$dummy {*}[quad_row sct_x_input sct_y_input {M1a M2a M3a M4a}] DMb {*}$dummy]
-    lappend top MF1 sct_unit xp {cs dxp} {*}[trim_group xp dxp x] {*}[trim_group yp dyp y]
-    set bottom [list DMc {*}$dummy {*}[quad_row sct_x_input sct_y_input {M4b M3b M2b M1b}] DMd {*}$dummy]
-    lappend bottom MF2 sct_unit xn {cs dxn} {*}[trim_group xn dxn x] {*}[trim_group yn dyn y]
+    set mains {dxp - dyp - dxn - dyn - kdxp - kdyp - kdxn - kdyn - cs - xp - xn - yp - yn -}
+    set dummy {dummy vss {vss vss}}
+    set top [list DMa {*}$dummy {*}[quad_row ${kind}_x_input ${kind}_y_input {M1a M2a M3a M4a} kd] DMb {*}$dummy]
+    lappend top K1 ${kind}_x_switch vdd [alternate kdxp dxp ${kind}_x_switch]
+    lappend top K3 ${kind}_y_switch vdd [alternate kdyp dyp ${kind}_y_switch]
+    lappend top MF1 ${kind}_unit xp {cs fdxp} KF1 ${kind}_unit_switch vdd {fdxp dxp}
+    lappend top {*}[trim_group xp dxp x] {*}[trim_group yp dyp y]
+    set bottom [list DMc {*}$dummy {*}[quad_row ${kind}_x_input ${kind}_y_input {M4b M3b M2b M1b} kd] DMd {*}$dummy]
+    lappend bottom K2 ${kind}_x_switch vdd [alternate kdxn dxn ${kind}_x_switch]
+    lappend bottom K4 ${kind}_y_switch vdd [alternate kdyn dyn ${kind}_y_switch]
+    lappend bottom MF2 ${kind}_unit xn {cs fdxn} KF2 ${kind}_unit_switch vdd {fdxn dxn}
+    lappend bottom {*}[trim_group xn dxn x] {*}[trim_group yn dyn y]
     return [dict create \
         top $top bottom $bottom \
-        upper [list {*}$mains {*}$bits {sxp0 sxp1 sxp2 sxp3 syp0 syp1 syp2 syp3} vss] \
-        lower [list {*}$mains {*}$bits {sxn0 sxn1 sxn2 sxn3 syn0 syn1 syn2 syn3} vss] \
+        upper [list {*}$mains fdxp {*}$bits {sxp0 sxp1 sxp2 sxp3 syp0 syp1 syp2 syp3} vss] \
+        lower [list {*}$mains fdxn {*}$bits {sxn0 sxn1 sxn2 sxn3 syn0 syn1 syn2 syn3} vss] \
         tail sc_tail footer sc_footer load sc_load \
-        columns {vss vbn en cs dxp - dyp - dxn - dyn - xp - xn - yp - yn vdd b0 b1 b2 b3 b0b b1b b2b b3b}]
+        columns {vss vbn en cs dxp - dyp - dxn - dyn - kdxp - kdyp - kdxn - kdyn - xp - xn - yp - yn vdd b0 b1 b2 b3 b0b b1b b2b b3b}]
 }
+
 # doubler: first rank, squarers, dividers, couplings and bias, as in its
 # subcircuit; the sum and difference paths above, the gain paths below
 set doubler {
@@ -852,16 +956,20 @@ set doubler {
                 port cn {}
                 port sp {}
                 port sn {}
+                port ocp {}
+                port ocn {}
+                port osp {}
+                port osn {}
                 divider_sum S1 {cp asxp vss vcm}
                 divider_sum S2 {cn asxn vss vcm}
-                sc Xsum {asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss}
+                sch Xsum {asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss}
                 divider_sum S3 {sp asyp vss vcm}
                 divider_sum S4 {sn asyn vss vcm}
                 coupling_pair Q5 {a1p qsxp vcm}
                 coupling_pair Q6 {a1n qsxn vcm}
                 divider_sum D1 {cp adxp vss vcm}
                 divider_sum D2 {cn adxn vss vcm}
-                sc Xdif {adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss}
+                sch Xdif {adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss}
                 divider_sum D3 {sn adyp vss vcm}
                 divider_sum D4 {sp adyn vss vcm}
                 coupling_pair Q7 {d1p qsyp vcm}
@@ -882,19 +990,21 @@ set doubler {
                 port cn {}
                 port sp {}
                 port sn {}
+                port ocp {}
+                port ocn {}
+                port osp {}
+                port osn {}
                 divider_gain G1 {cp agcp vss vcm}
                 divider_gain G2 {cn agcn vss vcm}
-                sc Xgc {agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss}
+                sch Xgc {agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss}
                 coupling_pair Q1 {c1p qcxp vcm}
                 coupling_pair Q2 {c1n qcxn vcm}
                 divider_gain G3 {sp agsp vss vcm}
                 divider_gain G4 {sn agsn vss vcm}
-                sc Xgs {agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss}
+                sch Xgs {agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss}
                 coupling_pair Q3 {s1p qcyp vcm}
                 coupling_pair Q4 {s1n qcyn vcm}
                 sc Xsqc {qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss}
-                port ocp {}
-                port ocn {}
             }
             tracks {
                 cp - cn - sp - sn - vcm
@@ -908,9 +1018,9 @@ set doubler {
 }
 
 # Combiner: the I cells (P0, P90) on one diagonal of the 2 x 2 group and the
-# Q cells (P45, P135) on the other. Each I cell has its divider in its own row
-# and each Q cell takes one coupled pair from either row, so I and Q see the
-# same wiring. The untrimmed cells hold code 8.
+# Q cells (P45, P135) on the other. The C and S coupled nodes are shared by all
+# four cells, and the I cells hold their quiet pair on vcm. The untrimmed cells
+# hold code 8.
 set combiner {
     rows {
         {
@@ -921,16 +1031,14 @@ set combiner {
                 port osn {}
                 coupling_comb K1 {ocp kcp vcm}
                 coupling_comb K2 {ocn kcn vcm}
-                divider_comb G1 {ocp g0p vss vcm}
-                divider_comb G2 {ocn g0n vss vcm}
                 align - {}
                 joint - {kcp kcn ksp ksn vcm vbn en vdd vss}
-                sct Xp0 {g0p g0n g0p g0n p0n p0p p0n p0p p0p p0n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+                scw Xp0 {kcp kcn vcm vcm p0n p0p p0n p0p p0p p0n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
                 sct Xp45 {kcp kcn ksp ksn p45n p45p p45n p45p p45p p45n vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
             }
             tracks {
                 ocp - ocn - vcm
-                kcp - kcn - g0p - g0n - ksp - ksn
+                kcp - kcn - ksp - ksn -
                 p0p - - p0n - - p45p - - p45n - vbn en
                 ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
             }
@@ -943,104 +1051,109 @@ set combiner {
                 port osn {}
                 coupling_comb K3 {osp ksp vcm}
                 coupling_comb K4 {osn ksn vcm}
-                divider_comb G3 {osp g90p vss vcm}
-                divider_comb G4 {osn g90n vss vcm}
                 align - {}
                 joint - {kcp kcn ksp ksn vcm vbn en vdd vss}
                 sct Xp135 {ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
-                sct Xp90 {g90p g90n g90p g90n p90n p90p p90n p90p p90p p90n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+                scw Xp90 {ksp ksn vcm vcm p90n p90p p90n p90p p90p p90n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
             }
             tracks {
                 osp - osn - vcm
-                ksp - ksn - g90p - g90n - kcp - kcn
+                ksp - ksn - kcp - kcn -
                 p135p - - p135n - - p90p - - p90n - vbn en vdd vss
             }
         }
     }
 }
 
-# driver rank: four gain cells, both pairs of each on one phase
-set driver {
+# Driver and limiter: one row a phase, each stage beside its coupling caps, so
+# a phase never leaves its own row. The input columns stand at the left edge,
+# next to the combiner. The driver stacks the phases from the bottom in the
+# order of their length inside the combiner, and the limiter in reverse, which
+# brings each set of four lines close to one length before any dead end.
+proc lanes {stages order} {
+    set inputs {}
+    foreach phase {0 45 90 135} {
+        lappend inputs port p${phase}p {} port p${phase}n {}
+    }
+    set rows {}
+    foreach phase $order {
+        set children $inputs
+        set tracks [list p${phase}p - p${phase}n - vcm]
+        set from p$phase
+        set k 0
+        foreach {kind name node to} $stages {
+            incr k
+            foreach side {p n} {
+                lappend children coupling_drive C$k$side$phase [list $from$side $node$phase$side vcm]
+            }
+            lappend children $kind $name$phase [list ${node}${phase}p ${node}${phase}n ${to}${phase}p ${to}${phase}n vbn en vdd vss]
+            lappend tracks ${node}${phase}p - ${node}${phase}n - ${to}${phase}p - ${to}${phase}n -
+            set from $to$phase
+        }
+        lappend tracks vbn en vdd vss
+        lappend rows [dict create children $children tracks $tracks]
+    }
+    return [dict create rows $rows]
+}
+
+# lo core: the doubler above, then the combiner, driver and limiter side by
+# side; each set of four phase lines is drawn to one length, cells included,
+# and then given a stub in um
+set lo_core {
+    matched {
+        {p0p p0n p45p p45n p90p p90n p135p p135n}
+        {d0p d0n d45p d45n d90p d90n d135p d135n}
+        {l0p l0n l45p l45n l90p l90n l135p l135n}
+    }
+    stubs {
+        p0p 39.5 p0n 58.4 p45p 0 p45n 27.3 p90p 0 p90n 74.1 p135p 20 p135n 144.9
+        d0p 103.4 d0n 22.7 d45p 0 d45n 61 d90p 1.7 d90n 5.7 d135p 21.6 d135n 64.8
+        l0p 34.8 l0n 4.9 l45p 39.4 l45n 15.8 l90p 54.7 l90n 21.2 l135p 16.6 l135n 20.1
+    }
     rows {
         {
             children {
-                port p0p {}
-                port p0n {}
-                port p45p {}
-                port p45n {}
-                port p90p {}
-                port p90n {}
-                port p135p {}
-                port p135n {}
-                coupling_drive C1 {p0p k0p vcm}
-                coupling_drive C2 {p0n k0n vcm}
-                sc Xd0 {k0p k0n k0p k0n l0n l0p l0n l0p l0p l0n vbn en vdd vss}
-                coupling_drive C3 {p45p k45p vcm}
-                coupling_drive C4 {p45n k45n vcm}
-                sc Xd45 {k45p k45n k45p k45n l45n l45p l45n l45p l45p l45n vbn en vdd vss}
+                joint - {ocp ocn osp osn}
+                port cp {}
+                port cn {}
+                port sp {}
+                port sn {}
+                doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
             }
             tracks {
-                p0p - p0n - p45p - p45n - vcm
-                k0p - k0n - k45p - k45n - vbn en
-                l0p - l0n - l45p - l45n - vdd vss
+                cp - cn - sp - sn - ocp - ocn - osp - osn -
+                vcm vbn en vdd vss
             }
         }
         {
             children {
-                port p0p {}
-                port p0n {}
-                port p45p {}
-                port p45n {}
-                port p90p {}
-                port p90n {}
-                port p135p {}
-                port p135n {}
-                coupling_drive C5 {p90p k90p vcm}
-                coupling_drive C6 {p90n k90n vcm}
-                sc Xd90 {k90p k90n k90p k90n l90n l90p l90n l90p l90p l90n vbn en vdd vss}
-                port l90p {}
-                port l90n {}
-                coupling_drive C7 {p135p k135p vcm}
-                coupling_drive C8 {p135n k135n vcm}
-                sc Xd135 {k135p k135n k135p k135n l135n l135p l135n l135p l135p l135n vbn en vdd vss}
-                port l135p {}
-                port l135n {}
+                joint - {ocp ocn osp osn}
+                port cp {}
+                port cn {}
+                port sp {}
+                port sn {}
+                combiner Xcmb {
+                    ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n
+                    vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
+                }
+                driver Xdrv {
+                    p0p p0n p45p p45n p90p p90n p135p p135n
+                    d0p d0n d45p d45n d90p d90n d135p d135n vcm vbn en vdd vss
+                }
+                limiter Xlim {
+                    d0p d0n d45p d45n d90p d90n d135p d135n
+                    l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en vdd vss
+                }
             }
             tracks {
-                p90p - p90n - p135p - p135n - vcm
-                k90p - k90n - k135p - k135n - vbn en
-                l90p - l90n - l135p - l135n - vdd vss
+                ocp - ocn - osp - osn -
+                p0p - p0n - p45p - p45n - p90p - p90n - p135p - p135n -
+                d0p - d0n - d45p - d45n - d90p - d90n - d135p - d135n -
+                l0p - l0n - l45p - l45n - l90p - l90n - l135p - l135n -
+                vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
             }
         }
     }
-}
-
-# lo core; the eight combiner outputs are drawn to one length, cells included
-set lo_core {
-    matched {p0p p0n p45p p45n p90p p90n p135p p135n}
-    rows {{
-        children {
-            port cp {}
-            port cn {}
-            port sp {}
-            port sn {}
-            doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
-            combiner Xcmb {
-                ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n
-                vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
-            }
-            driver Xdrv {
-                p0p p0n p45p p45n p90p p90n p135p p135n
-                l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en vdd vss
-            }
-        }
-        tracks {
-            cp - cn - sp - sn - ocp - ocn - osp - osn -
-            p0p - - p0n - - p45p - - p45n - - p90p - - p90n - - p135p - - p135n -
-            l0p - l0n - l45p - l45n - l90p - l90n - l135p - l135n -
-            vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
-        }
-    }}
 }
 
 proc write_cell {cell} {
@@ -1049,19 +1162,30 @@ proc write_cell {cell} {
 }
 
 if {[catch {
-    draw_pair_cell sc [sc_spec]
-    write_cell sc
-    unlabel sc
-    draw_pair_cell sct [sct_spec]
-    write_cell sct
-    unlabel sct
+    foreach kind {sc sch} {
+        draw_pair_cell $kind [sc_spec $kind]
+        write_cell $kind
+        unlabel $kind
+    }
+    foreach kind {sct scw} {
+        draw_pair_cell $kind [combiner_spec $kind]
+        write_cell $kind
+        unlabel $kind
+    }
+    draw_pair_cell amp [pair_spec amp_input sch_tail sch_footer sch_load]
+    write_cell amp
+    unlabel amp
+    draw_pair_cell lim [pair_spec lim_input sch_tail sch_footer lim_load]
+    write_cell lim
+    unlabel lim
     draw_divider divider_sum {*}[size doubler_sum]
     draw_divider divider_gain {*}[size doubler_gain]
     draw_divider coupling_pair {*}[size doubler_pair]
     draw_divider coupling_comb {*}[size combiner_pair]
-    draw_divider divider_comb {*}[size combiner_gain]
     draw_divider coupling_drive {*}[size driver_pair]
-    foreach level {doubler combiner driver} {
+    set driver [lanes {amp Xd k e amp Xe j l} {90 135 45 0}]
+    set limiter [lanes {lim Xl k l} {0 45 135 90}]
+    foreach level {doubler combiner driver limiter} {
         draw_level $level [set $level]
         write_cell $level
         unlabel $level

@@ -1,11 +1,11 @@
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR = build/layout
-LAYOUT_CELLS = sc sct doubler combiner driver lo_core
+LAYOUT_CELLS = sc sch sct scw amp lim doubler combiner driver limiter lo_core
 LAYOUT_SCHEMATICS = $(patsubst %,$(LAYOUT_DIR)/schematic/%.sp,$(LAYOUT_CELLS))
 
 # GDS of the lo core and its cells, and the schematics that LVS reads
 .PHONY: layout layout-image
-layout: $(LAYOUT_DIR)/gds.stamp $(LAYOUT_SCHEMATICS)
+layout: $(LAYOUT_DIR)/gds.stamp $(LAYOUT_SCHEMATICS) $(LAYOUT_DIR)/schematic/whole/lo_core.sp
 
 $(LAYOUT_DIR)/gds.stamp: layout/lo_core.tcl layout/extblock.py
 	@mkdir -p $(LAYOUT_DIR)
@@ -20,6 +20,11 @@ $(LAYOUT_DIR)/gds.stamp: layout/lo_core.tcl layout/extblock.py
 $(LAYOUT_DIR)/schematic/%.sp: cir/%.sp
 	@mkdir -p $(@D)
 	grep -v -w cparasitic $< > $@
+
+# the whole core with its children, for the configurations that simulate it as one cell
+$(LAYOUT_DIR)/schematic/whole/lo_core.sp: $(LAYOUT_SCHEMATICS)
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 layout-image: doc/img/lo_core_layout.png
 

@@ -61,13 +61,14 @@ The phase error is (phi_Q - phi_I) - 90 degrees, wrapped to +-180, and the gain 
 
 | Path | Contents |
 |---|---|
-| cir/ | one subcircuit a file: ppf, sc (the matched source-coupled cell), sct (the combiner cell with phase-trim segments), doubler, combiner, driver, lo_core, mixer, bias, ondquad, and the d_cosim wrapper of the register |
+| cir/ | one subcircuit a file: ppf, sc (the matched source-coupled cell) and sch (its half-current twin), sct and scw (the sum and single-phase combiner cells with phase-trim segments), amp and lim (the driver and limiter cells), doubler, combiner, driver, limiter, lo_core, mixer, bias, ondquad, and the d_cosim wrapper of the register |
 | rtl/ | trim_reg.sv |
 | benches/ | ngspice decks: mixdown, supply, powerdown, wakeup, and the margins, tails and steps records |
 | tcl/ | raw file reader, sine fit, I/Q, tail-current and trim-step figures, used as bench post-processing, and the record tables |
 | tests/ | tcltest suite of the measurement code, with its inputs in tests/cases |
 | tools/, mk/ | register synthesis and its SPICE netlist, make rules |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic Tcl script that draws the lo core, its GDS fix-up and the picture of the layout |
+| signoff/ | the configurations of the macro and of the drawn lo core, the locked limits and the pending list |
 | records/ | configurations of the crossing and mismatch records, which CI does not run |
 | doc/ | design review and design notes |
 

@@ -3,6 +3,7 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] rawfile.tcl]
 source [file join [file dirname [file normalize [info script]]] sinefit.tcl]
 source [file join [file dirname [file normalize [info script]]] iq.tcl]
+source [file join [file dirname [file normalize [info script]]] command.tcl]
 package provide ondquad::core 1.0
 
 namespace eval core {
@@ -13,11 +14,7 @@ namespace eval core {
 proc core::figures {raw fLo t0 t1} {
     variable names
     set frequency [expr {2 * $fLo}]
-    set periods [expr {$frequency * ($t1 - $t0)}]
-    if {abs($periods - round($periods)) > 1e-6 * $periods || round($periods) < 1} {
-        error "core: window \[$t0, $t1\] is not a whole number of periods of\
-            [format %.6g $frequency] Hz"
-    }
+    command::wholePeriods core $frequency $t0 $t1
     set time [rawfile::vector $raw time]
     foreach name $names {
         set fit [sinefit::fit $time [rawfile::vector $raw $name] $frequency $t0 $t1]
@@ -60,28 +57,10 @@ proc core::figures {raw fLo t0 t1} {
 }
 
 proc core::main {argv} {
-    set usage "usage: core.tcl FILE --f-lo HZ --t0 S --t1 S"
-    if {[llength $argv] != 7} {
-        error $usage
-    }
-    set options [lassign $argv path]
-    foreach {option value} $options {
-        if {$option ni {--f-lo --t0 --t1}} {
-            error "unknown option '$option'\n$usage"
-        }
-        if {![string is double -strict $value]} {
-            error "option $option needs a number, got '$value'"
-        }
-        dict set given $option $value
-    }
     variable names
+    lassign [command::options $argv {--f-lo --t0 --t1} "usage: core.tcl FILE --f-lo HZ --t0 S --t1 S"] path given
     set raw [rawfile::read $path -vars $names]
-    set figures [figures $raw [dict get $given --f-lo] [dict get $given --t0] [dict get $given --t1]]
-    set lines {}
-    dict for {name value} $figures {
-        lappend lines "$name = [format %.6g $value]"
-    }
-    join $lines \n
+    command::lines [figures $raw [dict get $given --f-lo] [dict get $given --t0] [dict get $given --t1]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

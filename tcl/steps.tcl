@@ -1,6 +1,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] iq.tcl]
+source [file join [file dirname [file normalize [info script]]] command.tcl]
 package provide ondquad::steps 1.0
 
 namespace eval steps {
@@ -47,38 +48,15 @@ proc steps::main {argv} {
     variable codes
     set usage "usage: steps.tcl FILE --f-lo HZ --f-if HZ --window S --code8 S --phase0 S --phase15 S --gain0 S --gain15 S"
     set keys [concat {--f-lo --f-if --window} [lmap code $codes {string cat "--" $code}]]
-    if {[llength $argv] != 2 * [llength $keys] + 1} {
-        error $usage
-    }
-    set options [lassign $argv path]
-    set given [dict create]
-    foreach {option value} $options {
-        if {$option ni $keys} {
-            error "unknown option '$option'\n$usage"
-        }
-        if {![string is double -strict $value]} {
-            error "option $option needs a number, got '$value'"
-        }
-        dict set given $option $value
-    }
-    foreach option $keys {
-        if {![dict exists $given $option]} {
-            error "missing $option\n$usage"
-        }
-    }
+    lassign [command::options $argv $keys $usage] path given
 
     set raw [rawfile::read $path -vars {bb_ip bb_in bb_qp bb_qn rf_p rf_n}]
     set starts [dict create]
     foreach code $codes {
         dict set starts $code [dict get $given --$code]
     }
-    set figures [figures $raw [dict get $given --f-lo] [dict get $given --f-if] \
+    command::lines [figures $raw [dict get $given --f-lo] [dict get $given --f-if] \
         [dict get $given --window] $starts]
-    set lines {}
-    dict for {name value} $figures {
-        lappend lines "$name = [format %.6g $value]"
-    }
-    join $lines \n
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] rawfile.tcl]
 source [file join [file dirname [file normalize [info script]]] sinefit.tcl]
+source [file join [file dirname [file normalize [info script]]] command.tcl]
 package provide ondquad::tails 1.0
 
 namespace eval tails {
@@ -12,11 +13,7 @@ namespace eval tails {
 proc tails::figures {raw fLo t0 t1} {
     variable names
     set frequency [expr {4 * $fLo}]
-    set periods [expr {$frequency * ($t1 - $t0)}]
-    if {abs($periods - round($periods)) > 1e-6 * $periods || round($periods) < 1} {
-        error "tails: window \[$t0, $t1\] is not a whole number of periods of\
-            [format %.6g $frequency] Hz"
-    }
+    command::wholePeriods tails $frequency $t0 $t1
     set time [rawfile::vector $raw time]
     set figures [dict create]
     set amplitudes {}
@@ -43,33 +40,10 @@ proc tails::figures {raw fLo t0 t1} {
 }
 
 proc tails::main {argv} {
-    set usage "usage: tails.tcl FILE --f-lo HZ --t0 S --t1 S"
-    if {[llength $argv] != 7} {
-        error $usage
-    }
-    set options [lassign $argv path]
-    foreach {option value} $options {
-        if {$option ni {--f-lo --t0 --t1}} {
-            error "unknown option '$option'\n$usage"
-        }
-        if {![string is double -strict $value]} {
-            error "option $option needs a number, got '$value'"
-        }
-        dict set given $option $value
-    }
-    foreach option {--f-lo --t0 --t1} {
-        if {![dict exists $given $option]} {
-            error "missing $option\n$usage"
-        }
-    }
     variable names
+    lassign [command::options $argv {--f-lo --t0 --t1} "usage: tails.tcl FILE --f-lo HZ --t0 S --t1 S"] path given
     set raw [rawfile::read $path -vars $names]
-    set figures [figures $raw [dict get $given --f-lo] [dict get $given --t0] [dict get $given --t1]]
-    set lines {}
-    dict for {name value} $figures {
-        lappend lines "$name = [format %.6g $value]"
-    }
-    join $lines \n
+    command::lines [figures $raw [dict get $given --f-lo] [dict get $given --t0] [dict get $given --t1]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -46,7 +46,7 @@ The baseband amplitude took 200 ns to appear. The gate common-mode and quad-gate
 Conversion gain collapses at the fast corner
 --------------------------------------------
 
-With the reference current fixed, every rank's gain goes as R/Vov and the squarer's as (a/Vov)^2, so the lo swing and the mixer's modulation fall together at ff, 85 C and 1.32 V. Conversion gain is -13.8 dB at slow, -23.5 dB at typical and -37.5 dB at fast, a spread of 23.7 dB against the 5 dB budget. The sideband rejection holds (26.2 to 28.6 dB). The fix that the plan names is a constant-gm reference on rppd for the tails, which makes gm times R a ratio of resistors and brings a start-up row. It is not built yet, and the row stands in signoff/pending.
+With the reference current fixed, every rank's gain goes as R/Vov and the squarer's as (a/Vov)^2, so the lo swing and the mixer's modulation fall together at ff, 85 C and 1.32 V. Conversion gain is -13.8 dB at slow, -23.5 dB at typical and -37.5 dB at fast, a spread of 23.7 dB against the 5 dB budget. The sideband rejection holds (26.2 to 28.6 dB). The plan named a constant-gm reference on rppd for the tails as the fix. The revision chose to fix the lo amplitude at the mixer tails instead, by limiting (below), and the row is now met at every corner on the schematic.
 
 Phase trim narrower and less uniform than planned
 -------------------------------------------------
@@ -66,7 +66,7 @@ The first limiting trial put a limiter rank of four 0.2 mA cells after the drive
 Limiter did not limit at the fast crossing
 ------------------------------------------
 
-At ff, 1.08 V and 85 C the squarers gave 75 mV and the limiter saw 135 mV, too little to switch, so conversion gain fell to -28.3 dB against -18.4 dB at typical. More gain ahead of the limiter came from three changes at no extra current: the doubler's first rank runs at half current with twice the load (its gain rises at 600 MHz, where the 4 kohm pole costs nothing), its inputs take half the filter output instead of 0.35, and the driver is two ranks of 0.2 mA cells with 4 kohm loads in place of one rank of 0.4 mA cells. The limiter input is wider (24 um) and its loads 1.6 kohm. The fast crossing now reads -22.3 dB and typical -17.1 dB. The limiter still does not switch fully at that crossing, so it sits 5.3 dB below typical against the 4 dB budget.
+At ff, 1.08 V and 85 C the squarers gave 75 mV and the limiter saw 135 mV, too little to switch, so conversion gain fell to -28.3 dB against -18.4 dB at typical. More gain ahead of the limiter came from three changes at no extra current: the doubler's first rank runs at half current with twice the load (its gain rises at 600 MHz, where the 4 kohm pole costs nothing), its inputs take half the filter output instead of 0.35, and the driver is two ranks of 0.2 mA cells with 4 kohm loads in place of one rank of 0.4 mA cells. The limiter input is wider (24 um) and its loads 1.6 kohm. The fast crossing now reads -22.5 dB and typical -17.1 dB. The limiter still does not switch fully at that crossing, so it sits 5.4 dB below typical against the 4 dB budget.
 
 Sum cells moved a degree with the supply
 ----------------------------------------
@@ -86,7 +86,7 @@ With the driver's second rank, the limiter and the shared 400 fF combiner coupli
 Tail current follows mobility
 -----------------------------
 
-Limiting holds the lo amplitude at the tail gates, but a square-law tail turns it into a 2.4 GHz current of K A^2/2, and K falls with temperature. Over the crossings the 2.4 GHz tail current spans 35 to 95 uA, 8.6 dB against the 1.5 dB budget, and the conversion gain spans -13.6 to -22.3 dB. A limiter whose tail current follows the mixer tail's overdrive, so that K A^2 stays a ratio, would remove most of this. It is not built.
+Limiting holds the lo amplitude at the tail gates, but a square-law tail turns it into a 2.4 GHz current of K A^2/2, and K falls with temperature. Over the crossings the 2.4 GHz tail current spans 34.5 to 95.2 uA, 8.8 dB against the 1.5 dB budget, and the conversion gain spans -13.6 to -22.5 dB. A limiter whose tail current follows the mixer tail's overdrive, so that K A^2 stays a ratio, would remove most of this. It is not built.
 
 Trim steps after the cascodes
 -----------------------------

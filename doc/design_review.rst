@@ -90,17 +90,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - DR13
      - A loop that holds K V^2 moves V as K^-1/2, so the lo allocation fails over temperature and the conversion-gain budget does not close.
      - medium
-     - The chain holds V instead, so the 2.4 GHz tail current follows K. Over the crossings it spans 35 to 95 uA (8.6 dB against the 1.5 dB budget) and conversion gain spans -13.6 to -22.3 dB against -17.1 dB at typical, 5.3 dB below at ff, 1.08 V, 85 C against the 4 dB budget. Both budgets are unmet. The locked -24 dB row holds at every corner and crossing.
+     - The chain holds V instead, so the 2.4 GHz tail current follows K. Over the crossings it spans 34.5 to 95.2 uA (8.8 dB against the 1.5 dB budget) and conversion gain spans -13.6 to -22.5 dB against -17.1 dB at typical, 5.4 dB below at ff, 1.08 V, 85 C against the 4 dB budget. Both budgets are unmet. The locked -24 dB row holds at every corner and crossing.
      - conversion_gain at every corner; the crossing record with the tails bench.
    * - DR14
      - The phase-after-trim budget had no margin, and the first cut drifted 1.4 degrees at tt between 1.20 V, 27 C and 1.32 V, 85 C.
      - medium
-     - Drift allocated 0.2 degree. The sum cells' supply-dependent lag was removed (design notes), but the crossing record still shows drifts against 1.20 V, 27 C of up to 0.67 degree at tt, 1.49 degrees at ss (1.32 V, -20 C) and 0.50 degree at ff, unmet. The trimmed rows that must hold a code found at 1.20 V and 27 C are not built yet.
+     - Drift allocated 0.2 degree. The sum cells' supply-dependent lag was removed (design notes), but the crossing record still shows drifts against 1.20 V, 27 C of up to 0.65 degree at tt, 1.41 degrees at ss (1.32 V, -20 C) and 0.44 degree at ff, unmet. The trimmed rows that must hold a code found at 1.20 V and 27 C are not built yet.
      - the crossing record (drift column); trimmed_phase, pending.
    * - C1
      - Change 1 of the revision: the lo amplitude at the mixer tails must not follow mobility and the resistor corner. Regulation and limiting were each tried at the fast crossing (ff, 1.08 V, 85 C) and at slow.
      - high
-     - Limiting was chosen. Regulation (driver cells steered between a signal and a dummy pair by a loop on the sensed tail rise, 0.38 mA more) read -45.3 dB at the fast crossing and -25.8 dB at slow (-29.1 dB at typical, 8.31 mA), because the driver rank reached only 53 mV of lo at the fast crossing at full gain, the dc rise differed from the 2.4 GHz tail current by 2.2 dB between corners, and the sense pair's mismatch was 32% sigma. Limiting, first as one limiter rank after the existing driver, read -28.3 dB at the fast crossing and -15.0 dB at slow (-18.4 dB at typical, 9.04 mA). With the gain moved ahead of the limiter at no extra current (design notes) it reads -22.3 dB at the fast crossing, -14.2 dB at slow and -17.1 dB at typical, at 8.41 mA.
+     - Limiting was chosen. Regulation (driver cells steered between a signal and a dummy pair by a loop on the sensed tail rise, 0.38 mA more) read -45.3 dB at the fast crossing and -25.8 dB at slow (-29.1 dB at typical, 8.31 mA), because the driver rank reached only 53 mV of lo at the fast crossing at full gain, the dc rise differed from the 2.4 GHz tail current by 2.2 dB between corners, and the sense pair's mismatch was 32% sigma. Limiting, first as one limiter rank after the existing driver, read -28.3 dB at the fast crossing and -15.0 dB at slow (-18.4 dB at typical, 9.04 mA). With the gain moved ahead of the limiter at no extra current (design notes) it reads -22.5 dB at the fast crossing, -14.2 dB at slow and -17.1 dB at typical, at 8.41 mA.
      - mixdown at the three corners; the crossing record.
    * - LC1
      - A limited lo gives a tail current K A^2/2 that falls 4.5 dB with mobility from -20 C to 85 C, and the rppd corner moves A by another 1.6 dB, so the tail-current budget cannot close and the fast crossing lands 5 dB below typical.
@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - LC2
      - The fixed 7.8-unit offset of the sum cells is a width ratio, while the lag it cancels moves with gm, R and C, so a code found at 1.20 V and 27 C drifts by up to 1 to 1.5 degrees.
      - high
-     - Confirmed: the crossing record shows drifts of up to 1.49 degrees. The proposed fix, giving the single-phase cells the same drain structure as the sum cells so that no offset is needed, was not tried, because the cause of the lag is not known (design notes).
+     - Confirmed: the crossing record shows drifts of up to 1.41 degrees. The proposed fix, giving the single-phase cells the same drain structure as the sum cells so that no offset is needed, was not tried, because the cause of the lag is not known (design notes).
      - the crossing record (drift column).
    * - LC3
      - A unit of 0.24/0.45 um against a 12/0.25 um pair moves P45 by about 0.3 degree, not 0.6, so the trim step and range do not match the plan.
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - LC4
      - At ss, 1.08 V, -20 C with wcs passives the combiner outputs sit at 0.64 V, and drain switches with their gates at vdd leave little swing before they enter triode, so the sum cells' phase depends on amplitude and supply.
      - medium
-     - Not changed. The crossing with the largest drift is ss at 1.32 V and -20 C (1.49 degrees), where the combiner amplitude is largest, which fits this case. Lower combiner loads with the gain moved into the driver are the proposed fix.
+     - Not changed. The crossing with the largest drift is ss at 1.32 V and -20 C (1.41 degrees), where the combiner amplitude is largest, which fits this case. Lower combiner loads with the gain moved into the driver are the proposed fix.
      - the crossing record.
    * - LC5
      - The single-phase and sum cells do not give equal amplitudes from their widths alone, and each phase code moves the amplitude of P45, so a partly limited cell turns the difference into phase.

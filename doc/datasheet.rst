@@ -126,6 +126,6 @@ Layout
 
 .. image:: img/lo_core_layout.png
 
-The lo core (doubler, combiner, driver and limiter) is 576 by 358 um, drawn by layout/lo_core.tcl from the kit's device generators, with cross-quad inputs, the four combiner cells in a 2 x 2 common-centroid group and interdigitated loads. It passes the kit's DRC and matches its schematic in LVS. Its extracted netlist carries 80 to 180 fF of wiring on the squarer and combiner nets, against 5 to 15 fF in the design, and at typical the core's outputs fall to about 10 mV, so the figures above stay on the schematic until the core is redrawn with short signal nets.
+The lo core (doubler, combiner, driver and limiter) is 586 by 372 um, drawn by layout/lo_core.tcl from the kit's device generators, with cross-quad inputs, the four combiner cells in a 2 x 2 common-centroid group and interdigitated loads. It passes the kit's DRC and matches its schematic in LVS. Its extracted netlist carries 50 to 150 fF of wiring on the squarer and combiner nets, against 5 to 15 fF in the design, and at typical the core's outputs fall to about 27 mV (core bench, extracted), so the figures above stay on the schematic until the core is redrawn with short signal nets.
 
 The plots are generated through ``make datasheet`` and ``make layout-image``.

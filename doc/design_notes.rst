@@ -97,3 +97,8 @@ Extracted runs did not finish
 -----------------------------
 
 With the extracted lo core (about 900 transistors once the fingers are split, 450 resistor segments and 6,500 capacitors) a 75 ns mixdown had not finished after 20 minutes, while the schematic takes about a minute. ngspice used its Sparse 1.3 solver. Every deck now sets the klu option, and the same run takes about 2.5 minutes. On the schematic both solvers give the same figures to the printed digits.
+
+Extracted core lost the lo
+--------------------------
+
+The first drawing of the revised core passed DRC and LVS, but its extracted netlist gave -74 dB of conversion gain at typical. The routes ran in long channels under each row of cells, so the squarer gates carried about 83 fF, the squarer outputs 141 to 184 fF and the combiner outputs 107 fF, against 5 to 15 fF in the design, and the squarer, whose output goes as the square of its input, fell from 144 mV to 12 mV. The doubler was redrawn with each squarer between its couplings and each first-rank cell beside them, and the combiner folded over the doubler so that C and S meet its caps directly: the squarer gates dropped to 15 fF, the squarer outputs to 50 fF and the core outputs rose from 10 to 27 mV. That is still far short of the schematic's 310 mV, because the sct and scw cells put about 32 fF on each input and 33 fF on each drain through trim segment rows 100 um long, and three cells hang on each shared node. Until those cells are redrawn, the macro's benches simulate the schematic of the core.

@@ -77,17 +77,28 @@ proc unlabel {cell} {
     erase labels
 }
 
-# a drawn cell with its origin at (x, y); returns its pins by port name
-proc child {cell name x y} {
+# a drawn cell with its origin at (x, y), flipped by "sideways" (left to
+# right) or "upsidedown"; returns its pins by port name
+proc child {cell name x y {flip {}}} {
     lassign $::bbox($cell) x1 y1 x2 y2
     box values [um [expr {$x + $x1}]] [um [expr {$y + $y1}]] [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
     getcell $cell
     identify $name
+    if {$flip ne ""} {
+        select cell $name
+        $flip
+        move to [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
+    }
     select clear
     set placed {}
     dict for {port positions} [dict get $::pins $cell] {
         foreach position $positions {
             lassign $position px py
+            if {$flip eq "sideways"} {
+                set px [expr {$x1 + $x2 - $px}]
+            } elseif {$flip eq "upsidedown"} {
+                set py [expr {$y1 + $y2 - $py}]
+            }
             dict lappend placed $port [list [expr {$x + $px}] [expr {$y + $py}]]
         }
     }
@@ -511,13 +522,13 @@ proc draw_divider {cell series shunt length segments} {
     set side [expr {$widest / 2.0 + 1.8}]
     if {$shunt eq ""} {
         set node_y -1.0
-        set bottom [expr {-$series / 2.0 - 1.6}]
+        set bottom [expr {-$series / 2.0 - 1.4 - 2.0 * $head}]
     } else {
         set drop [expr {$series / 2.0 + $shunt / 2.0 + 2.0}]
         set node_y [expr {-$drop - 1.0}]
         set bottom [expr {-$drop - $shunt / 2.0 - 1.6}]
+        set bottom [expr {min($bottom, $series / 2.0 + 0.6 - 2.0 * $head - 1.0)}]
     }
-    set bottom [expr {min($bottom, $series / 2.0 + 0.6 - 2.0 * $head - 1.0)}]
     begin $cell [expr {$bottom - 1.0}]
     place cap_cmim C1 0 0 [list w $series l $series]
 
@@ -544,13 +555,18 @@ proc draw_divider {cell series shunt length segments} {
         drop vss 0 $ground_y
     }
 
-    # bias, node to vcm through the segments in a meander
+    # bias, node to vcm through the segments in a meander, beside the
+    # divider or under a lone coupling cap
     set low [expr {$bottom + 0.2}]
     set centre [expr {$low + $head}]
     set high [expr {$centre + $head}]
     set xs {}
     for {set k 0} {$k < $segments} {incr k} {
-        set x [expr {$side + 1.6 + 1.2 * $k}]
+        if {$shunt eq ""} {
+            set x [expr {$side - 1.2 * ($k + 1)}]
+        } else {
+            set x [expr {$side + 1.6 + 1.2 * $k}]
+        }
         lappend xs $x
         place rppd R$k $x $centre [list w [dict get $bias w] l $segment bar 0 guard 0]
         foreach y [list $high $low] {
@@ -603,6 +619,8 @@ proc widths {row} {
             port {set x [expr {$x + 1.2}]}
             joint {set x [expr {$x + 0.6 * [llength $nets] + 0.6}]}
             align {lappend marks $x}
+            flush {}
+            gap {set x [expr {$x + $nets}]}
             default {
                 lassign $::bbox($kind) x1 y1 x2 y2
                 set x [expr {$x + $x2 - $x1 + 1.8}]
@@ -612,19 +630,51 @@ proc widths {row} {
     return $marks
 }
 
+# width of the children from an entry up to the next align mark
+proc stretch {children from} {
+    set x 0
+    foreach {kind name nets} [lrange $children $from end] {
+        switch $kind {
+            port {set x [expr {$x + 1.2}]}
+            joint {set x [expr {$x + 0.6 * [llength $nets] + 0.6}]}
+            align {return $x}
+            flush {}
+            gap {set x [expr {$x + $nets}]}
+            default {
+                lassign $::bbox($kind) x1 y1 x2 y2
+                set x [expr {$x + $x2 - $x1 + 1.8}]
+            }
+        }
+    }
+    return $x
+}
+
 # A level: rows of children 1.8 um apart (TopMetal1 spacing is 1.64 um), each
 # with a channel of metal5 tracks below it that the child pins reach on metal4.
 # Past the last child, one metal4 column a net joins its tracks and, for a port,
 # leaves through the lower edge. In a row, "port NET" and "joint {NETS}" put
 # such columns in place, at the same x in every row from the net's first track
-# down; "align" starts the next child at one x in every row, and "-" leaves a
-# track empty between two signal tracks.
+# down; "align" starts the next child at one x in every row, "flush" moves the
+# children up to the next mark right against it, "gap - WIDTH" leaves WIDTH um
+# free, and "-" leaves a track empty
+# between two signal tracks. Children named in "mirrored" are flipped left to
+# right; those named in "inverted" are flipped upside down and reach the
+# channel above their row. Ports in "labelled" are named on their track
+# instead of leaving through the lower edge.
 proc draw_level {cell table} {
     begin $cell 0
     set ::wire($cell) {}
     set pitch 0.6
     set rows [dict get $table rows]
     set ports $::ports($cell)
+    set mirrored {}
+    set inverted {}
+    set labelled {}
+    foreach key {mirrored inverted labelled} {
+        if {[dict exists $table $key]} {
+            set $key [dict get $table $key]
+        }
+    }
 
     # alignment marks over all rows
     set marks {}
@@ -658,7 +708,9 @@ proc draw_level {cell table} {
         }
         set x 0
         set k 0
+        set index 0
         foreach {kind name nets} [dict get $row children] {
+            incr index 3
             switch $kind {
                 port - joint {
                     if {$kind eq "port"} {
@@ -679,12 +731,26 @@ proc draw_level {cell table} {
                     set x [lindex $marks $k]
                     incr k
                 }
+                flush {
+                    set x [expr {max($x, [lindex $marks $k] - [stretch [dict get $row children] $index])}]
+                }
+                gap {
+                    set x [expr {$x + $nets}]
+                }
                 default {
                     lassign $::bbox($kind) x1 y1 x2 y2
-                    set pins [child $kind $name [expr {$x - $x1}] [expr {$y - $::edge($kind)}]]
+                    set flip {}
+                    set reach $channel
+                    if {[lsearch $mirrored $name] >= 0} {
+                        set flip sideways
+                    } elseif {[lsearch $inverted $name] >= 0} {
+                        set flip upsidedown
+                        set reach [expr {$channel - 1}]
+                    }
+                    set pins [child $kind $name [expr {$x - $x1}] [expr {$y - $::edge($kind)}] $flip]
                     foreach port $::ports($kind) net $nets {
                         foreach position [dict get $pins $port] {
-                            lappend taps $channel $net {*}$position
+                            lappend taps $reach $net {*}$position
                         }
                         if {[info exists ::wire($kind)] && [dict exists $::wire($kind) $port]} {
                             count $net [dict get $::wire($kind) $port]
@@ -753,7 +819,12 @@ proc draw_level {cell table} {
             extend span $channel $net $column
         }
         set high [tcl::mathfunc::max {*}$ys]
-        if {$port} {
+        if {$port && [lsearch $labelled $net] >= 0} {
+            box values [um [expr {$column - 0.1}]] [um [expr {$high - 0.1}]] [um [expr {$column + 0.1}]] [um [expr {$high + 0.1}]]
+            via via4 $column $high 0.5
+            label $net FreeSans 0.2 0 0 0 c metal4
+            port make
+        } elseif {$port} {
             drop $net $column $high
             count $net [expr {$high - $::pin_edge}]
         } else {
@@ -814,6 +885,10 @@ proc draw_level {cell table} {
     dict for {key end} $ends {
         lassign $key channel net
         lassign $end low high
+        if {$high - $low < 0.2} {
+            set low [expr {$low - 0.1}]
+            set high [expr {$high + 0.1}]
+        }
         hwire metal5 $low $high [dict get $track $channel $net]
     }
     finish
@@ -947,8 +1022,13 @@ proc combiner_spec {kind} {
 }
 
 # doubler: first rank, squarers, dividers, couplings and bias, as in its
-# subcircuit; the sum and difference paths above, the gain paths below
+# subcircuit; the sum and difference paths above, the gain paths below. Each
+# squarer stands between its four couplings, each first-rank cell beside its
+# two, and the outputs leave next to the squarers. The x and y dividers of the
+# sum and difference cells take the outer and inner places in turn, so both
+# pairs see about the same wiring.
 set doubler {
+    mirrored {Q7 Q8 Xdif D1 D2 D3 D4 Q3 Q4 Xgs G3 G4}
     rows {
         {
             children {
@@ -956,32 +1036,31 @@ set doubler {
                 port cn {}
                 port sp {}
                 port sn {}
+                divider_sum S1 {cp asxp vss vcm}
+                divider_sum S3 {sp asyp vss vcm}
+                divider_sum S4 {sn asyn vss vcm}
+                divider_sum S2 {cn asxn vss vcm}
+                sch Xsum {asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss}
+                coupling_pair Q5 {a1p qsxp vcm}
+                coupling_pair Q6 {a1n qsxn vcm}
+                align - {}
                 port ocp {}
                 port ocn {}
                 port osp {}
                 port osn {}
-                divider_sum S1 {cp asxp vss vcm}
-                divider_sum S2 {cn asxn vss vcm}
-                sch Xsum {asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss}
-                divider_sum S3 {sp asyp vss vcm}
-                divider_sum S4 {sn asyn vss vcm}
-                coupling_pair Q5 {a1p qsxp vcm}
-                coupling_pair Q6 {a1n qsxn vcm}
-                divider_sum D1 {cp adxp vss vcm}
-                divider_sum D2 {cn adxn vss vcm}
-                sch Xdif {adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss}
-                divider_sum D3 {sn adyp vss vcm}
-                divider_sum D4 {sp adyn vss vcm}
+                sc Xsqs {qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn en vdd vss}
                 coupling_pair Q7 {d1p qsyp vcm}
                 coupling_pair Q8 {d1n qsyn vcm}
-                sc Xsqs {qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn en vdd vss}
+                sch Xdif {adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss}
+                divider_sum D1 {cp adxp vss vcm}
+                divider_sum D3 {sn adyp vss vcm}
+                divider_sum D4 {sp adyn vss vcm}
+                divider_sum D2 {cn adxn vss vcm}
             }
             tracks {
-                cp - cn - sp - sn - vcm
-                asxp asxn asyp asyn adxp adxn adyp adyn vbn
-                a1p - a1n d1p - d1n en
-                qsxp qsxn qsyp qsyn vdd
-                osp - osn vss
+                qsxp - qsxn - qsyp - qsyn - a1p - a1n - d1p - d1n - osp - osn -
+                asxp - asxn - asyp - asyn - adxp - adxn - adyp - adyn -
+                cp - cn - sp - sn - vcm vbn en vdd vss
             }
         }
         {
@@ -990,28 +1069,27 @@ set doubler {
                 port cn {}
                 port sp {}
                 port sn {}
-                port ocp {}
-                port ocn {}
-                port osp {}
-                port osn {}
+                flush - {}
                 divider_gain G1 {cp agcp vss vcm}
                 divider_gain G2 {cn agcn vss vcm}
                 sch Xgc {agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss}
                 coupling_pair Q1 {c1p qcxp vcm}
                 coupling_pair Q2 {c1n qcxn vcm}
-                divider_gain G3 {sp agsp vss vcm}
-                divider_gain G4 {sn agsn vss vcm}
-                sch Xgs {agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss}
+                align - {}
+                port ocp {}
+                port ocn {}
+                port osp {}
+                port osn {}
+                sc Xsqc {qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss}
                 coupling_pair Q3 {s1p qcyp vcm}
                 coupling_pair Q4 {s1n qcyn vcm}
-                sc Xsqc {qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss}
+                sch Xgs {agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss}
+                divider_gain G3 {sp agsp vss vcm}
+                divider_gain G4 {sn agsn vss vcm}
             }
             tracks {
-                cp - cn - sp - sn - vcm
-                agcp agcn agsp agsn vbn
-                c1p - c1n s1p - s1n en
-                qcxp qcxn qcyp qcyn vdd
-                ocp - ocn vss
+                qcxp - qcxn - qcyp - qcyn - c1p - c1n - s1p - s1n - ocp - ocn -
+                agcp - agcn - agsp - agsn - cp - cn - sp - sn - vcm vbn en vdd vss
             }
         }
     }
@@ -1020,11 +1098,15 @@ set doubler {
 # Combiner: the I cells (P0, P90) on one diagonal of the 2 x 2 group and the
 # Q cells (P45, P135) on the other. The C and S coupled nodes are shared by all
 # four cells, and the I cells hold their quiet pair on vcm. The untrimmed cells
-# hold code 8.
+# hold code 8. The left cells are mirrored, so the inputs of all four face the
+# coupling caps between them.
 set combiner {
+    mirrored {Xp0 Xp135}
     rows {
         {
             children {
+                scw Xp0 {kcp kcn vcm vcm p0n p0p p0n p0p p0p p0n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+                align - {}
                 port ocp {}
                 port ocn {}
                 port osp {}
@@ -1032,19 +1114,19 @@ set combiner {
                 coupling_comb K1 {ocp kcp vcm}
                 coupling_comb K2 {ocn kcn vcm}
                 align - {}
-                joint - {kcp kcn ksp ksn vcm vbn en vdd vss}
-                scw Xp0 {kcp kcn vcm vcm p0n p0p p0n p0p p0p p0n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+                joint - {kcp vcm kcn vbn ksp en ksn vdd vss}
                 sct Xp45 {kcp kcn ksp ksn p45n p45p p45n p45p p45p p45n vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
             }
             tracks {
-                ocp - ocn - vcm
-                kcp - kcn - ksp - ksn -
-                p0p - - p0n - - p45p - - p45n - vbn en
+                ocp - - ocn - - kcp - - kcn - - ksp - - ksn - -
+                p0p - - p0n - - p45p - - p45n - vcm vbn en
                 ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
             }
         }
         {
             children {
+                sct Xp135 {ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+                align - {}
                 port ocp {}
                 port ocn {}
                 port osp {}
@@ -1052,14 +1134,12 @@ set combiner {
                 coupling_comb K3 {osp ksp vcm}
                 coupling_comb K4 {osn ksn vcm}
                 align - {}
-                joint - {kcp kcn ksp ksn vcm vbn en vdd vss}
-                sct Xp135 {ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+                joint - {kcp vcm kcn vbn ksp en ksn vdd vss}
                 scw Xp90 {ksp ksn vcm vcm p90n p90p p90n p90p p90p p90n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
             }
             tracks {
-                osp - osn - vcm
-                ksp - ksn - kcp - kcn -
-                p135p - - p135n - - p90p - - p90n - vbn en vdd vss
+                osp - - osn - - ksp - - ksn - - kcp - - kcn - -
+                p135p - - p135n - - p90p - - p90n - vcm vbn en vdd vss
             }
         }
     }
@@ -1096,42 +1176,26 @@ proc lanes {stages order} {
     return [dict create rows $rows]
 }
 
-# lo core: the doubler above, then the combiner, driver and limiter side by
-# side; each set of four phase lines is drawn to one length, cells included,
-# and then given a stub in um
+# lo core: the combiner, driver and limiter side by side above, and the
+# doubler upside down below, so the two meet on one channel, the combiner's C
+# and S inputs right over the doubler's outputs; the outputs are named on their
+# tracks, and each phase line gets a stub in um that evens out the extracted loads
 set lo_core {
-    matched {
-        {p0p p0n p45p p45n p90p p90n p135p p135n}
-        {d0p d0n d45p d45n d90p d90n d135p d135n}
-        {l0p l0n l45p l45n l90p l90n l135p l135n}
-    }
+    inverted {Xdbl}
+    labelled {l0p l0n l45p l45n l90p l90n l135p l135n}
     stubs {
-        p0p 39.5 p0n 58.4 p45p 0 p45n 27.3 p90p 0 p90n 74.1 p135p 20 p135n 144.9
-        d0p 103.4 d0n 22.7 d45p 0 d45n 61 d90p 1.7 d90n 5.7 d135p 21.6 d135n 64.8
-        l0p 34.8 l0n 4.9 l45p 39.4 l45n 15.8 l90p 54.7 l90n 21.2 l135p 16.6 l135n 20.1
+        p0p 55.1 p0n 16.1 p45p 63.4 p45n 74.0 p90p 75.9 p90n 130.9 p135p 3.0 p135n 83.2
+        d0p 133.6 d0n 45.7 d45p 36.1 d45n 71.8 d90p 17.5 d90n 2.9 d135p 37.5 d135n 55.5
+        l0p 31.6 l0n 2.9 l45p 67.5 l45n 48.5 l90p 151.8 l90n 128.6 l135p 82.2 l135n 109.6
     }
     rows {
         {
             children {
-                joint - {ocp ocn osp osn}
                 port cp {}
                 port cn {}
                 port sp {}
                 port sn {}
-                doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
-            }
-            tracks {
-                cp - cn - sp - sn - ocp - ocn - osp - osn -
-                vcm vbn en vdd vss
-            }
-        }
-        {
-            children {
-                joint - {ocp ocn osp osn}
-                port cp {}
-                port cn {}
-                port sp {}
-                port sn {}
+                gap - 46.79
                 combiner Xcmb {
                     ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n
                     vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
@@ -1146,12 +1210,23 @@ set lo_core {
                 }
             }
             tracks {
-                ocp - ocn - osp - osn -
                 p0p - p0n - p45p - p45n - p90p - p90n - p135p - p135n -
                 d0p - d0n - d45p - d45n - d90p - d90n - d135p - d135n -
                 l0p - l0n - l45p - l45n - l90p - l90n - l135p - l135n -
+                ocp ocn osp osn -
+                cp - cn - sp - sn -
                 vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
             }
+        }
+        {
+            children {
+                port cp {}
+                port cn {}
+                port sp {}
+                port sn {}
+                doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
+            }
+            tracks {}
         }
     }
 }

@@ -28,11 +28,11 @@ Figures from `signoff sim signoff/ondquad.toml BENCH --corner CORNER` and the cr
 | Wake-up | 200 ns max | 130 ns | 140 ns | 105 ns | wakeup |
 | Supply current | 9 mA max | 8.41 mA | | | supply |
 | Power-down current | 2 uA max | | | 0.98 uA | powerdown |
-| I/Q phase error of the four lo core outputs (extracted core) | 0.5 deg max, own row | 12.2 deg, unmet | | | core (signoff/lo_core.toml) |
+| I/Q phase error of the four lo core outputs (extracted core) | 0.5 deg max, own row | 7.9 deg, unmet | | | core (signoff/lo_core.toml) |
 
 Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors and caps) and fast (ff, 1.32 V, 85 C, bcs). The LO leakage without mismatch sits at the simulator's floor and says nothing of a real part; the mismatch samples give the figure to use. Wake-up is bound on extracted transistors, and the extracted core does not work yet, so the wake-up row is met on the schematic only. The rows on trimmed phase and gain (model and extracted), model agreement and the trim register's bench and flow are not built yet. Every open item stands in `signoff/pending`, which CI prints.
 
-The extracted lo core (build/extracted, capacitance only) carries 80 to 180 fF of wiring on its squarer gates, squarer outputs, shared combiner nodes and combiner outputs, against 5 to 15 fF in the design. At typical its squarer output falls from 144 mV to 12 mV, the whole-macro mixdown reads -74 dB and the core row 12.2 degrees. The benches of ondquad therefore keep the schematic of the core until it is redrawn with short signal nets.
+The extracted lo core (capacitance only) carries about 150 fF of wiring on its shared combiner nodes, 105 fF on the combiner outputs and 50 fF on the squarer outputs, against 5 to 15 fF in the design, most of it inside the sum and single-phase combiner cells, whose trim segments run along 100 um rows. At typical its squarer output falls from 144 mV to 30 mV, the core outputs carry about 27 mV against 310 mV, the whole-macro mixdown reads -54.5 dB and the core row 7.9 degrees. The first drawn core, routed in long channels, gave -74 dB. The benches of ondquad therefore keep the schematic of the core until it is redrawn with short signal nets.
 
 ## Records outside CI
 

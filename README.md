@@ -112,11 +112,11 @@ The test command is
 
     make check
 
-It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and its SPICE view) and the lo core's layout, runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what is missing and calls it. `make records` runs the mixdown bench at the slow and fast corners outside CI, and `make datasheet` redraws the plots of doc/datasheet.rst.
+It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and its SPICE view) and the lo core's layout, runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what is missing and calls it. `make records` runs the mixdown bench at the slow and fast corners outside CI, and `make datasheet` redraws the plots of doc/datasheet.rst (it needs matplotlib for python3, from PyPI).
 `make crossings` runs the mixdown and tails benches at every corner of records/crossings.toml, two runs at a time, and writes build/records/crossings.md.
 `make mismatch` runs 10 mismatch samples of the mixdown bench at each corner and writes build/records/mismatch.md.
 `make steps` runs the steps bench at typical.
 
-Two CI runs in a fresh clone with an empty HOME, on an 8-core machine, took 182 and 200 s of wall time and 14.7 and 15.9 CPU-minutes (user time), almost all of it in the eight bench runs of `signoff run`.
+A CI run in a fresh clone with an empty HOME, on an 8-core machine, took 610 s of wall time and 29.8 CPU-minutes of user time (`/usr/bin/time -v bash .ci/run`). Most of it goes to the wake-up runs of the macro and to the core bench on the extracted lo core, which every deck solves with KLU. The earlier first-cut runs took 182 and 200 s and 14.7 and 15.9 CPU-minutes.
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, KLU and the Icarus co-simulation library, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk).

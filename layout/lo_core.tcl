@@ -611,21 +611,28 @@ proc extend {name outer inner value} {
     dict set table $outer $inner [linsert $values end $value]
 }
 
+# width that one row entry takes
+proc advance {kind nets} {
+    switch $kind {
+        port {return 1.2}
+        joint {return [expr {0.6 * [llength $nets] + 0.6}]}
+        align - flush {return 0}
+        gap {return $nets}
+        default {
+            lassign $::bbox($kind) x1 y1 x2 y2
+            return [expr {$x2 - $x1 + 1.8}]
+        }
+    }
+}
+
 proc widths {row} {
     set x 0
     set marks {}
     foreach {kind name nets} [dict get $row children] {
-        switch $kind {
-            port {set x [expr {$x + 1.2}]}
-            joint {set x [expr {$x + 0.6 * [llength $nets] + 0.6}]}
-            align {lappend marks $x}
-            flush {}
-            gap {set x [expr {$x + $nets}]}
-            default {
-                lassign $::bbox($kind) x1 y1 x2 y2
-                set x [expr {$x + $x2 - $x1 + 1.8}]
-            }
+        if {$kind eq "align"} {
+            lappend marks $x
         }
+        set x [expr {$x + [advance $kind $nets]}]
     }
     return $marks
 }
@@ -634,17 +641,10 @@ proc widths {row} {
 proc stretch {children from} {
     set x 0
     foreach {kind name nets} [lrange $children $from end] {
-        switch $kind {
-            port {set x [expr {$x + 1.2}]}
-            joint {set x [expr {$x + 0.6 * [llength $nets] + 0.6}]}
-            align {return $x}
-            flush {}
-            gap {set x [expr {$x + $nets}]}
-            default {
-                lassign $::bbox($kind) x1 y1 x2 y2
-                set x [expr {$x + $x2 - $x1 + 1.8}]
-            }
+        if {$kind eq "align"} {
+            return $x
         }
+        set x [expr {$x + [advance $kind $nets]}]
     }
     return $x
 }

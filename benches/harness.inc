@@ -1,8 +1,5 @@
 * whole-macro bench surroundings
 .include $ROOT/cir/doubler.sp
-.include $ROOT/cir/combiner.sp
-.include $ROOT/cir/driver.sp
-.include $ROOT/cir/limiter.sp
 .include $ROOT/cir/lo_core.sp
 .include $ROOT/cir/ondquad.sp
 

@@ -1,35 +1,21 @@
 * squaring-difference doubler: C = c^2 - s^2, S = ((c+s)^2 - (c-s)^2)/2, 600 MHz in, 1.2 GHz out
 .subckt doubler cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss
 
-* sum and difference inputs, 35 fF over 21 fF plus a gate, half the filter output
-XCS1 cp asxp cap_cmim w=4.8u l=4.8u
-XCS2 cn asxn cap_cmim w=4.8u l=4.8u
-XCS3 sp asyp cap_cmim w=4.8u l=4.8u
-XCS4 sn asyn cap_cmim w=4.8u l=4.8u
-XCD1 cp adxp cap_cmim w=4.8u l=4.8u
-XCD2 cn adxn cap_cmim w=4.8u l=4.8u
-XCD3 sn adyp cap_cmim w=4.8u l=4.8u
-XCD4 sp adyn cap_cmim w=4.8u l=4.8u
+* sum and difference inputs, 49 fF over a gate and about 20 fF of wiring
+XCS1 cp asxp cap_cmim w=5.7u l=5.7u
+XCS2 cn asxn cap_cmim w=5.7u l=5.7u
+XCS3 sp asyp cap_cmim w=5.7u l=5.7u
+XCS4 sn asyn cap_cmim w=5.7u l=5.7u
+XCD1 cp adxp cap_cmim w=5.7u l=5.7u
+XCD2 cn adxn cap_cmim w=5.7u l=5.7u
+XCD3 sn adyp cap_cmim w=5.7u l=5.7u
+XCD4 sp adyn cap_cmim w=5.7u l=5.7u
 
-* sum and difference shunts
-XCT1 asxp vss cap_cmim w=3.75u l=3.75u
-XCT2 asxn vss cap_cmim w=3.75u l=3.75u
-XCT3 asyp vss cap_cmim w=3.75u l=3.75u
-XCT4 asyn vss cap_cmim w=3.75u l=3.75u
-XCT5 adxp vss cap_cmim w=3.75u l=3.75u
-XCT6 adxn vss cap_cmim w=3.75u l=3.75u
-XCT7 adyp vss cap_cmim w=3.75u l=3.75u
-XCT8 adyn vss cap_cmim w=3.75u l=3.75u
-
-* gain stage dividers, 27 fF over 13 fF plus two gates, 1/sqrt(2) of the sum path, trimmed for equal C and S
-XCG1 cp agcp cap_cmim w=4.25u l=4.25u
-XCG2 cn agcn cap_cmim w=4.25u l=4.25u
-XCG3 sp agsp cap_cmim w=4.25u l=4.25u
-XCG4 sn agsn cap_cmim w=4.25u l=4.25u
-XCH1 agcp vss cap_cmim w=2.9u l=2.9u
-XCH2 agcn vss cap_cmim w=2.9u l=2.9u
-XCH3 agsp vss cap_cmim w=2.9u l=2.9u
-XCH4 agsn vss cap_cmim w=2.9u l=2.9u
+* gain stage dividers, 44 fF over two gates and about 25 fF of wiring, trimmed for equal C and S
+XCG1 cp agcp cap_cmim w=5.4u l=5.4u
+XCG2 cn agcn cap_cmim w=5.4u l=5.4u
+XCG3 sp agsp cap_cmim w=5.4u l=5.4u
+XCG4 sn agsn cap_cmim w=5.4u l=5.4u
 
 * first-rank gate bias, 40k for a 47 MHz corner
 XRA1 vcm asxp vss rppd w=0.5u l=76u
@@ -51,15 +37,15 @@ Xgs agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss sch
 Xsum asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss sch
 Xdif adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss sch
 
-* squarer coupling, 120 fF against one 14 fF gate
-XCQ1 c1p qcxp cap_cmim w=9u l=9u
-XCQ2 c1n qcxn cap_cmim w=9u l=9u
-XCQ3 s1p qcyp cap_cmim w=9u l=9u
-XCQ4 s1n qcyn cap_cmim w=9u l=9u
-XCQ5 a1p qsxp cap_cmim w=9u l=9u
-XCQ6 a1n qsxn cap_cmim w=9u l=9u
-XCQ7 d1p qsyp cap_cmim w=9u l=9u
-XCQ8 d1n qsyn cap_cmim w=9u l=9u
+* squarer coupling, 180 fF against one 14 fF gate and its wiring
+XCQ1 c1p qcxp cap_cmim w=11u l=11u
+XCQ2 c1n qcxn cap_cmim w=11u l=11u
+XCQ3 s1p qcyp cap_cmim w=11u l=11u
+XCQ4 s1n qcyn cap_cmim w=11u l=11u
+XCQ5 a1p qsxp cap_cmim w=11u l=11u
+XCQ6 a1n qsxn cap_cmim w=11u l=11u
+XCQ7 d1p qsyp cap_cmim w=11u l=11u
+XCQ8 d1n qsyn cap_cmim w=11u l=11u
 XRQ1 vcm qcxp vss rppd w=0.5u l=76u
 XRQ2 vcm qcxn vss rppd w=0.5u l=76u
 XRQ3 vcm qcyp vss rppd w=0.5u l=76u
@@ -74,6 +60,19 @@ Xsqc qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss sc
 Xsqs qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn en vdd vss sc
 
 * wire loads
+* the input dividers take their shunt from the wiring; 40 and 45 fF give the squarers the drive that the extracted core gives them
+XW9 asxp vss cparasitic c=40f
+XW10 asxn vss cparasitic c=40f
+XW11 asyp vss cparasitic c=40f
+XW12 asyn vss cparasitic c=40f
+XW13 adxp vss cparasitic c=40f
+XW14 adxn vss cparasitic c=40f
+XW15 adyp vss cparasitic c=40f
+XW16 adyn vss cparasitic c=40f
+XW17 agcp vss cparasitic c=45f
+XW18 agcn vss cparasitic c=45f
+XW19 agsp vss cparasitic c=45f
+XW20 agsn vss cparasitic c=45f
 XW1 c1p vss cparasitic c=4f
 XW2 c1n vss cparasitic c=4f
 XW3 s1p vss cparasitic c=4f

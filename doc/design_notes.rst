@@ -102,3 +102,64 @@ Extracted core lost the lo
 --------------------------
 
 The first drawing of the revised core passed DRC and LVS, but its extracted netlist gave -74 dB of conversion gain at typical. The routes ran in long channels under each row of cells, so the squarer gates carried about 83 fF, the squarer outputs 141 to 184 fF and the combiner outputs 107 fF, against 5 to 15 fF in the design, and the squarer, whose output goes as the square of its input, fell from 144 mV to 12 mV. The doubler was redrawn with each squarer between its couplings and each first-rank cell beside them, and the combiner folded over the doubler so that C and S meet its caps directly: the squarer gates dropped to 15 fF, the squarer outputs to 50 fF and the core outputs rose from 10 to 27 mV. That is still far short of the schematic's 310 mV, because the sct and scw cells put about 32 fF on each input and 33 fF on each drain through trim segment rows 100 um long, and three cells hang on each shared node. Until those cells are redrawn, the macro's benches simulate the schematic of the core.
+
+Combiner outputs unequal after the rows were split by input
+-----------------------------------------------------------
+
+When the sct and scw rows were first reordered, with each input's trim segments, fixed unit and switch beside its half of the quad, the top row held both drains of the negative output (dxp and dyp) and the bottom row both drains of the positive one. The top row's drain columns cross the lower channel and the bottom row on their way to the pins, so the negative combiner outputs read 50 fF against 41 fF on the positive ones. Each row now drains into both outputs (dxp with dyn in the top row, dxn with dyp in the bottom one), and the two lines differ by about 3 fF.
+
+Strip vias landed away from the risers
+--------------------------------------
+
+Wide devices in the cell rows now take one via1 a strip, at the end next to the channel, instead of metal2 along the whole strip, which had coupled each drain to its source strips. The kit generator reads the coverage +1 as one via at the south end and -1 as one at the north end. Computed with expr, +1 became the number 1 and the vias landed mid-strip, so LVS split every wide device into its strips and DRC flagged metal2 islands under the minimum area. The value is now passed as a string. The change took about 10 fF off each combiner output and 2 to 4 fF off the driver and limiter outputs.
+
+Bit tracks as a shield made the gates heavier
+---------------------------------------------
+
+Moving the nine bit tracks of the sct and scw channels between the drain tracks and the cascode nodes, as a DC shield, made every gate riser cross nine more tracks. The sct inputs rose from 26 to 35 fF and the combiner outputs by 3 fF, so the old order was put back. Wider spacing of the doubler's signal tracks failed the same way: the deeper channels lengthened every drop, and most of the doubler's nets rose by 0.5 to 3 fF.
+
+Coupling caps in one row loaded the S outputs
+---------------------------------------------
+
+With the four combiner coupling caps moved into the lower row, next to the doubler's outputs, ocp fell from 37 to 29 fF, since its column no longer climbs through the lower combiner cells, but osp rose to 40 fF because its track then ran under the C caps to reach K3. The C caps now stand mirrored to the left of the doubler's outputs and the S caps to the right, and the doubler spaces its S output columns, which still cross its gain row: ocp and ocn read 29 and 28 fF, osp and osn 33 and 31 fF.
+
+Phase lanes for the lo core
+---------------------------
+
+The core is redrawn as one level over the doubler and the four cells of the combiner. Each cell of the 2 x 2 group drives its own lane of coupling caps, two driver ranks and a limiter, the left cells' lanes running left and the right cells' lanes right, so no phase line shares a channel with another phase and none needs a stub. The combiner, driver and limiter subcircuits are gone from cir/, and lo_core.sp holds their devices directly. Flattened, the new lo_core.sp has the same 484 devices, sizes and connections as the old hierarchy, with the limiter's gate nodes renamed from k to g. The sct and scw cells keep each input's trim segments beside its half of the quad, with the drain and gate columns among their devices, and the doubler takes its C and S inputs on either side of its squarers.
+
+Against the previous drawing, the extracted core now carries 42 to 45 fF on the combiner outputs (105 fF before), 111 to 116 fF on the shared combiner nodes (144 to 151 fF), 28 to 33 fF on the squarer outputs (49 to 55 fF), 15 to 17 fF on the driver and limiter outputs (42 to 47 fF) and 43 to 46 fF on the filter outputs (64 to 103 fF). At typical the core bench reads 112 mV at the core outputs against 27 mV before and 310 mV on the schematic, 2.2 degrees of phase error against 7.9, and 0.61 dB of spread. The four phases see equal loads within about 1%, while the p and n lines of each phase differ by 7 to 10%, mostly inside the cells. Runs on an earlier extraction of this drawing (111 mV, 2.1 degrees) with the capacitors of one group scaled by 0.25 point to what is left: the doubler's inner nets (dividers, first rank and squarer gates) took the core outputs to 168 mV, and the shared combiner nodes gave 149 mV and 1.4 degrees. Most of those nodes' load is now inside the cells, on the input quads and segment gates, and on the cascode switches' strips.
+
+Phase sigma above the budget
+----------------------------
+
+With 10 mismatch samples at typical the untrimmed phase error had a sigma of 1.12 degrees against 0.8. The same samples were run with the kit's mismatch switched off (mm_ok=0) on every device but one block at a time, resistors and capacitors keeping theirs: the combiner quads alone gave 0.76 degree, the limiter 0.44, the mixers 0.36, the doubler 0.29, the bias 0.30 and the driver 0.27, each including about 0.25 degree from the passives. The limiter's share was not expected. Its input offset skews the duty cycle of the limited lo, and the mixer tails, biased at a DC overdrive, turn the resulting 2.4 GHz component straight into tail current.
+
+The combiner quads were first made 0.5 um long at the same width, which halves their transconductance error, and the limiter inputs 0.26 um long. The same samples then gave 0.68 degree, but the crossings lost up to 6.8 dB of conversion gain at 85 C (-29.3 dB at ff, 1.08 V), because the halved transconductance and the doubled gate load on the coupled nodes left the chain short of limiting there. With the limiter put back, ff at 1.08 V and 85 C still read -26.9 dB. The quads are now 1.41 times wider and 0.35 um long, which doubles their area at the same W/L, and the limiter keeps its 0.13 um inputs. That gave -24.0 dB at the same crossing and, with the other changes of this round, a sigma of 0.76, 1.29 and 0.72 degree at typical, slow and fast (make mismatch).
+
+Long trim segments lagged
+-------------------------
+
+A longer combiner quad at the same width halves each pair's W/L, so the trim unit had to shrink with it to keep the phase step under 0.6 degree. Segments 1.6 um long did so (0.40 degree a code), but they lag at 1.2 GHz, and code 8 moved from 0.0 to 6.9 degrees. At 0.8 um they gave 0.56 degree a code with code 8 at -0.18 degree. With the quads at 0.35 um and their W/L kept, units of 0.24 by 0.62 um gave only 0.42 degree a code and 0.24 by 0.45 um 0.46 degree, since the longer main device carries more current for its W/L than the unit does. Units of 0.29 by 0.45 um with 0.36 um of switch, and the fixed weight on the x pair retuned from 1.88 to 3.06 um, give the steps recorded in the README.
+
+Doubler inputs starved in the drawn core
+----------------------------------------
+
+With the lanes drawn, the extracted core still gave about 100 mV at its outputs against 330 mV on its schematic without wire loads. Saving the chain's nodes showed where: the squarer gates carried 229 mV against 373 mV, and the squarers, whose output goes as the square of their input, turned that into 48 mV against 136 mV. The input dividers' nodes carry 17 to 26 fF of wiring, which with the drawn shunt caps cut the first rank's input by 2 dB, and the first rank's outputs lost as much again. The shunt caps are gone, so the wiring takes their place, and the series caps grew to 49 fF on the sum and difference paths and 44 fF on the gain paths (the latter trimmed for equal C and S), with the squarer couplings at 180 fF. The squarer gates now see 350 to 357 mV in the extracted core, C and S agree within 0.1 dB, and the core outputs read 186 mV (201 mV with the cell changes below). The schematic carries 40 and 45 fF wire estimates on the divider nodes instead of the shunts, more than the 14 to 19 fF extracted there, because they stand for the loss that the drawn core spreads over the filter outputs and the first rank as well. With 20 and 25 fF the schematic drove its squarers with 448 mV against 357 mV in the extracted core, and the slow corner moved by 0.5 degree.
+
+Cell columns in the order the parent joins them
+-----------------------------------------------
+
+The sc and sch cells now take their source track next to each row and set their inner columns in the order the doubler joins them: the positive gates of both pairs, then the negative ones, a free slot, the drains of one output, another free slot and the drains of the other. Before, the columns fell in the order of their taps, which put the gates as p n n p and set drains of the two outputs side by side. The first-rank outputs fell from 18 to 23 fF to 17 to 19 fF, with a1 and c1 now equal at 17.4 fF, the gain dividers' nodes by 2 to 4 fF and the squarer outputs from 28 to 33 fF to 27 to 31 fF. The gate order did most of it: the gain cells take one pair on both inputs, so p n n p had set two opposite gates side by side, and the core bench rose from 104 to 114 mV on that step alone. The cells grew from 727 and 794 um2 to 1050 um2 and the filter outputs gained about 2 fF.
+
+In the combiner cells the x gates' columns now stand at the quad, as the y gates' did, so the row that holds only a gate's quad half no longer runs its track past the trim segments. The core's shared-node tracks stand 4.2 um apart instead of 1.8 um and their joining columns 3 um, which took the coupling between kcp and kcn from 24 to 13 fF. The shared nodes now carry 108 to 114 fF against 114 to 119 fF. At typical the core bench reads 112 mV and 1.69 degrees of phase error, against 99 mV and 1.75 degrees before these changes.
+
+Source track first in the combiner cells
+----------------------------------------
+
+Moving the source track of the sct and scw channels next to each row, as in the doubler's cells, took 2 to 3 fF off each gate, but the cascode nodes' risers then ran beside the output strips for longer and the combiner outputs rose from 43 to 54 fF. With the source track placed after the two output tracks instead, the outputs rose by 0.7 fF and the shared nodes fell by 5 fF, but the core bench read 1.96 degrees against 1.72 and no more amplitude, so the old order was put back. A free slot between the C and S gate columns of the sct took 0.8 fF off their coupling and read 0.1 degree worse, and one between the output columns took 0.4 fF off the outputs and put 1 to 1.6 fF on the shared nodes. Neither was kept.
+
+Wider gaps that did not pay
+---------------------------
+
+One more slot between the drain and gate tracks of the sc and sch cells changed no figure, because their drain to gate coupling comes from the columns and from the risers that cross the tracks. A second slot between the p and n tracks of the doubler's channels moved its signal nets by under 1 fF and put 1.7 fF on the filter outputs, as the earlier try had found. A 3 um gap between the doubler's S output columns took 0.4 fF off osp, and swapping the p and n lane tracks of the core moved 0.7 fF from the p lines to the n lines and widened their gap.

@@ -126,12 +126,13 @@ proc contact_offset {w nf} {
 }
 
 # nMOS with its gate contacts on one side, "down" or "up"
-proc nmos {name cx cy w l nf gate} {
+proc nmos {name cx cy w l nf gate {strip_vias 100}} {
     set top [expr {$gate eq "up"}]
     set own [expr {$nf == 1 && $w < 0.3}]
     set offset [contact_offset $w $nf]
     place sg13_lv_nmos $name $cx $cy [list w $w l $l nf $nf guard 0 conn_gates [expr {$nf > 1}] \
-        viagate 0 topc [expr {$top && !$own}] botc [expr {!$top && !$own}]]
+        viagate 0 topc [expr {$top && !$own}] botc [expr {!$top && !$own}] \
+        viasrc $strip_vias viadrn $strip_vias]
     set pitch [expr {$l + 0.38}]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -234,9 +235,19 @@ proc device_row {devices x edge side} {
             set centre_y [expr {$edge - $w / 2.0 + $offset}]
             set middle [expr {$edge - $w / 2.0}]
         }
-        set device [nmos $name $centre_x $centre_y $w $l $nf $side]
+        # Metal2 along every strip coupled each drain to its source strips,
+        # so a wide device takes its via1 at the strip end next to the channel.
+        # The generator reads +1 as one via at the south end and -1 as one at
+        # the north end; passed through expr, +1 loses its sign.
         if {$w < 0.6} {
+            set device [nmos $name $centre_x $centre_y $w $l $nf $side]
             strip_metal $device
+        } elseif {$side eq "down"} {
+            set device [nmos $name $centre_x $centre_y $w $l $nf $side +1]
+            set middle [expr {[lindex [dict get $device diffusion] 0] + 0.2}]
+        } else {
+            set device [nmos $name $centre_x $centre_y $w $l $nf $side -1]
+            set middle [expr {[lindex [dict get $device diffusion] 1] - 0.2}]
         }
         if {[llength $nets] != $nf + 1} {
             error "$name: [llength $nets] strip nets for $nf fingers"
@@ -276,7 +287,9 @@ proc channel {taps tracks top reach} {
         if {[dict exists $reach $net]} {
             lappend xs [dict get $reach $net]
         }
-        hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $rows $net]
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.3)}]
+        hwire metal3 $low $high [dict get $rows $net]
     }
     return [dict filter $rows script {net y} {dict exists $spans $net}]
 }
@@ -285,7 +298,8 @@ proc channel {taps tracks top reach} {
 # drains of both rows lie on the tracks next to them. Each input device is split in halves on the diagonals
 # of two rows (A B C D over D C B A), so the four share one centroid, and each
 # load is two parallel rppd fingers in the order A B B A. Nets that leave the
-# cell or join the two channels run on metal4 columns at the left.
+# cell or join the two channels run on metal4 columns, at the left or, for the
+# nets in "inner", among the devices.
 proc draw_pair_cell {cell spec} {
     begin $cell 0
     set columns [dict get $spec columns]
@@ -305,13 +319,20 @@ proc draw_pair_cell {cell spec} {
     set lower [lreverse [dict get $spec lower]]
 
     # rows and channels
-    lassign [device_row $top $x0 0 down] top_taps top_right
     set first_track -1.0
-    set upper_rows [channel $top_taps $upper $first_track $reach]
     set lower_top [expr {$first_track - 0.6 * [llength $upper]}]
     set last_track [expr {$lower_top - 0.6 * ([llength $lower] - 1)}]
     set bottom_edge [expr {$last_track - 0.8}]
+    lassign [device_row $top $x0 0 down] top_taps top_right
     lassign [device_row $bottom $x0 $bottom_edge up] bottom_taps bottom_right
+    if {[dict exists $spec inner]} {
+        set order {}
+        if {[dict exists $spec order]} {
+            set order [dict get $spec order]
+        }
+        set reach [inner_columns $reach [dict get $spec inner] [concat $top_taps $bottom_taps] $order]
+    }
+    set upper_rows [channel $top_taps $upper $first_track $reach]
     set lower_rows [channel $bottom_taps $lower $lower_top $reach]
 
     # tail and footer above the top row
@@ -364,7 +385,7 @@ proc draw_pair_cell {cell spec} {
     # loads, A B B A
     set load [size [dict get $spec load]]
     set head [expr {[dict get $load l] / 2.0 + 0.24}]
-    set right [expr {max($top_right, $bottom_right, $footer_right) + 2.0}]
+    set right [expr {max($top_right, $bottom_right, $footer_right, [tcl::mathfunc::max {*}[dict values $reach]]) + 2.0}]
     set centre_y [expr {($first_track + $last_track) / 2.0}]
     set xs {}
     foreach k {0 1 2 3} name {R1a R2a R2b R1b} {
@@ -403,8 +424,8 @@ proc draw_pair_cell {cell spec} {
     set ::pin_edge [expr {min($low_tap - 1.0, $load_lower - 1.0)}]
     set tied {}
     if {[dict exists $spec tied]} {
-        set ::pin_edge [expr {$::pin_edge - 1.8}]
-        foreach net [dict get $spec tied] offset {0.6 1.2} {
+        set ::pin_edge [expr {$::pin_edge - 2.4}]
+        foreach net [dict get $spec tied] offset {0.6 1.8} {
             dict set tied $net [expr {$::pin_edge + $offset}]
         }
     }
@@ -468,6 +489,63 @@ proc draw_pair_cell {cell spec} {
     finish
 }
 
+# Columns among the devices: each net's column stands at the lowest, mean or
+# highest x of its taps, moved right where it would come within 1.8 um of the
+# one before, since a differential pair on neighbouring columns sees their
+# coupling doubled. Nets named in "order" take their places in that order, so
+# the nets that the parent joins stand side by side, and a "-" there leaves
+# one more slot free before the next.
+proc inner_columns {reach nets taps {order {}}} {
+    set named {}
+    set apart {}
+    set wide 0
+    foreach net $order {
+        if {$net eq "-"} {
+            set wide 1
+            continue
+        }
+        lappend named $net
+        if {$wide} {
+            lappend apart $net
+        }
+        set wide 0
+    }
+    set places {}
+    dict for {net place} $nets {
+        set xs {}
+        foreach {tap x y} $taps {
+            if {$tap eq $net} {
+                lappend xs $x
+            }
+        }
+        switch $place {
+            low {set x [tcl::mathfunc::min {*}$xs]}
+            high {set x [tcl::mathfunc::max {*}$xs]}
+            mean {set x [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]}
+        }
+        lappend places [list $net [expr {round($x / 0.6) * 0.6}]]
+    }
+    set places [lsort -real -index 1 $places]
+    set next 0
+    set k 0
+    foreach place $places {
+        if {[lsearch $named [lindex $place 0]] >= 0} {
+            lset places $k 0 [lindex $named $next]
+            incr next
+        }
+        incr k
+    }
+    set last -100.0
+    foreach place $places {
+        lassign $place net x
+        set step [expr {[lsearch $apart $net] >= 0 ? 3.6 : 1.8}]
+        set x [expr {max($x, $last + $step)}]
+        dict set reach $net $x
+        set last $x
+    }
+    return $reach
+}
+
 # the four input halves of a cross-quad in one row, sized by pair
 proc quad_row {x_pair y_pair order {prefix d}} {
     set nets [list M1 [list xp ${prefix}xp $x_pair] M2 [list xn ${prefix}xn $x_pair] \
@@ -521,6 +599,8 @@ proc draw_divider {cell series shunt length segments} {
     set widest [expr {max($series, $shunt eq "" ? 0 : $shunt)}]
     set side [expr {$widest / 2.0 + 1.8}]
     if {$shunt eq ""} {
+        # the meander under a lone cap must clear the input column
+        set side [expr {max($side, 0.6 * ($segments + 1))}]
         set node_y -1.0
         set bottom [expr {-$series / 2.0 - 1.4 - 2.0 * $head}]
     } else {
@@ -592,15 +672,6 @@ proc landing {x y via_y} {
     via via4 $x $via_y
 }
 
-# wire drawn for a net at a level, in um, children included
-proc count {net length} {
-    set sum 0.0
-    if {[dict exists $::wire($::cell) $net]} {
-        set sum [dict get $::wire($::cell) $net]
-    }
-    dict set ::wire($::cell) $net [expr {$sum + abs($length)}]
-}
-
 # append to a list two keys down in a dict
 proc extend {name outer inner value} {
     upvar $name table
@@ -653,17 +724,18 @@ proc stretch {children from} {
 # with a channel of metal5 tracks below it that the child pins reach on metal4.
 # Past the last child, one metal4 column a net joins its tracks and, for a port,
 # leaves through the lower edge. In a row, "port NET" and "joint {NETS}" put
-# such columns in place, at the same x in every row from the net's first track
-# down; "align" starts the next child at one x in every row, "flush" moves the
-# children up to the next mark right against it, "gap - WIDTH" leaves WIDTH um
-# free, and "-" leaves a track empty
-# between two signal tracks. Children named in "mirrored" are flipped left to
-# right; those named in "inverted" are flipped upside down and reach the
-# channel above their row. Ports in "labelled" are named on their track
-# instead of leaving through the lower edge.
+# such columns in place, at the same x in every row they pass, from the row
+# just below the net's first track down; "align" starts the next child at one
+# x in every row, "flush" moves the children up to the next mark right against
+# it, "gap - WIDTH" leaves WIDTH um free, and "-" leaves a track empty between
+# two signal tracks, or a column empty in a joint. A track entry may hold
+# several nets whose spans do not overlap. Children named in "mirrored" are
+# flipped left to right; those named in "inverted" are flipped upside down and
+# reach the channel above their row. Ports in "labelled" are named on their
+# track instead of leaving through the lower edge, at their marked column or
+# else over their first pin.
 proc draw_level {cell table} {
     begin $cell 0
-    set ::wire($cell) {}
     set pitch 0.6
     set rows [dict get $table rows]
     set ports $::ports($cell)
@@ -717,6 +789,10 @@ proc draw_level {cell table} {
                         set nets [list $name]
                     }
                     foreach net $nets {
+                        if {$net eq "-"} {
+                            set x [expr {$x + 0.6}]
+                            continue
+                        }
                         if {[dict exists $placed $net] && [lindex [dict get $placed $net] 0] != $x} {
                             error "$cell: column of $net marked at two places"
                         }
@@ -752,9 +828,6 @@ proc draw_level {cell table} {
                         foreach position [dict get $pins $port] {
                             lappend taps $reach $net {*}$position
                         }
-                        if {[info exists ::wire($kind)] && [dict exists $::wire($kind) $port]} {
-                            count $net [dict get $::wire($kind) $port]
-                        }
                     }
                     set x [expr {$x + $x2 - $x1 + 1.8}]
                     set right [expr {max($right, $x)}]
@@ -762,10 +835,12 @@ proc draw_level {cell table} {
             }
         }
         set k 0
-        foreach net [dict get $row tracks] {
-            if {$net ne "-"} {
-                dict set track $channel $net [expr {$y - 0.8 - $pitch * $k}]
-                dict set span $channel $net {}
+        foreach entry [dict get $row tracks] {
+            foreach net $entry {
+                if {$net ne "-"} {
+                    dict set track $channel $net [expr {$y - 0.8 - $pitch * $k}]
+                    dict set span $channel $net {}
+                }
             }
             incr k
         }
@@ -782,7 +857,6 @@ proc draw_level {cell table} {
         set track_y [dict get $track $channel $net]
         vwire metal4 $x $tap_y $track_y
         via via4 $x $track_y
-        count $net [expr {$tap_y - $track_y}]
         extend span $channel $net $x
     }
 
@@ -804,9 +878,11 @@ proc draw_level {cell table} {
         }
         if {[dict exists $placed $net]} {
             lassign [dict get $placed $net] column row
-            if {[tcl::mathfunc::min {*}$channels] < $row} {
+            if {[tcl::mathfunc::min {*}$channels] < $row - 1} {
                 error "$cell: $net is marked from row $row but has tracks in $channels"
             }
+        } elseif {$port && [lsearch $labelled $net] >= 0 && [llength $channels] == 1} {
+            set column [lindex [dict get $span [lindex $channels 0] $net] 0]
         } else {
             set column $x
             set x [expr {$x + 2 * $pitch}]
@@ -826,11 +902,9 @@ proc draw_level {cell table} {
             port make
         } elseif {$port} {
             drop $net $column $high
-            count $net [expr {$high - $::pin_edge}]
         } else {
             set low [tcl::mathfunc::min {*}$ys]
             vwire metal4 $column $high $low
-            count $net [expr {$high - $low}]
         }
     }
     foreach port $ports {
@@ -839,47 +913,31 @@ proc draw_level {cell table} {
         }
     }
 
-    # tracks; matched nets get a dead end on their own track up to the longest,
-    # toward the left, where it stays inside the level
+    # tracks
     set ends {}
     dict for {channel tracks} $span {
         dict for {net xs} $tracks {
             if {[llength $xs] < 2} {
                 error "$cell: $net reaches one pin only in channel $channel"
             }
-            set low [tcl::mathfunc::min {*}$xs]
-            set high [tcl::mathfunc::max {*}$xs]
-            count $net [expr {$high - $low}]
-            dict set ends [list $channel $net] [list $low $high]
+            dict set ends [list $channel $net] [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
     }
-    set groups {}
-    if {[dict exists $table matched]} {
-        set groups [dict get $table matched]
+
+    # nets that share a track must not meet on it
+    set shared {}
+    dict for {key end} $ends {
+        lassign $key channel net
+        dict lappend shared [list $channel [dict get $track $channel $net]] [list {*}$end $net]
     }
-    foreach group $groups {
-        set longest 0
-        foreach net $group {
-            set longest [expr {max($longest, [dict get $::wire($cell) $net])}]
-        }
-        foreach net $group {
-            set key [list [lindex [dict get $nets $net] 0] $net]
-            lassign [dict get $ends $key] low high
-            set extra [expr {$longest - [dict get $::wire($cell) $net]}]
-            dict set ends $key [list [expr {$low - $extra}] $high]
-            count $net $extra
-            puts [format "%s: %s drawn %.1f um, %.1f um of it a dead end" $cell $net $longest $extra]
-        }
-    }
-    # The stubs come from the extracted wiring of the lines drawn to one
-    # length, since the cells and crossings load the four phases unequally.
-    # They need new values after any change of the routes.
-    if {[dict exists $table stubs]} {
-        dict for {net extra} [dict get $table stubs] {
-            set key [list [lindex [dict get $nets $net] 0] $net]
-            lassign [dict get $ends $key] low high
-            dict set ends $key [list [expr {$low - $extra}] $high]
-            count $net $extra
+    dict for {key spans} $shared {
+        set spans [lsort -real -index 0 $spans]
+        for {set k 1} {$k < [llength $spans]} {incr k} {
+            lassign [lindex $spans $k-1] low high net
+            lassign [lindex $spans $k] next_low next_high next_net
+            if {$next_low - $high < 0.6} {
+                error "$cell: $net and $next_net meet on their shared track"
+            }
         }
     }
     dict for {key end} $ends {
@@ -904,34 +962,34 @@ set sizes {
     sch_tail         {w 4.0 l 0.5 nf 4}
     sch_footer       {w 4.0 l 0.13 nf 2}
     sch_load         {w 0.5 l 15}
-    sct_x_input      {w 6.0 l 0.25 nf 1}
-    sct_y_input      {w 6.0 l 0.25 nf 1}
+    sct_x_input      {w 8.485 l 0.35 nf 1}
+    sct_y_input      {w 8.485 l 0.35 nf 1}
     sct_x_switch     {w 3.0 l 0.13 nf 9}
     sct_y_switch     {w 3.0 l 0.13 nf 9}
-    sct_unit         {w 1.88 l 0.45 nf 1}
-    sct_unit_switch  {w 2.35 l 0.13 nf 1}
-    scw_x_input      {w 8.1 l 0.25 nf 1}
-    scw_y_input      {w 3.9 l 0.25 nf 1}
+    sct_unit         {w 3.06 l 0.45 nf 1}
+    sct_unit_switch  {w 3.83 l 0.13 nf 1}
+    scw_x_input      {w 11.455 l 0.35 nf 1}
+    scw_y_input      {w 5.515 l 0.35 nf 1}
     scw_x_switch     {w 2.43 l 0.13 nf 15}
     scw_y_switch     {w 3.51 l 0.13 nf 5}
-    scw_unit         {w 0.24 l 0.45 nf 1}
-    scw_unit_switch  {w 0.3 l 0.13 nf 1}
-    dummy            {w 6.0 l 0.25 nf 1}
-    segment0         {w 0.24 l 0.45 nf 1}
-    segment1         {w 0.48 l 0.45 nf 1}
-    segment2         {w 0.96 l 0.45 nf 1}
-    segment3         {w 1.92 l 0.45 nf 1}
-    switch0          {w 0.3 l 0.13 nf 1}
-    switch1          {w 0.6 l 0.13 nf 1}
-    switch2          {w 1.2 l 0.13 nf 1}
-    switch3          {w 2.4 l 0.13 nf 1}
+    scw_unit         {w 0.29 l 0.45 nf 1}
+    scw_unit_switch  {w 0.36 l 0.13 nf 1}
+    dummy            {w 8.485 l 0.35 nf 1}
+    segment0         {w 0.29 l 0.45 nf 1}
+    segment1         {w 0.58 l 0.45 nf 1}
+    segment2         {w 1.16 l 0.45 nf 1}
+    segment3         {w 2.32 l 0.45 nf 1}
+    switch0          {w 0.36 l 0.13 nf 1}
+    switch1          {w 0.72 l 0.13 nf 1}
+    switch2          {w 1.44 l 0.13 nf 1}
+    switch3          {w 2.88 l 0.13 nf 1}
     amp_input        {w 2.0 l 0.2 nf 4}
     lim_input        {w 2.0 l 0.13 nf 6}
     lim_load         {w 0.5 l 6}
     bias             {w 0.5}
-    doubler_sum      {4.8 3.75 76 8}
-    doubler_gain     {4.25 2.9 76 8}
-    doubler_pair     {9 {} 76 8}
+    doubler_sum      {5.7 {} 76 8}
+    doubler_gain     {5.4 {} 76 8}
+    doubler_pair     {11 {} 76 8}
     combiner_pair    {16 {} 19 2}
     driver_pair      {10 {} 38 4}
 }
@@ -943,38 +1001,49 @@ set ports(sct) {xp xn yp yn dxp dxn dyp dyn op on vbn en b0 b1 b2 b3 b0b b1b b2b
 set ports(scw) $ports(sct)
 set ports(amp) {xp xn op on vbn en vdd vss}
 set ports(lim) $ports(amp)
-set ports(divider_sum) {in node vss vcm}
-set ports(divider_gain) {in node vss vcm}
+set ports(divider_sum) {in node vcm}
+set ports(divider_gain) {in node vcm}
 set ports(coupling_pair) {in node vcm}
 set ports(coupling_comb) {in node vcm}
 set ports(coupling_drive) {in node vcm}
 set ports(doubler) {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
-set ports(combiner) {ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
-set ports(driver) {p0p p0n p45p p45n p90p p90n p135p p135n l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en vdd vss}
-set ports(limiter) $ports(driver)
 set ports(lo_core) {cp cn sp sn l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
 
-# Source-coupled cells. The drain and gate tracks and columns stand one slot
-# apart, because a differential pair on neighbouring tracks sees their
-# coupling doubled.
+# Source-coupled cells. The drain and gate tracks stand one slot apart,
+# because a differential pair on neighbouring tracks sees their coupling
+# doubled, and the drains are grouped as the parent joins them: by input in
+# the squarer, by polarity in the first rank. The source track lies next to
+# each row, so its risers stay short and no drain or gate track runs beside
+# it. The drain columns stand at the end toward the loads in the same groups,
+# a slot apart from each other and from the gates, whose columns stand at the
+# end toward the dividers, positive pair first.
 proc sc_spec {kind} {
-    set channel {dxp - dyp - dxn - dyn - cs - xp - xn - yp - yn}
+    if {$kind eq "sc"} {
+        set drains {dxp - dxn - - dyp - dyn}
+        set order {xp yp xn yn - dxp dxn - dyp dyn}
+    } else {
+        set drains {dxp - dyp - - dxn - dyn}
+        set order {xp yp xn yn - dxp dyp - dxn dyn}
+    }
+    set channel [list cs - - {*}$drains - - xp - xn - yp - yn]
     return [dict create \
         top [quad_row sc_input sc_input {M1a M2a M3a M4a}] \
         bottom [quad_row sc_input sc_input {M4b M3b M2b M1b}] \
         upper $channel lower $channel \
         tail ${kind}_tail footer ${kind}_footer load ${kind}_load \
-        columns {vss vbn en cs dxp - dyp - dxn - dyn - xp - xn - yp - yn}]
+        columns {vss vbn en cs} \
+        inner {dxp high dxn high dyp high dyn high xp low xn low yp low yn low} \
+        order $order]
 }
 
 # driver and limiter cells: one pair, crossed over the two rows
 proc pair_spec {input tail footer load} {
-    set channel {op - on - cs - xp - xn}
+    set channel {op - on - - - cs - xp - xn}
     return [dict create \
         top [pair_row $input {M1a M2a}] bottom [pair_row $input {M2b M1b}] \
         upper $channel lower $channel \
         tail $tail footer $footer load $load \
-        columns {vss vbn en cs op - on - xp - xn} tied {op on}]
+        columns {vss vbn en cs - op - on - xp - xn} tied {op on}]
 }
 
 # A trim segment on one input: bit k moves 2^k units between the x and y
@@ -996,35 +1065,50 @@ proc trim_group {input drain pair} {
 }
 
 # The combiner cells: the quad behind its always-on switches, with shorted
-# dummies at both ends of each row, so the four cells of the 2 x 2 group see
-# the same neighbours. Each row holds one x and one y switch, which keeps the
-# rows of scw, whose pairs differ, about equally long.
+# dummies at both ends of its halves in each row, so every half sees the same
+# neighbours. An x input's trim segments, fixed unit and switch stand
+# left of the quad and a y input's right of it, so each drain and gate net
+# spans about half a row. Its column stands among its devices, a gate's at
+# the quad, so the row that holds only the gate's quad half keeps a short
+# track, and a drain's at the end toward the load and the lane, which keeps
+# the routes of the level short. Each row drains
+# into both outputs (dxp with dyn, dxn with dyp), so the two output lines see
+# the same wiring.
 proc combiner_spec {kind} {
     set bits {vdd b0 b1 b2 b3 b0b b1b b2b b3b}
-    set mains {dxp - dyp - dxn - dyn - kdxp - kdyp - kdxn - kdyn - cs - xp - xn - yp - yn -}
-    set dummy {dummy vss {vss vss}}
-    set top [list DMa {*}$dummy {*}[quad_row ${kind}_x_input ${kind}_y_input {M1a M2a M3a M4a} kd] DMb {*}$dummy]
-    lappend top K1 ${kind}_x_switch vdd [alternate kdxp dxp ${kind}_x_switch]
-    lappend top K3 ${kind}_y_switch vdd [alternate kdyp dyp ${kind}_y_switch]
-    lappend top MF1 ${kind}_unit xp {cs fdxp} KF1 ${kind}_unit_switch vdd {fdxp dxp}
-    lappend top {*}[trim_group xp dxp x] {*}[trim_group yp dyp y]
-    set bottom [list DMc {*}$dummy {*}[quad_row ${kind}_x_input ${kind}_y_input {M4b M3b M2b M1b} kd] DMd {*}$dummy]
-    lappend bottom K2 ${kind}_x_switch vdd [alternate kdxn dxn ${kind}_x_switch]
-    lappend bottom K4 ${kind}_y_switch vdd [alternate kdyn dyn ${kind}_y_switch]
-    lappend bottom MF2 ${kind}_unit xn {cs fdxn} KF2 ${kind}_unit_switch vdd {fdxn dxn}
-    lappend bottom {*}[trim_group xn dxn x] {*}[trim_group yn dyn y]
+    set mains {kdxp - kdyp - kdxn - kdyn - cs - xp - xn - yp - yn -}
+    set rows {}
+    foreach {order dummies x y unit fixed drain_x drain_y x_switch y_switch} {
+        {M1a M2a M3a M4a} {DMa DMb} xp yn {MF1 KF1} fdxp dxp dyn K1 K4
+        {M4b M3b M2b M1b} {DMc DMd} xn yp {MF2 KF2} fdxn dxn dyp K2 K3
+    } {
+        set row [trim_group $x $drain_x x]
+        lappend row [lindex $unit 0] ${kind}_unit $x [list cs $fixed]
+        lappend row [lindex $unit 1] ${kind}_unit_switch vdd [list $fixed $drain_x]
+        lappend row $x_switch ${kind}_x_switch vdd [alternate k$drain_x $drain_x ${kind}_x_switch]
+        lappend row [lindex $dummies 0] dummy vss {vss vss}
+        lappend row {*}[quad_row ${kind}_x_input ${kind}_y_input $order kd]
+        lappend row [lindex $dummies 1] dummy vss {vss vss}
+        lappend row $y_switch ${kind}_y_switch vdd [alternate k$drain_y $drain_y ${kind}_y_switch]
+        lappend row {*}[trim_group $y $drain_y y]
+        lappend rows $row
+    }
     return [dict create \
-        top $top bottom $bottom \
-        upper [list {*}$mains fdxp {*}$bits {sxp0 sxp1 sxp2 sxp3 syp0 syp1 syp2 syp3} vss] \
-        lower [list {*}$mains fdxn {*}$bits {sxn0 sxn1 sxn2 sxn3 syn0 syn1 syn2 syn3} vss] \
+        top [lindex $rows 0] bottom [lindex $rows 1] \
+        upper [list dxp - dyn - {*}$mains fdxp {*}$bits {sxp0 sxp1 sxp2 sxp3 syn0 syn1 syn2 syn3} vss] \
+        lower [list dxn - dyp - {*}$mains fdxn {*}$bits {sxn0 sxn1 sxn2 sxn3 syp0 syp1 syp2 syp3} vss] \
         tail sc_tail footer sc_footer load sc_load \
-        columns {vss vbn en cs dxp - dyp - dxn - dyn - kdxp - kdyp - kdxn - kdyn - xp - xn - yp - yn vdd b0 b1 b2 b3 b0b b1b b2b b3b}]
+        columns {vss vbn en cs - vdd b0 b1 b2 b3 b0b b1b b2b b3b} \
+        inner {dxp high dyp high dxn high dyn high kdxp mean kdyp mean kdxn mean kdyn mean
+            xp high xn high yp low yn low}]
 }
 
 # doubler: first rank, squarers, dividers, couplings and bias, as in its
 # subcircuit; the sum and difference paths above, the gain paths below. Each
 # squarer stands between its four couplings, each first-rank cell beside its
-# two, and the outputs leave next to the squarers. The x and y dividers of the
+# two, and the outputs leave next to the squarers, with the C inputs on one
+# side and the S inputs on the other, so both pairs reach their gain cells
+# over the same length. The x and y dividers of the
 # sum and difference cells take the outer and inner places in turn, so both
 # pairs see about the same wiring.
 set doubler {
@@ -1032,203 +1116,169 @@ set doubler {
     rows {
         {
             children {
-                port cp {}
-                port cn {}
-                port sp {}
-                port sn {}
-                divider_sum S1 {cp asxp vss vcm}
-                divider_sum S3 {sp asyp vss vcm}
-                divider_sum S4 {sn asyn vss vcm}
-                divider_sum S2 {cn asxn vss vcm}
+                divider_sum S1 {cp asxp vcm}
+                divider_sum S3 {sp asyp vcm}
+                divider_sum S4 {sn asyn vcm}
+                divider_sum S2 {cn asxn vcm}
                 sch Xsum {asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss}
                 coupling_pair Q5 {a1p qsxp vcm}
                 coupling_pair Q6 {a1n qsxn vcm}
                 align - {}
+                port cp {}
+                port cn {}
                 port ocp {}
                 port ocn {}
                 port osp {}
+                gap - 1.2
                 port osn {}
+                gap - 1.2
                 sc Xsqs {qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn en vdd vss}
+                port sp {}
+                port sn {}
                 coupling_pair Q7 {d1p qsyp vcm}
                 coupling_pair Q8 {d1n qsyn vcm}
                 sch Xdif {adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss}
-                divider_sum D1 {cp adxp vss vcm}
-                divider_sum D3 {sn adyp vss vcm}
-                divider_sum D4 {sp adyn vss vcm}
-                divider_sum D2 {cn adxn vss vcm}
+                divider_sum D1 {cp adxp vcm}
+                divider_sum D3 {sn adyp vcm}
+                divider_sum D4 {sp adyn vcm}
+                divider_sum D2 {cn adxn vcm}
             }
             tracks {
                 qsxp - qsxn - qsyp - qsyn - a1p - a1n - d1p - d1n - osp - osn -
                 asxp - asxn - asyp - asyn - adxp - adxn - adyp - adyn -
-                cp - cn - sp - sn - vcm vbn en vdd vss
+                cp - - cn - - sp - - sn - - vcm vbn en vdd vss
             }
         }
         {
             children {
-                port cp {}
-                port cn {}
-                port sp {}
-                port sn {}
                 flush - {}
-                divider_gain G1 {cp agcp vss vcm}
-                divider_gain G2 {cn agcn vss vcm}
+                divider_gain G1 {cp agcp vcm}
+                divider_gain G2 {cn agcn vcm}
                 sch Xgc {agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss}
                 coupling_pair Q1 {c1p qcxp vcm}
                 coupling_pair Q2 {c1n qcxn vcm}
                 align - {}
+                port cp {}
+                port cn {}
                 port ocp {}
                 port ocn {}
                 port osp {}
+                gap - 1.2
                 port osn {}
+                gap - 1.2
                 sc Xsqc {qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss}
+                port sp {}
+                port sn {}
                 coupling_pair Q3 {s1p qcyp vcm}
                 coupling_pair Q4 {s1n qcyn vcm}
                 sch Xgs {agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss}
-                divider_gain G3 {sp agsp vss vcm}
-                divider_gain G4 {sn agsn vss vcm}
+                divider_gain G3 {sp agsp vcm}
+                divider_gain G4 {sn agsn vcm}
             }
             tracks {
                 qcxp - qcxn - qcyp - qcyn - c1p - c1n - s1p - s1n - ocp - ocn -
-                agcp - agcn - agsp - agsn - cp - cn - sp - sn - vcm vbn en vdd vss
+                agcp - agcn - agsp - agsn - cp - - cn - - sp - - sn - - vcm vbn en vdd vss
             }
         }
     }
 }
 
-# Combiner: the I cells (P0, P90) on one diagonal of the 2 x 2 group and the
-# Q cells (P45, P135) on the other. The C and S coupled nodes are shared by all
-# four cells, and the I cells hold their quiet pair on vcm. The untrimmed cells
-# hold code 8. The left cells are mirrored, so the inputs of all four face the
-# coupling caps between them.
-set combiner {
-    mirrored {Xp0 Xp135}
-    rows {
-        {
-            children {
-                scw Xp0 {kcp kcn vcm vcm p0n p0p p0n p0p p0p p0n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
-                align - {}
-                port ocp {}
-                port ocn {}
-                port osp {}
-                port osn {}
-                coupling_comb K1 {ocp kcp vcm}
-                coupling_comb K2 {ocn kcn vcm}
-                align - {}
-                joint - {kcp vcm kcn vbn ksp en ksn vdd vss}
-                sct Xp45 {kcp kcn ksp ksn p45n p45p p45n p45p p45p p45n vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
-            }
-            tracks {
-                ocp - - ocn - - kcp - - kcn - - ksp - - ksn - -
-                p0p - - p0n - - p45p - - p45n - vcm vbn en
-                ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
-            }
+# One lane a phase, from its combiner cell through the two driver ranks and
+# the limiter, each stage beside its coupling caps; the lane's output columns
+# stand at its far end.
+proc lane {phase input} {
+    set children {}
+    set from $input
+    foreach {pair node kind name output} {C1 k amp Xd e C2 j amp Xe d C3 g lim Xl l} {
+        foreach side {p n} {
+            lappend children coupling_drive $pair$side$phase [list $from$side $node$phase$side vcm]
         }
-        {
-            children {
-                sct Xp135 {ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
-                align - {}
-                port ocp {}
-                port ocn {}
-                port osp {}
-                port osn {}
-                coupling_comb K3 {osp ksp vcm}
-                coupling_comb K4 {osn ksn vcm}
-                align - {}
-                joint - {kcp vcm kcn vbn ksp en ksn vdd vss}
-                scw Xp90 {ksp ksn vcm vcm p90n p90p p90n p90p p90p p90n vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
-            }
-            tracks {
-                osp - - osn - - ksp - - ksn - - kcp - - kcn - -
-                p135p - - p135n - - p90p - - p90n - vcm vbn en vdd vss
-            }
-        }
+        lappend children $kind $name$phase [list $node${phase}p $node${phase}n $output${phase}p $output${phase}n vbn en vdd vss]
+        set from $output$phase
     }
+    lappend children port l${phase}p {} port l${phase}n {}
+    return $children
 }
 
-# Driver and limiter: one row a phase, each stage beside its coupling caps, so
-# a phase never leaves its own row. The input columns stand at the left edge,
-# next to the combiner. The driver stacks the phases from the bottom in the
-# order of their length inside the combiner, and the limiter in reverse, which
-# brings each set of four lines close to one length before any dead end.
-proc lanes {stages order} {
-    set inputs {}
-    foreach phase {0 45 90 135} {
-        lappend inputs port p${phase}p {} port p${phase}n {}
+# a lane for the left side, in reverse order; its children are mirrored
+proc reversed {children} {
+    set out {}
+    foreach {kind name nets} $children {
+        set out [linsert $out 0 $kind $name $nets]
     }
-    set rows {}
-    foreach phase $order {
-        set children $inputs
-        set tracks [list p${phase}p - p${phase}n - vcm]
-        set from p$phase
-        set k 0
-        foreach {kind name node to} $stages {
-            incr k
-            foreach side {p n} {
-                lappend children coupling_drive C$k$side$phase [list $from$side $node$phase$side vcm]
-            }
-            lappend children $kind $name$phase [list ${node}${phase}p ${node}${phase}n ${to}${phase}p ${to}${phase}n vbn en vdd vss]
-            lappend tracks ${node}${phase}p - ${node}${phase}n - ${to}${phase}p - ${to}${phase}n -
-            set from $to$phase
-        }
-        lappend tracks vbn en vdd vss
-        lappend rows [dict create children $children tracks $tracks]
-    }
-    return [dict create rows $rows]
+    return $out
 }
 
-# lo core: the combiner, driver and limiter side by side above, and the
-# doubler upside down below, so the two meet on one channel, the combiner's C
-# and S inputs right over the doubler's outputs; the outputs are named on their
-# tracks, and each phase line gets a stub in um that evens out the extracted loads
-set lo_core {
-    inverted {Xdbl}
-    labelled {l0p l0n l45p l45n l90p l90n l135p l135n}
-    stubs {
-        p0p 55.1 p0n 16.1 p45p 63.4 p45n 74.0 p90p 75.9 p90n 130.9 p135p 3.0 p135n 83.2
-        d0p 133.6 d0n 45.7 d45p 36.1 d45n 71.8 d90p 17.5 d90n 2.9 d135p 37.5 d135n 55.5
-        l0p 31.6 l0n 2.9 l45p 67.5 l45n 48.5 l90p 151.8 l90n 128.6 l135p 82.2 l135n 109.6
-    }
-    rows {
-        {
-            children {
-                port cp {}
-                port cn {}
-                port sp {}
-                port sn {}
-                gap - 46.79
-                combiner Xcmb {
-                    ocp ocn osp osn p0p p0n p45p p45n p90p p90n p135p p135n
-                    vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
-                }
-                driver Xdrv {
-                    p0p p0n p45p p45n p90p p90n p135p p135n
-                    d0p d0n d45p d45n d90p d90n d135p d135n vcm vbn en vdd vss
-                }
-                limiter Xlim {
-                    d0p d0n d45p d45n d90p d90n d135p d135n
-                    l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en vdd vss
-                }
-            }
-            tracks {
-                p0p - p0n - p45p - p45n - p90p - p90n - p135p - p135n -
-                d0p - d0n - d45p - d45n - d90p - d90n - d135p - d135n -
-                l0p - l0n - l45p - l45n - l90p - l90n - l135p - l135n -
-                ocp ocn osp osn -
-                cp - cn - sp - sn -
-                vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss
-            }
-        }
-        {
-            children {
-                port cp {}
-                port cn {}
-                port sp {}
-                port sn {}
-                doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
-            }
-            tracks {}
+# names of the drawn children
+proc names {children} {
+    set out {}
+    foreach {kind name nets} $children {
+        if {[info exists ::bbox($kind)]} {
+            lappend out $name
         }
     }
+    return $out
+}
+
+# Each stage's span ends before the next one's begins, so the p nets of a
+# lane share one track with the line from its cell, and so do the two lanes
+# of a row.
+proc lane_track {side args} {
+    set nets {}
+    foreach phase $args {
+        foreach node {k e j d g l} {
+            lappend nets $node$phase$side
+        }
+    }
+    return $nets
+}
+
+# lo core: the combiner cells in their 2 x 2 group, each cell beside the lane
+# of its phase, the left cells' lanes running left and the right cells' lanes
+# right. The coupling caps stand between the lower cells, C to the left of the
+# doubler's outputs and S to the right, each pair beside the column that joins
+# its nodes to the upper row. The doubler stands upside down below, its
+# outputs right under the caps, and its inputs are named over its pins.
+proc core_table {} {
+    set left0 [reversed [lane 0 p0]]
+    set left1 [reversed [lane 135 p135]]
+    set quiet {vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
+    set trim {vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
+    set feeds {port ocp {} port ocn {} port osp {} gap - 1.2 port osn {} gap - 1.2 joint - {- kcp - - - - kcn -}}
+    set joint {joint - {ksp - - - - ksn}}
+    set row0 [list {*}$left0 align - {} \
+        scw Xp0 [list kcp kcn vcm vcm p0n p0p p0n p0p p0p p0n {*}$quiet] align - {} align - {} \
+        {*}$feeds align - {} \
+        {*}$joint align - {} \
+        sct Xp45 [list kcp kcn ksp ksn p45n p45p p45n p45p p45p p45n {*}$trim] {*}[lane 45 p45]]
+    set row1 [list {*}$left1 align - {} \
+        sct Xp135 [list ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n {*}$quiet] align - {} \
+        coupling_comb K2 {ocn kcn vcm} coupling_comb K1 {ocp kcp vcm} align - {} \
+        {*}$feeds coupling_comb K3 {osp ksp vcm} coupling_comb K4 {osn ksn vcm} align - {} \
+        {*}$joint align - {} \
+        scw Xp90 [list ksp ksn vcm vcm p90n p90p p90n p90p p90p p90n {*}$quiet] {*}[lane 90 p90]]
+
+    # The shared nodes run side by side across the whole group, so their
+    # tracks stand 4.2 um apart and their joining columns 3 um.
+    set tracks0 [list [list p0n p45n {*}[lane_track n 0 45]] - - [list p0p p45p {*}[lane_track p 0 45]] - \
+        kcp - - - - - - kcn - - - - - - ksp - - - - - - ksn - - ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vcm vbn en vdd vss]
+    set tracks1 [list [list p135n p90n {*}[lane_track n 135 90]] - - [list p135p p90p {*}[lane_track p 135 90]] - \
+        kcp - - - - - - kcn - - - - - - ksp - - - - - - ksn - - vcm vbn en vdd vss - ocp - - ocn - - osp - - osn - cp - cn - sp - sn]
+
+    # the doubler's outputs under their columns
+    set feed_x [lindex [widths [dict create children $row0]] 2]
+    foreach row [list $row1] {
+        set feed_x [expr {max($feed_x, [lindex [widths [dict create children $row]] 2])}]
+    }
+    set doubler_x [expr {$feed_x - ([lindex [dict get $::pins doubler ocp] 0 0] - [lindex $::bbox(doubler) 0])}]
+    set row2 [list gap - $doubler_x doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}]
+
+    return [dict create \
+        mirrored [list {*}[names $left0] {*}[names $left1] Xp0 Xp135 K1 K2] \
+        inverted {Xdbl} \
+        labelled {cp cn sp sn l0p l0n l45p l45n l90p l90n l135p l135n} \
+        rows [list [dict create children $row0 tracks $tracks0] [dict create children $row1 tracks $tracks1] \
+            [dict create children $row2 tracks {}]]]
 }
 
 proc write_cell {cell} {
@@ -1258,14 +1308,10 @@ if {[catch {
     draw_divider coupling_pair {*}[size doubler_pair]
     draw_divider coupling_comb {*}[size combiner_pair]
     draw_divider coupling_drive {*}[size driver_pair]
-    set driver [lanes {amp Xd k e amp Xe j l} {90 135 45 0}]
-    set limiter [lanes {lim Xl k l} {0 45 135 90}]
-    foreach level {doubler combiner driver limiter} {
-        draw_level $level [set $level]
-        write_cell $level
-        unlabel $level
-    }
-    draw_level lo_core $lo_core
+    draw_level doubler $doubler
+    write_cell doubler
+    unlabel doubler
+    draw_level lo_core [core_table]
     write_cell lo_core
 } message]} {
     puts stderr "lo_core.tcl: $message"

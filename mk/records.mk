@@ -61,3 +61,20 @@ $(MISMATCH_DIR)/%.log:
 steps: rtl
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/ondquad.toml steps --corner typical -j 1 --out $(RECORDS)/steps | tee $(RECORDS)/steps.txt
+
+# the whole macro on the extracted lo core at the three corners
+EXTRACTED_CORNERS := typical slow fast
+EXTRACTED_DIR := $(RECORDS)/extracted
+
+.PHONY: extracted extracted-runs
+extracted: rtl layout
+	rm -rf $(EXTRACTED_DIR)
+	$(MAKE) --no-print-directory -j$(RECORD_JOBS) extracted-runs
+	@for corner in $(EXTRACTED_CORNERS); do head -1 $(EXTRACTED_DIR)/$$corner.log; done
+
+extracted-runs: $(foreach corner,$(EXTRACTED_CORNERS),$(EXTRACTED_DIR)/$(corner).log)
+
+$(EXTRACTED_DIR)/%.log:
+	@mkdir -p $(@D)
+	signoff sim records/extracted.toml mixdown --corner $* -j 1 --out $(EXTRACTED_DIR)/$* > $@ 2>&1 \
+	  || echo "run failed, exit $$?" >> $@

@@ -120,6 +120,6 @@ It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and
 `make steps` runs the steps bench at typical.
 `make extracted` runs the mixdown bench at the three corners with the drawn lo core in place of its schematic (records/extracted.toml).
 
-A CI run in a fresh clone with an empty HOME, on an 8-core machine, took 610 s of wall time and 29.8 CPU-minutes of user time (`/usr/bin/time -v bash .ci/run`). Most of it goes to the wake-up runs of the macro and to the core bench on the extracted lo core, which every deck solves with KLU. The earlier first-cut runs took 182 and 200 s and 14.7 and 15.9 CPU-minutes.
+A CI run in a fresh clone with an empty HOME, on an 8-core machine, took 562 s of wall time by its own count (9 min 22 s under `/usr/bin/time -v bash .ci/run`) and 29.3 CPU-minutes of user time. The run before the phase lanes took 610 s and 29.8 CPU-minutes. Most of it goes to the wake-up runs of the macro and to the core bench on the extracted lo core, which every deck solves with KLU. The earlier first-cut runs took 182 and 200 s and 14.7 and 15.9 CPU-minutes.
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, KLU and the Icarus co-simulation library, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk).

@@ -3,13 +3,13 @@
 Xdbl cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss doubler
 
 * combiner: P0 = C, P45 = C + S (phase trim), P90 = S, P135 = S - C
-* one coupled node each for C and S, shared by all four cells, 400 fF against about 110 fF of gates
+* one coupled node each for C and S, shared by all four cells, 400 fF against about 220 fF of gates
 XCK1 ocp kcp cap_cmim w=16u l=16u
 XCK2 ocn kcn cap_cmim w=16u l=16u
 XCK3 osp ksp cap_cmim w=16u l=16u
 XCK4 osn ksn cap_cmim w=16u l=16u
 
-* gate bias, 10k: the 0.5 pF nodes must settle within the wake-up time
+* gate bias, 10k: the 0.6 pF nodes must settle within the wake-up time
 XRB1 vcm kcp vss rppd w=0.5u l=19u
 XRB2 vcm kcn vss rppd w=0.5u l=19u
 XRB3 vcm ksp vss rppd w=0.5u l=19u

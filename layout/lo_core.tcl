@@ -1266,10 +1266,7 @@ proc core_table {} {
         kcp - - - - - - kcn - - - - - - ksp - - - - - - ksn - - vcm vbn en vdd vss - ocp - - ocn - - osp - - osn - cp - cn - sp - sn]
 
     # the doubler's outputs under their columns
-    set feed_x [lindex [widths [dict create children $row0]] 2]
-    foreach row [list $row1] {
-        set feed_x [expr {max($feed_x, [lindex [widths [dict create children $row]] 2])}]
-    }
+    set feed_x [expr {max([lindex [widths [dict create children $row0]] 2], [lindex [widths [dict create children $row1]] 2])}]
     set doubler_x [expr {$feed_x - ([lindex [dict get $::pins doubler ocp] 0 0] - [lindex $::bbox(doubler) 0])}]
     set row2 [list gap - $doubler_x doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}]
 

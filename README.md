@@ -15,7 +15,7 @@ The four combiner cells share one pair of coupled nodes for C and S. P45 = C + S
 
 ## Results
 
-Figures from `signoff sim signoff/ondquad.toml BENCH --corner CORNER` and the crossing record, on the schematic. The phase error and gain imbalance are untrimmed, at code 8.
+Figures from `signoff sim signoff/ondquad.toml BENCH --corner CORNER` and the records named in the last column, on the schematic, except the last three rows, which run on the extracted lo core (`signoff sim signoff/lo_core.toml core` and `make extracted`). The phase error and gain imbalance are untrimmed, at code 8.
 
 | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|

@@ -163,3 +163,8 @@ Wider gaps that did not pay
 ---------------------------
 
 One more slot between the drain and gate tracks of the sc and sch cells changed no figure, because their drain to gate coupling comes from the columns and from the risers that cross the tracks. A second slot between the p and n tracks of the doubler's channels moved its signal nets by under 1 fF and put 1.7 fF on the filter outputs, as the earlier try had found. A 3 um gap between the doubler's S output columns took 0.4 fF off osp, and swapping the p and n lane tracks of the core moved 0.7 fF from the p lines to the n lines and widened their gap.
+
+Wake-up and slow-corner sigma after the resize
+----------------------------------------------
+
+After the combiner quads were made larger and the doubler's input dividers lost their shunts, wake-up at slow went from 140 to 180 ns and the phase sigma at slow from 0.83 to 1.29 degrees, while typical and fast improved. Halving the bias resistors of the squarer couplings (40 to 20 kohm) left the wake-up at 180 ns, so those nodes are not the cause. The cause of either change has not been found. Both stand in signoff/pending (wakeup_budget, mismatch_slow).

@@ -20,10 +20,12 @@ signoff: rtl layout
 	  signoff run $$config || exit 1; \
 	done
 
-# the whole macro at typical: conversion, phase and gain at code 8, then supply current
+# the whole macro at typical: conversion, phase and gain at code 8, supply current,
+# then the production trim on the model characterised at typical
 typical: rtl
 	signoff sim signoff/ondquad.toml mixdown --corner typical --out build/typical/mixdown
 	signoff sim signoff/ondquad.toml supply --corner typical --out build/typical/supply
+	signoff sim signoff/ondquad.toml model_trim --corner typical --samples 0 -j 1 --out build/typical/model_trim
 
 pending:
 	@echo "open items (signoff/pending):"

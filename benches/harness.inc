@@ -14,9 +14,9 @@ Vlon slo_n 0 sin(0 -0.4472 600meg)
 Rlop slo_p lo_p 50
 Rlon slo_n lo_n 50
 
-* rf, -30 dBm available from 2 x 50 ohm at 2.44 GHz
-Vrfp srf_p 0 sin(0 14.14m 2.44g)
-Vrfn srf_n 0 sin(0 -14.14m 2.44g)
+* rf, -30 dBm available from 2 x 50 ohm at f_rf
+Vrfp srf_p 0 sin(0 14.14m {f_rf})
+Vrfn srf_n 0 sin(0 -14.14m {f_rf})
 Rrfp srf_p rf_p 50
 Rrfn srf_n rf_n 50
 

@@ -1,10 +1,11 @@
 margins: q mixer quad and tail vds - vdsat with the lo on, gain codes 0 and 15
 .include $ROOT/cir/trim_reg_cosim.sp
 .include $ROOT/benches/harness.inc
+.param f_rf=2.44g
 .options num_threads=1 method=gear reltol=1e-4 klu
 
-* reset at 2 ns, then gain code 0 is loaded at 3 ns and code 15 at 23 ns
-Vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+* reset pulse ends at 2 ns, then gain code 0 is loaded at 3 ns and code 15 at 23 ns
+Vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
 Vpd pd 0 0
 Vload load 0 pwl(0 0 3n 0 3.1n {vdd} 4n {vdd} 4.1n 0 23n 0 23.1n {vdd} 24n {vdd} 24.1n 0)
 Vgn0 gn0 0 pwl(0 0 15n 0 15.1n {vdd})

@@ -14,9 +14,11 @@ XMP1 ncm vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u p
 XMP2 nbt vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XMP3 nrf vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
 
-* gate common mode: an sc input at its own density over 0.35 V of rppd, so every tail keeps its vds
+* gate common mode: an sc input at its own density over 0.19 V of rppd
+* At the slow corner the tails keep 0.27 V of vds and the combiner inputs 0.17 V under their
+* cascode switches. Over 0.35 V the inputs had 0.08 V, in triode, and the phase followed the supply.
 XMR1 ncm ncm scm vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-XRR1 scm vss vss rppd w=1u l=6.5u
+XRR1 scm vss vss rppd w=1u l=3.6u
 XRF1 ncm vcm vss rppd w=1u l=1.65u
 
 * mixer tail gates: a tail replica at its own density plus i*r in rppd

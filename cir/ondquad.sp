@@ -15,7 +15,7 @@ Xcore cp cn sp sn p0p p0n p45p p45n p90p p90n p135p p135n vcm iref pdb t0 t1 t2 
 Xmi p0p p0n p90p p90n rf_p rf_n bb_ip bb_in vbt vrf pdi vss vss vss vdd vdd vdd vdd vss vdd vss mixer
 Xmq p45p p45n p135p p135n rf_p rf_n bb_qp bb_qn vbt vrf pdi g0 g1 g2 g3 g0b g1b g2b g3b vdd vss mixer
 
-* wire loads, equal lengths on the four phases
+* wire loads, equal lengths on the four phases and the four baseband outputs
 XW1 p0p vss cparasitic c=10f
 XW2 p0n vss cparasitic c=10f
 XW3 p45p vss cparasitic c=10f
@@ -28,4 +28,8 @@ XW9 cp vss cparasitic c=8f
 XW10 cn vss cparasitic c=8f
 XW11 sp vss cparasitic c=8f
 XW12 sn vss cparasitic c=8f
+XW13 bb_ip vss cparasitic c=10f
+XW14 bb_in vss cparasitic c=10f
+XW15 bb_qp vss cparasitic c=10f
+XW16 bb_qn vss cparasitic c=10f
 .ends ondquad

@@ -22,6 +22,8 @@ XMF2 fdxn xn cs vss sg13_lv_nmos w=3.06u l=0.45u ng=1 as=1.0404p ad=1.0404p ps=6
 XKF2 dxn vdd fdxn vss sg13_lv_nmos w=3.83u l=0.13u ng=1 as=1.3022p ad=1.3022p ps=8.34u pd=8.34u
 
 * binary segments, W/L 0.64 a unit against 48 for the main device, 0.36 um of switch a unit
+* bits 1 to 3 are 0.60, 1.15 and 2.06 um rather than 2, 4 and 8 units of 0.29 um,
+* because the 2.32 um segment moved the phase 9.2 units' worth at typical
 * bit 0
 XSxp0 sxp0 xp cs vss sg13_lv_nmos w=0.29u l=0.45u ng=1 as=0.0986p ad=0.0986p ps=1.26u pd=1.26u
 XWxp0a dxp b0b sxp0 vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
@@ -36,42 +38,42 @@ XSyn0 syn0 yn cs vss sg13_lv_nmos w=0.29u l=0.45u ng=1 as=0.0986p ad=0.0986p ps=
 XWyn0a dyn b0 syn0 vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
 XWyn0b vdd b0b syn0 vss sg13_lv_nmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
 * bit 1
-XSxp1 sxp1 xp cs vss sg13_lv_nmos w=0.58u l=0.45u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u
+XSxp1 sxp1 xp cs vss sg13_lv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XWxp1a dxp b1b sxp1 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
 XWxp1b vdd b1 sxp1 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
-XSxn1 sxn1 xn cs vss sg13_lv_nmos w=0.58u l=0.45u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u
+XSxn1 sxn1 xn cs vss sg13_lv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XWxn1a dxn b1b sxn1 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
 XWxn1b vdd b1 sxn1 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
-XSyp1 syp1 yp cs vss sg13_lv_nmos w=0.58u l=0.45u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u
+XSyp1 syp1 yp cs vss sg13_lv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XWyp1a dyp b1 syp1 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
 XWyp1b vdd b1b syp1 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
-XSyn1 syn1 yn cs vss sg13_lv_nmos w=0.58u l=0.45u ng=1 as=0.1972p ad=0.1972p ps=1.84u pd=1.84u
+XSyn1 syn1 yn cs vss sg13_lv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XWyn1a dyn b1 syn1 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
 XWyn1b vdd b1b syn1 vss sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
 * bit 2
-XSxp2 sxp2 xp cs vss sg13_lv_nmos w=1.16u l=0.45u ng=1 as=0.3944p ad=0.3944p ps=3u pd=3u
+XSxp2 sxp2 xp cs vss sg13_lv_nmos w=1.15u l=0.45u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 XWxp2a dxp b2b sxp2 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
 XWxp2b vdd b2 sxp2 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
-XSxn2 sxn2 xn cs vss sg13_lv_nmos w=1.16u l=0.45u ng=1 as=0.3944p ad=0.3944p ps=3u pd=3u
+XSxn2 sxn2 xn cs vss sg13_lv_nmos w=1.15u l=0.45u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 XWxn2a dxn b2b sxn2 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
 XWxn2b vdd b2 sxn2 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
-XSyp2 syp2 yp cs vss sg13_lv_nmos w=1.16u l=0.45u ng=1 as=0.3944p ad=0.3944p ps=3u pd=3u
+XSyp2 syp2 yp cs vss sg13_lv_nmos w=1.15u l=0.45u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 XWyp2a dyp b2 syp2 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
 XWyp2b vdd b2b syp2 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
-XSyn2 syn2 yn cs vss sg13_lv_nmos w=1.16u l=0.45u ng=1 as=0.3944p ad=0.3944p ps=3u pd=3u
+XSyn2 syn2 yn cs vss sg13_lv_nmos w=1.15u l=0.45u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 XWyn2a dyn b2 syn2 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
 XWyn2b vdd b2b syn2 vss sg13_lv_nmos w=1.44u l=0.13u ng=1 as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
 * bit 3
-XSxp3 sxp3 xp cs vss sg13_lv_nmos w=2.32u l=0.45u ng=1 as=0.7888p ad=0.7888p ps=5.32u pd=5.32u
+XSxp3 sxp3 xp cs vss sg13_lv_nmos w=2.06u l=0.45u ng=1 as=0.7004p ad=0.7004p ps=4.8u pd=4.8u
 XWxp3a dxp b3b sxp3 vss sg13_lv_nmos w=2.88u l=0.13u ng=1 as=0.9792p ad=0.9792p ps=6.44u pd=6.44u
 XWxp3b vdd b3 sxp3 vss sg13_lv_nmos w=2.88u l=0.13u ng=1 as=0.9792p ad=0.9792p ps=6.44u pd=6.44u
-XSxn3 sxn3 xn cs vss sg13_lv_nmos w=2.32u l=0.45u ng=1 as=0.7888p ad=0.7888p ps=5.32u pd=5.32u
+XSxn3 sxn3 xn cs vss sg13_lv_nmos w=2.06u l=0.45u ng=1 as=0.7004p ad=0.7004p ps=4.8u pd=4.8u
 XWxn3a dxn b3b sxn3 vss sg13_lv_nmos w=2.88u l=0.13u ng=1 as=0.9792p ad=0.9792p ps=6.44u pd=6.44u
 XWxn3b vdd b3 sxn3 vss sg13_lv_nmos w=2.88u l=0.13u ng=1 as=0.9792p ad=0.9792p ps=6.44u pd=6.44u
-XSyp3 syp3 yp cs vss sg13_lv_nmos w=2.32u l=0.45u ng=1 as=0.7888p ad=0.7888p ps=5.32u pd=5.32u
+XSyp3 syp3 yp cs vss sg13_lv_nmos w=2.06u l=0.45u ng=1 as=0.7004p ad=0.7004p ps=4.8u pd=4.8u
 XWyp3a dyp b3 syp3 vss sg13_lv_nmos w=2.88u l=0.13u ng=1 as=0.9792p ad=0.9792p ps=6.44u pd=6.44u
 XWyp3b vdd b3b syp3 vss sg13_lv_nmos w=2.88u l=0.13u ng=1 as=0.9792p ad=0.9792p ps=6.44u pd=6.44u
-XSyn3 syn3 yn cs vss sg13_lv_nmos w=2.32u l=0.45u ng=1 as=0.7888p ad=0.7888p ps=5.32u pd=5.32u
+XSyn3 syn3 yn cs vss sg13_lv_nmos w=2.06u l=0.45u ng=1 as=0.7004p ad=0.7004p ps=4.8u pd=4.8u
 XWyn3a dyn b3 syn3 vss sg13_lv_nmos w=2.88u l=0.13u ng=1 as=0.9792p ad=0.9792p ps=6.44u pd=6.44u
 XWyn3b vdd b3b syn3 vss sg13_lv_nmos w=2.88u l=0.13u ng=1 as=0.9792p ad=0.9792p ps=6.44u pd=6.44u
 

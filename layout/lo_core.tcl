@@ -976,9 +976,9 @@ set sizes {
     scw_unit_switch  {w 0.36 l 0.13 nf 1}
     dummy            {w 8.485 l 0.35 nf 1}
     segment0         {w 0.29 l 0.45 nf 1}
-    segment1         {w 0.58 l 0.45 nf 1}
-    segment2         {w 1.16 l 0.45 nf 1}
-    segment3         {w 2.32 l 0.45 nf 1}
+    segment1         {w 0.6 l 0.45 nf 1}
+    segment2         {w 1.15 l 0.45 nf 1}
+    segment3         {w 2.06 l 0.45 nf 1}
     switch0          {w 0.36 l 0.13 nf 1}
     switch1          {w 0.72 l 0.13 nf 1}
     switch2          {w 1.44 l 0.13 nf 1}

@@ -16,6 +16,18 @@ build/trim_reg.v: rtl/trim_reg.sv tools/synth_trim_reg.tcl $(TRIM_REG_LIBERTY)
 	yosys -q -l build/trim_reg_synth.log -c tools/synth_trim_reg.tcl
 	@test -s $@ || { echo "yosys wrote no $@" >&2; exit 1; }
 
-build/trim_reg_cells.sp: build/trim_reg.v tools/cells_to_spice.tcl $(TRIM_REG_CELLS_SPICE)
-	tclsh tools/cells_to_spice.tcl build/trim_reg.v $(TRIM_REG_CELLS_SPICE) $@.tmp
-	mv $@.tmp $@
+build/trim_reg_cells.sp: build/trim_reg.v tools/spice_trim_reg.tcl cir/ondquad.sp $(TRIM_REG_CELLS_SPICE)
+	rm -f $@
+	yosys -q -l build/trim_reg_spice.log -c tools/spice_trim_reg.tcl
+	@test -s $@ || { echo "yosys wrote no $@" >&2; exit 1; }
+
+# the register through the stock OpenROAD flow, in the bench folder that signoff gives it
+.PHONY: flow
+flow:
+	signoff sim signoff/ondquad.toml logic_flow -j 2 --out build/flow
+
+# register bench around the model, outside signoff
+.PHONY: logic
+logic:
+	sh tools/logic_bench.sh build/logic
+	@grep -q '^failures = 0$$' build/logic/trim_reg_tb.log

@@ -20,13 +20,4 @@ module trim_reg (
     end
   end
 
-`ifndef SYNTHESIS
-  // A reset held low from time zero gives the block above no falling edge,
-  // which leaves the codes unknown in co-simulation. Apply it once here.
-  initial #0 if (!rst_n) begin
-    ph_q = 4'b1000;
-    gn_q = 4'b1000;
-  end
-`endif
-
 endmodule

@@ -1,0 +1,270 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] phasors.tcl]
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+package provide ondquad::trimbench 1.0
+
+namespace eval trimbench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable fLo 600e6
+
+    # the tester trims at 1.20 V and 27 C
+    variable testVdd 1.20
+    variable testTemp 27
+
+    # windows of benches/characterise.sp
+    variable characterisation {
+        fIf 100e6
+        starts {25e-9 38e-9 51e-9 64e-9 77e-9}
+        window 10e-9
+    }
+
+    # production tone on the model, and the transistor check of benches/confirm.sp
+    variable tone {fIf 5e6 t0 0 t1 200e-9}
+    variable confirm {fIf 40e6 t0 25e-9 t1 50e-9}
+}
+
+proc trimbench::Env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "trimbench: $name is not set (run as a signoff command bench)"
+    }
+    return $::env($name)
+}
+
+proc trimbench::Read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc trimbench::Write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the corner's header with its supply and temperature replaced, process and seed kept
+proc trimbench::header {text vdd temp} {
+    set lines {}
+    set found {temp 0 vdd 0}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.temp\s} $line]} {
+            set line ".temp $temp"
+            dict incr found temp
+        } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            set line ".param vdd=$vdd"
+            dict incr found vdd
+        }
+        lappend lines $line
+    }
+    dict for {name count} $found {
+        if {$count != 1} {
+            error "trimbench: the header sets $name $count times, expected once"
+        }
+    }
+    join $lines \n
+}
+
+# a deck with every .include $ROOT/... written in place and $ROOT resolved
+proc trimbench::expand {path} {
+    variable root
+    set lines {}
+    foreach line [split [Read $path] \n] {
+        if {[regexp {^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> relative]} {
+            set included [file join $root $relative]
+            if {![file isfile $included]} {
+                error "trimbench: $path includes $included, which does not exist"
+            }
+            lappend lines "* from $relative" [expand $included]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    join $lines \n
+}
+
+# title line of the template, then header, cells and the rest of the template
+proc trimbench::deck {template headerText netlist {replace {}}} {
+    set body [expand $template]
+    foreach {pattern line} $replace {
+        set count [regsub -line -- $pattern $body $line body]
+        if {$count != 1} {
+            error "trimbench: $template has $count lines matching '$pattern', expected one"
+        }
+    }
+    set title [lindex [split $body \n] 0]
+    set rest [join [lrange [split $body \n] 1 end] \n]
+    return "$title\n$headerText\n.include \"$netlist\"\n$rest\n"
+}
+
+# one ngspice run in its own folder; a failed run raises
+proc trimbench::ngspice {folder deckText raw} {
+    file mkdir $folder
+    set init [Read [file join [Env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    Write [file join $folder .spiceinit] "set num_threads=1\n$init"
+    Write [file join $folder run.sp] $deckText
+    file delete -force [file join $folder $raw]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    set log [Read [file join $folder run.log]]
+    if {$status} {
+        error "trimbench: ngspice failed in $folder: $message"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\b} $line]} {
+            error "trimbench: ngspice in $folder: [string trim $line]"
+        }
+    }
+    if {![file isfile [file join $folder $raw]]} {
+        error "trimbench: ngspice wrote no $raw in $folder"
+    }
+    file join $folder $raw
+}
+
+# characterise the macro at one supply and temperature, write the model's parameters
+proc trimbench::characterise {folder vdd temp} {
+    variable root
+    variable fLo
+    variable characterisation
+    set headerText [header [Read [Env SIGNOFF_HEADER]] $vdd $temp]
+    set deckText [deck [file join $root benches characterise.sp] $headerText [Env SIGNOFF_NETLIST]]
+    set path [ngspice $folder $deckText characterise.raw]
+    set raw [rawfile::read $path]
+    set parameters [phasors::parameters $raw $fLo \
+        [dict get $characterisation fIf] [dict get $characterisation starts] \
+        [dict get $characterisation window]]
+    set file [file join $folder parameters.txt]
+    phasors::write $file $parameters
+    return $file
+}
+
+proc trimbench::compile {folder} {
+    variable root
+    file mkdir $folder
+    set vvp [file join $folder model.vvp]
+    exec iverilog -g2012 -Wall -o $vvp \
+        [file join $root model ondquad_model.sv] [file join $root model model_tone.sv] 2>@1
+    return $vvp
+}
+
+# one trim measurement on the model: the production tone, fitted like a tester's
+proc trimbench::model {vvp parameters folder phase gain} {
+    variable tone
+    file mkdir $folder
+    set raw [file join $folder model_${phase}_${gain}.raw]
+    set log [file rootname $raw].log
+    if {[catch {exec vvp -n $vvp +parameters=$parameters +ph=$phase +gn=$gain \
+            +raw=$raw +f_if=[dict get $tone fIf] > $log 2>@1}]} {
+        error "trimbench: model run at codes $phase, $gain failed: [string trim [Read $log]]"
+    }
+    trim::figures $raw [dict get $tone fIf] [dict get $tone t0] [dict get $tone t1]
+}
+
+# one whole-macro transistor run at the corner and the given codes
+proc trimbench::transistors {folder phase gain} {
+    variable root
+    variable fLo
+    variable confirm
+    set bits {}
+    foreach name {ph gn} code [list $phase $gain] {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend bits "${name}_$bit=[expr {($code >> $bit) & 1}]"
+        }
+    }
+    set headerText [Read [Env SIGNOFF_HEADER]]
+    set deckText [deck [file join $root benches confirm.sp] $headerText [Env SIGNOFF_NETLIST] \
+        [list {^\.param ph_0=.*$} ".param [join $bits]"]]
+    set path [ngspice $folder $deckText confirm.raw]
+    set raw [rawfile::read $path -vars {bb_ip bb_in bb_qp bb_qn rf_p rf_n}]
+    iq::mixdown $raw $fLo [dict get $confirm fIf] [dict get $confirm t0] [dict get $confirm t1]
+}
+
+# codes from the search on the model characterised at the tester's conditions
+proc trimbench::search {folder vvp} {
+    variable testVdd
+    variable testTemp
+    set parameters [characterise [file join $folder test] $testVdd $testTemp]
+    set result [trim::search [list [namespace current]::model $vvp $parameters \
+        [file join $folder search]]]
+    foreach limit [dict get $result limits] {
+        puts "note: [lindex $limit 0] trim ends at its [lindex $limit 1] end,\
+            [format %.3f [lindex $limit 2]] left"
+    }
+    return $result
+}
+
+# the corner's own parameters, reusing the test run where the corner is the test condition
+proc trimbench::cornerParameters {folder} {
+    variable testVdd
+    variable testTemp
+    set vdd [Env SIGNOFF_VDD]
+    set temp [Env SIGNOFF_TEMP]
+    if {$vdd == $testVdd && $temp == $testTemp} {
+        return [file join $folder test parameters.txt]
+    }
+    characterise [file join $folder corner] $vdd $temp
+}
+
+proc trimbench::modelTrim {folder} {
+    set vvp [compile [file join $folder model]]
+    set result [search $folder $vvp]
+    set phase [dict get $result phase_code]
+    set gain [dict get $result gain_code]
+    set parameters [cornerParameters $folder]
+    set trimmed [model $vvp $parameters [file join $folder held] $phase $gain]
+    set untrimmed [model $vvp $parameters [file join $folder held] 8 8]
+    dict create \
+        phase_error_deg [expr {abs([dict get $trimmed phase_error_signed_deg])}] \
+        gain_error_db [expr {abs([dict get $trimmed gain_error_signed_db])}] \
+        untrimmed_phase_deg [expr {abs([dict get $untrimmed phase_error_signed_deg])}] \
+        phase_error_signed_deg [dict get $trimmed phase_error_signed_deg] \
+        gain_error_signed_db [dict get $trimmed gain_error_signed_db] \
+        phase_code $phase gain_code $gain measurements [dict get $result count] \
+        limits [llength [dict get $result limits]]
+}
+
+proc trimbench::trimConfirm {folder} {
+    set vvp [compile [file join $folder model]]
+    set result [search $folder $vvp]
+    set phase [dict get $result phase_code]
+    set gain [dict get $result gain_code]
+    set untrimmedModel [model $vvp [cornerParameters $folder] [file join $folder held] 8 8]
+    set untrimmed [transistors [file join $folder code8] 8 8]
+    set trimmed [transistors [file join $folder picked] $phase $gain]
+    set delta [expr {[dict get $untrimmedModel phase_error_signed_deg] \
+        - [dict get $untrimmed phase_error_signed_deg]}]
+    dict create \
+        phase_error_deg [expr {abs([dict get $trimmed phase_error_signed_deg])}] \
+        model_delta_deg [expr {abs($delta)}] \
+        phase_error_signed_deg [dict get $trimmed phase_error_signed_deg] \
+        gain_error_signed_db [dict get $trimmed gain_error_signed_db] \
+        untrimmed_phase_signed_deg [dict get $untrimmed phase_error_signed_deg] \
+        untrimmed_model_signed_deg [dict get $untrimmedModel phase_error_signed_deg] \
+        phase_code $phase gain_code $gain
+}
+
+proc trimbench::main {argv} {
+    if {[llength $argv] != 1 || [lindex $argv 0] ni {model_trim trim_confirm}} {
+        error "usage: trimbench.tcl model_trim|trim_confirm"
+    }
+    set folder [Env SIGNOFF_DIR]
+    switch -- [lindex $argv 0] {
+        model_trim {set figures [modelTrim $folder]}
+        trim_confirm {set figures [trimConfirm $folder]}
+    }
+    command::lines $figures
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {trimbench::main $::argv} result]} {
+        puts stderr "trimbench.tcl: $result"
+        exit 1
+    }
+    puts $result
+}

@@ -168,3 +168,28 @@ Wake-up and slow-corner sigma after the resize
 ----------------------------------------------
 
 After the combiner quads were made larger and the doubler's input dividers lost their shunts, wake-up at slow went from 140 to 180 ns and the phase sigma at slow from 0.83 to 1.29 degrees, while typical and fast improved. Halving the bias resistors of the squarer couplings (40 to 20 kohm) left the wake-up at 180 ns, so those nodes are not the cause. The cause of either change has not been found. Both stand in signoff/pending (wakeup_budget, mismatch_slow).
+
+Co-simulated codes stayed at 0 without a reset edge
+---------------------------------------------------
+
+Every deck held rst_n low from time zero, so the register's always block, which waits for a falling edge of rst_n, never ran, and the RTL carried a simulation-only block that applied the reset at time zero. With that block removed, a copy of the d_cosim wrapper driven as the decks drove it read 0 V on pc3 and gc3 instead of vdd. The decks now start rst_n high, pull it low at 0.5 ns with 100 ps edges and release it at 2 ns. The same copy then reads code 8 (pc3 and gc3 at vdd, the other bits at 0 V) from 0.8 ns to its end at 10 ns, and the kit-cell register of the powerdown bench holds code 8 from 1 to 60 ns at the fast corner.
+
+Register power grid did not fit the core
+----------------------------------------
+
+The stock ihp-sg13g2 grid places TopMetal1 and TopMetal2 straps inside a core ring. With the core sized by utilisation for the 12 cells of the register, the floorplan stopped with PDN-0185, since 36.96 um of core width could not take the straps. The flow now sets a 100 by 100 um die with a 60 um core, which takes the stock grid unchanged.
+
+Density rules on a bare block
+-----------------------------
+
+The flow's KLayout deck (sg13g2_minimal) flags the whole die under 13 rules: global density of Activ, GatPoly and Metal1 to Metal5, and Activ and metal coverage of 800 um windows. A 100 um block without chip fill cannot meet them, and the flow's metal fill adds shapes on Metal2 to TopMetal2 only. In one trial the kit's filler script, run in batch mode on the final GDS, added no shapes. The violations figure therefore leaves out the kit's 16 global density and coverage rules, which flow/figures.tcl lists, and the flow prints their marker count apart. These rules must be met on the filled macro.
+
+Phase step at mid-scale twice the others
+----------------------------------------
+
+The first model characterisation at typical (model_trim) moved P45 by 0.51, 0.98, 2.07 and 4.68 degrees for phase bits 0 to 3 alone, so the step from code 7 to code 8 was 1.11 degrees against 0.51 for the others. The trim search could then leave 0.4 to 0.5 degree in samples whose best setting fell inside that step. Bit 3, a single 2.32 um segment, moved 9.2 units' worth of phase. Drawing each bit as 2^k fingers of the 0.29 um unit brought it to 8.6 units in the schematic, but the layout generator cannot draw fingers of that width. The single segments were resized instead to 0.60, 1.15 and 2.06 um for bits 1 to 3, which gives 0.51, 1.01, 2.06 and 4.09 degrees, so the mid-scale step is 0.51 degree.
+
+Combiner inputs in triode at the slow corner
+--------------------------------------------
+
+The model at the slow corner, with codes held from 1.20 V and 27 C, trimmed to 2.43 degrees in the worst of 10 samples (model_trim), and the untrimmed phase at code 8 moved by 1.64 degrees between ss at 1.20 V, 27 C and ss at 1.08 V, -20 C (crossing record). Probing the lanes showed most of the move at the combiner outputs, where P135 turned by 1.5 degrees and the sum cells grew 1 dB against the single-phase cells. The combiner inputs sit between the common source node, at the gate common mode less a Vgs, and the always-on cascode switch, at vdd less a Vgs. At 1.08 V and -20 C that left 0.08 V across the inputs. The replica resistor that sets the gate common mode was cut from 0.35 V to 0.19 V, which gives the inputs 0.17 V and leaves the cell tails 0.27 V. The move of the untrimmed phase at ss, 1.08 V, -20 C fell to 0.13 degree (make crossings), the phase sigma at slow from 1.29 to 0.76 degree (make mismatch), and the worst trimmed sample at slow to 0.60 degree (model_trim). A first step to 0.25 V gave 0.72 degree of move at that crossing. The drift at 1.32 V and -20 C (1.2 degrees at ss) is not mended: the combiner then gives 270 mV, and the single-phase cells, whose common source node carries a 2.4 GHz ripple that the sum cells cancel, compress differently.

@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - Each corner gets its own ideal code in the trim benches, so a code set once at 1.20 V and 27 C is never judged at -20 C and 1.08 V, where a systematic error of changing sign can add 1 degree.
      - high
-     - The trim search runs at 1.20 V and 27 C for each process corner and mismatch sample, and the codes found there are held while phase and gain are judged at the corner's own supply and temperature. A drift allocation enters the trimmed-phase budget.
-     - not yet covered: a rule of model_trim and trim_confirm, listed as pending.
+     - The trim search runs on the model characterised at 1.20 V and 27 C for each process corner and mismatch sample, and the codes found there are held while the model characterised at the corner's own supply and temperature judges them. The first runs of that rule trimmed the slow corner to 2.43 degrees at worst, because the combiner inputs sat in triode there. With the gate common mode lowered, the worst of 10 samples reads 0.25, 0.60 and 0.87 degree at typical, slow and fast.
+     - trimmed_phase_model and gain_imbalance_model (model_trim); trimmed_phase (trim_confirm).
    * - R2
      - In the gain cells x^2 + y^2 is not constant, so at 1.4 Vov a 3.5% third harmonic reaches the mixer tails and shifts I by about 1.6 degrees.
      - medium
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - DR14
      - The phase-after-trim budget had no margin, and the first cut drifted 1.4 degrees at tt between 1.20 V, 27 C and 1.32 V, 85 C.
      - medium
-     - Drift allocated 0.2 degree. The sum cells' supply-dependent lag was removed (design notes), but the crossing record still shows drifts against 1.20 V, 27 C of up to 0.65 degree at tt, 1.41 degrees at ss (1.32 V, -20 C) and 0.44 degree at ff, unmet. The trimmed rows that must hold a code found at 1.20 V and 27 C are not built yet.
-     - the crossing record (drift column); trimmed_phase, pending.
+     - Drift allocated 0.2 degree, and model_delta_deg has a project goal of 0.2 degree. The sum cells' supply-dependent lag was removed and the combiner inputs were taken out of triode by a lower gate common mode (design notes). The crossing record still shows drifts against 1.20 V, 27 C of up to 0.69 degree at tt, 1.16 degrees at ss and 0.80 degree at ff, all at 1.32 V, unmet, and 0.13 and 0.04 degree at the slow and fast corners. The model agrees with the transistors within 0.02 degree.
+     - the crossing record (drift column); trimmed_phase, trimmed_phase_model and the goal on model_agreement.
    * - C1
      - Change 1 of the revision: the lo amplitude at the mixer tails must not follow mobility and the resistor corner. Regulation and limiting were each tried at the fast crossing (ff, 1.08 V, 85 C) and at slow.
      - high

@@ -15,64 +15,84 @@ The four combiner cells share one pair of coupled nodes for C and S. P45 = C + S
 
 ## Results
 
-Figures from `signoff sim signoff/ondquad.toml BENCH --corner CORNER` and the records named in the last column, on the schematic, except the last three rows, which run on the extracted lo core (`signoff sim signoff/lo_core.toml core` and `make extracted`). The phase error and gain imbalance are untrimmed, at code 8.
+The table below is the spec table of the last `signoff run signoff/ondquad.toml` (build/signoff/ondquad/spec/table.md), written into this file by `make readme-table`. Every figure comes from the schematic of every block, with junction areas and estimated wire loads, or from the model characterised on it. The rows that the specification binds to extracted transistors (trimmed phase and wake-up) are met on the schematic of the lo core, because the whole macro on the extracted core does not hold its rows yet (see below and signoff/pending).
 
-| Figure | Limit | Typical | Slow | Fast | Bench |
-|---|---|---|---|---|---|
-| Sideband rejection at code 8 | 20 dB min | 48.5 dB | 36.4 dB | 46.3 dB | mixdown |
-| Conversion gain | -24 dB min | -16.97 dB | -13.82 dB | -21.15 dB | mixdown |
-| I/Q phase error at code 8 | | 0.43 deg | 1.67 deg | 0.32 deg | mixdown |
-| I/Q gain imbalance at code 8 | | 0.01 dB | 0.07 dB | 0.07 dB | mixdown |
-| LO leakage at the RF port, no mismatch (stretch) | -60 dBm max | -132.3 dBm | -128.2 dBm | -136.3 dBm | mixdown |
-| LO leakage at the RF port, worst of 10 mismatch samples | | -92.9 dBm | -90.3 dBm | -98.2 dBm | mixdown, `make mismatch` |
-| Wake-up | 200 ns max | 140 ns | 180 ns | 100 ns | wakeup |
-| Supply current | 9 mA max | 8.41 mA | | | supply |
-| Power-down current | 2 uA max | | | 0.97 uA | powerdown |
-| I/Q phase error of the four lo core outputs (extracted core) | 0.5 deg max, own row | 1.85 deg, unmet | | | core (signoff/lo_core.toml) |
-| Conversion gain, whole macro on the extracted core | -24 dB min | -21.8 dB | -17.1 dB | -36.6 dB, unmet | `make extracted`, outside CI |
-| I/Q phase error at code 8, whole macro on the extracted core | | 2.2 deg | 1.7 deg | 1.7 deg | the same runs |
+<!-- spec table: written by tools/readme_table.tcl from build/signoff/ondquad/spec/table.md -->
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sideband rejection at the default trim code, typical corner (transistors) | at least 20 | 65.507 | dB | typical | 65.507 | 65.507 | met on the schematic |
+| Sideband rejection at the default trim code, every corner (transistors) | at least 20 | 44.327 | dB | slow | 44.327 | 65.507 | met on the schematic |
+| Voltage conversion gain, lower of I and Q (transistors) | at least -24 | -21.843 | dB | fast | -21.843 | -14.451 | met on the schematic |
+| I/Q phase error after trim, worst mismatch sample (model) | at most 1 | 0.86554 | deg | fast sample 9 | 0.0072251 | 0.86554 | met on the schematic |
+| I/Q gain imbalance after trim, worst mismatch sample (model) | at most 0.2 | 0.14654 | dB | fast sample 8 | 0.0015329 | 0.14654 | met on the schematic |
+| I/Q phase error at the code picked from the model (extracted transistors) | at most 1 | 0.26375 | deg | fast | 0.015423 | 0.26375 | met on the schematic |
+| Untrimmed phase error, model against transistors | at most 0.5 | 0.017345 | deg | typical | 0.0023872 | 0.017345 | met on the schematic |
+| Wake-up until the phase error stays within 1 degree of its final value (extracted transistors) | at most 200 | 160 | ns | slow | 105 | 160 | met on the schematic |
+| Supply current, operating (transistors) | at most 9 | 8.0764 | mA | typical | 8.0764 | 8.0764 | met on the schematic |
+| Supply current in power-down (transistors) | at most 2 | 0.97531 | uA | fast | 0.97531 | 0.97531 | met on the schematic |
+| Failed checks of the trim register bench, reset test included (Icarus) | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner, 5% derate (routed) | at least 0 | 0.5432 | ns | typical | 0.5432 | 0.5432 | met |
+| Worst setup or hold slack at the fast corner, 5% derate (routed) | at least 0 | 0.166 | ns | typical | 0.166 | 0.166 | met |
+| Routing and DRC violations of the routed register | at most 0 | 0 |  | typical | 0 | 0 | met |
+| LO leakage at 2.4 GHz at the RF port (transistors) | at most -60 | -126.33 | dBm | slow | -136.57 | -126.33 | met on the schematic (stretch) |
+| I/Q phase error before trim, worst mismatch sample (model) | at most 2 | 1.6737 | deg | slow sample 4 | 0.061301 | 1.6737 | met on the schematic (stretch) |
+<!-- end of spec table -->
 
-Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors and caps) and fast (ff, 1.32 V, 85 C, bcs). The LO leakage without mismatch sits at the simulator's floor and says nothing of a real part; the mismatch samples give the figure to use. Wake-up is bound on extracted transistors, and the extracted core does not work yet, so the wake-up row is met on the schematic only. The rows on trimmed phase and gain (model and extracted), model agreement and the trim register's bench and flow are not built yet. Every open item stands in `signoff/pending`, which CI prints.
+Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors and caps) and fast (ff, 1.32 V, 85 C, bcs). The model rows take 10 fixed-seed mismatch samples at each corner. For each sample the trim search runs on the model characterised at 1.20 V and 27 C, and the codes it picks are held while the model characterised at the corner judges them (model_trim). trim_confirm runs the same search without mismatch, then the whole macro at code 8 and at the picked codes. The LO leakage without mismatch sits at the simulator's floor and says nothing of a real part; the mismatch record gives the figure to use.
 
-The extracted lo core (capacitance only) carries 108 to 114 fF of wiring on its shared combiner nodes, 42 to 45 fF on the combiner outputs and 27 to 31 fF on the squarer outputs, against 5 to 15 fF in the design, most of it inside the combiner and doubler cells, on their input quads, segment gates and cascode switches. Each phase runs in its own lane from its combiner cell through its driver and limiter, so the four phases see equal loads. The doubler's input dividers take their shunt from the drawn wiring, which the schematic models with 40 and 45 fF estimates. At typical the core outputs carry 201 mV against 332 mV on the schematic without wire loads, and the core row reads 1.85 degrees (core bench). The whole macro on the extracted core reads -21.8 dB at typical and -17.1 dB at slow, but -36.6 dB at fast, where the chain no longer reaches limiting (`make extracted`, the mixdown bench with the drawn core in place of its schematic). The first drawn core, routed in long channels, gave -74 dB at typical, and the next ones 27 mV and 112 mV at the core outputs. The benches of ondquad therefore keep the schematic of the core until the cells' inner wiring comes down.
+The drawn lo core has its own configuration (signoff/lo_core.toml): DRC, LVS and extraction of its eight cells, and the I/Q phase error of its four outputs on the extracted netlist, which reads 1.34 degrees against 0.5 at typical, unmet, with 197 mV at the core outputs (core bench).
+
+## Trim and model
+
+The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one whole-macro transient at the corner and sample (benches/characterise.sp) with code 0 and then each code bit alone, 1.2 CPU-minutes at typical and about 1.6 at slow. The equations, the search and the trim results are in doc/datasheet.rst.
 
 ## Records outside CI
 
 | Record | Result | Run |
 |---|---|---|
 | Crossings of process, supply and temperature, and passives against transistors | table below | `make crossings` |
-| Untrimmed phase drift against 1.20 V, 27 C of the same process | largest 1.11 deg at tt (1.08 V, -20 C), 1.78 deg at ss (1.32 V, -20 C) and 1.08 deg at ff (wcs passives, 1.32 V, 85 C), against 0.2 deg, unmet (0.65, 1.41 and 0.44 deg before the combiner quads were made larger) | `make crossings` |
-| Conversion gain over corners and crossings | -16.97 dB at typical, -13.49 to -23.77 dB over all crossings: 3.5 dB above and 6.8 dB below typical (ff, 1.08 V, 85 C), against 4 dB, unmet at that crossing (5.4 dB before) | `make crossings` |
-| 2.4 GHz tail current over corners and crossings | 29.4 to 96.5 uA, 10.3 dB, against 1.5 dB, unmet (8.8 dB before) | `make crossings` (tails bench) |
-| Mismatch, 10 fixed-seed samples at each corner | phase sigma 0.76, 1.29 and 0.72 deg and worst 1.34, 4.28 and 1.12 deg (typical, slow, fast), against 0.8 deg, unmet at slow; gain sigma 0.14, 0.14 and 0.15 dB and worst 0.23, 0.25 and 0.30 dB | `make mismatch` |
-| Systematic plus 4 sigma against the trim ranges | phase corrections of -3.5 to +2.6 deg at typical and -3.2 to +2.6 deg at fast, inside the built range of -4.4 to +3.5 deg from code 8, but -3.5 to +6.8 deg at slow, outside it; gain -0.66 to +0.65 dB, inside | `make mismatch`, `make steps` |
-| Trim steps at typical | phase 0.525 deg a code (0.548 below code 8, 0.500 above, -3.95 to +3.92 deg of phase error over the range), gain 0.122 dB a code (-1.06 to +0.76 dB), phase moved 0.75 deg by gain code 15 | `make steps` |
+| Untrimmed phase drift against 1.20 V, 27 C of the same process | largest 0.69 deg at tt (1.32 V, -20 C), 1.16 deg at ss (1.32 V, -20 C) and 0.80 deg at ff (wcs passives, 1.32 V, 85 C), against 0.2 deg, unmet; 0.13 and 0.04 deg at the slow and fast corners | `make crossings` |
+| Conversion gain over corners and crossings | -17.72 dB at typical, -13.98 to -23.68 dB over all crossings: 3.7 dB above and 6.0 dB below typical (ff, 1.08 V, 85 C), against 4 dB, unmet at that crossing | `make crossings` |
+| 2.4 GHz tail current over corners and crossings | 30.1 to 90.4 uA, 9.6 dB, against 1.5 dB, unmet | `make crossings` (tails bench) |
+| Mismatch, 10 fixed-seed samples at each corner | phase sigma 0.77, 0.76 and 0.72 deg and worst 1.11, 1.63 and 1.58 deg (typical, slow, fast), against 0.8 deg; gain sigma 0.14, 0.15 and 0.15 dB and worst 0.20, 0.25 and 0.27 dB; LO leakage worst -93.7, -90.7 and -99.0 dBm | `make mismatch` |
+| Systematic plus 4 sigma against the trim ranges | phase corrections of -3.1 to +3.0 deg at typical, -3.7 to +2.3 deg at slow and -2.5 to +3.2 deg at fast, inside the built range of -3.82 to +3.56 deg from code 8; gain -0.64 to +0.60 dB, inside | `make mismatch`, `make steps` |
+| Trim steps at typical | phase 0.492 deg a code (0.478 below code 8, 0.508 above), gain 0.120 dB a code (-1.04 to +0.76 dB), phase moved 0.75 deg by gain code 15 | `make steps` |
+| Whole macro on the extracted lo core | conversion gain -22.2, -15.7 and -37.0 dB and phase error at code 8 1.62, 1.80 and 1.01 deg at typical, slow and fast: the fast corner misses the -24 dB row, because the chain no longer reaches limiting there | `make extracted` |
 | CPU time of one whole-macro mixdown (75 ns) | about 60 s at typical | `signoff sim ... mixdown --corner typical` |
+| CPU time of one characterisation of the model (87 ns) | 1.2 minutes at typical, about 1.6 at slow, against 2 | model_trim runs |
 | CPU time of the wake-up run (285 ns) | about 4 minutes at slow (budget 8 CPU-minutes) | `signoff sim ... wakeup --corner slow` |
-| Q mixer quad VDS - Vdsat at the slow corner, lo on (first cut) | 0.48 V at gain code 0, 0.44 V at code 15 | `signoff sim ... margins --corner slow --schematic` |
-| Q mixer tail VDS - Vdsat at the slow corner, at the lo peaks (first cut) | 0.079 V at code 0, 0.057 V at code 15 | the same run |
 
 The crossing record (`make crossings`, schematic, code 8). Slow and fast are ss_1v08_m20 and ff_1v32_85. The drift is the phase error less that of the same process at 1.20 V and 27 C, and the tail columns are the lowest and highest 2.4 GHz current of the four mixer tails in uA.
 
 | Corner | phase_error_signed_deg | gain_error_signed_db | gain_db | srr_db | tail_2g4_min_ua | tail_2g4_max_ua | Phase drift (deg) |
 |---|---|---|---|---|---|---|---|
-| tt_1v08_m20 | -0.679 | -0.048 | -15.922 | 43.674 | 73.837 | 74.217 | -1.106 |
-| tt_1v32_85 | 0.678 | 0.015 | -18.610 | 44.466 | 54.641 | 55.224 | 0.251 |
-| tt_1v08_85 | 0.072 | 0.354 | -20.972 | 33.808 | 36.987 | 39.735 | -0.355 |
-| tt_1v32_m20 | 1.144 | -0.009 | -15.616 | 40.003 | 86.952 | 87.078 | 0.717 |
-| tt_1v20_27 | 0.427 | -0.011 | -16.974 | 48.466 | 68.625 | 68.705 | 0.000 |
-| ss_1v08_m20 | -1.671 | -0.071 | -13.824 | 36.399 | 81.240 | 81.744 | -1.643 |
-| ss_1v32_85 | 0.818 | -0.009 | -16.666 | 42.908 | 64.194 | 64.528 | 0.845 |
-| ss_1v08_85 | 0.114 | 0.533 | -19.008 | 30.261 | 41.407 | 45.497 | 0.142 |
-| ss_1v32_m20 | 1.756 | -0.017 | -13.494 | 36.277 | 96.230 | 96.514 | 1.783 |
-| ss_1v20_27 | -0.027 | -0.038 | -15.104 | 53.041 | 76.200 | 76.511 | 0.000 |
-| ff_1v08_m20 | -0.014 | -0.011 | -17.832 | 64.066 | 65.353 | 65.442 | -0.320 |
-| ff_1v32_85 | 0.317 | 0.069 | -21.153 | 46.335 | 43.203 | 44.239 | 0.011 |
-| ff_1v08_85 | -0.091 | 0.264 | -23.773 | 36.361 | 29.448 | 31.345 | -0.397 |
-| ff_1v32_m20 | 0.458 | -0.003 | -17.710 | 47.962 | 74.467 | 74.515 | 0.151 |
-| ff_1v20_27 | 0.306 | 0.003 | -18.950 | 51.446 | 59.018 | 59.107 | 0.000 |
-| ss_bcs_1v08_m20 | -0.050 | -0.040 | -18.361 | 52.508 | 50.847 | 51.047 | -0.023 |
-| ff_wcs_1v32_85 | -0.775 | -0.006 | -16.841 | 43.382 | 74.506 | 75.400 | -1.081 |
+| tt_1v08_m20 | 0.297 | -0.006 | -16.531 | 51.662 | 68.577 | 68.643 | 0.261 |
+| tt_1v32_85 | 0.011 | 0.002 | -19.368 | 75.993 | 49.767 | 50.163 | -0.025 |
+| tt_1v08_85 | -0.089 | 0.048 | -20.502 | 50.826 | 40.063 | 40.790 | -0.124 |
+| tt_1v32_m20 | 0.728 | -0.008 | -16.391 | 43.922 | 78.874 | 78.934 | 0.692 |
+| tt_1v20_27 | 0.036 | -0.007 | -17.721 | 65.507 | 62.412 | 62.473 | 0.000 |
+| ss_1v08_m20 | 0.686 | -0.018 | -14.451 | 44.327 | 75.556 | 75.784 | 0.126 |
+| ss_1v32_85 | 0.261 | -0.017 | -17.390 | 52.094 | 58.609 | 58.833 | -0.299 |
+| ss_1v08_85 | 0.094 | 0.019 | -18.133 | 57.182 | 48.017 | 48.460 | -0.466 |
+| ss_1v32_m20 | 1.717 | -0.016 | -13.984 | 36.471 | 90.282 | 90.420 | 1.157 |
+| ss_1v20_27 | 0.560 | -0.014 | -15.689 | 46.097 | 70.753 | 70.854 | 0.000 |
+| ff_1v08_m20 | -0.303 | 0.001 | -18.590 | 51.551 | 59.539 | 59.597 | 0.073 |
+| ff_1v32_85 | -0.331 | 0.042 | -21.843 | 48.458 | 39.842 | 40.501 | 0.044 |
+| ff_1v08_85 | -0.493 | 0.109 | -23.683 | 42.379 | 30.051 | 31.058 | -0.117 |
+| ff_1v32_m20 | -0.105 | -0.001 | -18.582 | 60.746 | 66.781 | 66.827 | 0.271 |
+| ff_1v20_27 | -0.376 | 0.002 | -19.792 | 49.677 | 53.125 | 53.191 | 0.000 |
+| ss_bcs_1v08_m20 | 0.334 | 0.001 | -19.246 | 50.709 | 45.640 | 45.691 | -0.226 |
+| ff_wcs_1v32_85 | -1.177 | -0.021 | -17.316 | 39.704 | 70.695 | 71.299 | -0.802 |
+
+## Trim register
+
+The register holds the phase and gain codes, captured on the rising edge of load and set to 8 while rst_n is low. The benches run its RTL through d_cosim, except powerdown, which takes the Yosys netlist of kit cells written as SPICE by `write_spice` (build/trim_reg_cells.sp, 8 sg13g2_dfrbpq_1 and 4 sg13g2_inv_1). The logic_flow bench takes the register through the stock OpenROAD flow for ihp-sg13g2 with load as a 20 ns clock, 5% early and late derates, and the slow and fast libraries timed together.
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Worst setup or hold slack, slow library (1.08 V, 125 C), routed | 0 ns min | 0.543 ns (hold; setup 9.13 ns) | logic_flow |
+| Worst setup or hold slack, fast library (1.32 V, -40 C), routed | 0 ns min | 0.166 ns (hold at an output; setup 9.58 ns) | logic_flow |
+| Routing and DRC violations | 0 max | 0, with the 13 markers of the kit's global density rules counted apart | logic_flow |
 
 ## Ports
 
@@ -87,6 +107,8 @@ The crossing record (`make crossings`, schematic, code 8). Slow and fast are ss_
 | ph[3:0], gn[3:0] | in | phase and gain codes, captured on the rising edge of load |
 | load, rst_n | in | capture strobe, and reset of both codes to 8 |
 
+The trim register (rtl/trim_reg.sv) is checked in Icarus by benches/trim_reg_tb.sv, with the real-number model on its outputs. The testbench requires that only a rising edge of load takes the pins, that rst_n low gives code 8 at once whatever load and the pins do, that no output bit is x or z after the first falling edge of rst_n, and that on an ideal plant the phase and gain errors rise with every step of their codes. It prints `failures = N` for the logic_bench row, and `make logic` runs it outside signoff.
+
 The phase error is (phi_Q - phi_I) - 90 degrees, wrapped to +-180, and the gain imbalance 20 log(A_Q/A_I), from least-squares sine fits of the differential outputs over whole 25 ns periods. The benches print both as magnitudes. Conversion gain is the lower of the I and Q amplitudes over the differential RF amplitude at the pins.
 
 ## Layout of the repository
@@ -95,10 +117,12 @@ The phase error is (phi_Q - phi_I) - 90 degrees, wrapped to +-180, and the gain 
 |---|---|
 | cir/ | one subcircuit a file: ppf, sc (the matched source-coupled cell) and sch (its half-current twin), sct and scw (the sum and single-phase combiner cells with phase-trim segments), amp and lim (the driver and limiter cells), doubler, lo_core (the combiner and one lane of driver and limiter cells a phase), mixer, bias, ondquad, and the d_cosim wrapper of the register |
 | rtl/ | trim_reg.sv |
-| benches/ | ngspice decks: mixdown, supply, powerdown, wakeup, core (the lo core between the filter and the mixers), and the margins, tails and steps records |
-| tcl/ | raw file reader, sine fit, I/Q, core-phase, tail-current and trim-step figures, used as bench post-processing, and the record tables |
+| benches/ | ngspice decks (mixdown, supply, powerdown, wakeup, core with the lo core between the filter and the mixers, characterise and confirm for the model and trim benches, and the margins, tails and steps records) and the Icarus testbench of the trim register |
+| model/ | the real-number model of the macro and its one-tone top |
+| tcl/ | raw file reader, sine fit, I/Q, core-phase, tail-current and trim-step figures used as bench post-processing, the model's characterisation (phasors.tcl), the production trim search (trim.tcl), the model_trim and trim_confirm commands (trimbench.tcl), and the record tables |
 | tests/ | tcltest suite of the measurement code, with its inputs in tests/cases |
-| tools/, mk/ | register synthesis and its SPICE netlist, make rules |
+| tools/, mk/ | register synthesis and its SPICE netlist, the register testbench's run script, datasheet plots and the README table, make rules |
+| flow/ | the register's OpenROAD flow: configuration, SDC, step hooks, the run script and the reader of its figures |
 | layout/ | the Magic Tcl script that draws the lo core, its GDS fix-up and the picture of the layout |
 | signoff/ | the configurations of the macro and of the drawn lo core, the locked limits and the pending list |
 | records/ | configurations of the crossing and mismatch records, which CI does not run |
@@ -106,7 +130,7 @@ The phase error is (phi_Q - phi_I) - 90 degrees, wrapped to +-180, and the gain 
 
 ## Build and test
 
-The main job, the whole macro at typical with its figures printed, is
+The main job, the whole macro at typical with its figures printed (conversion, phase and gain at code 8, supply current) followed by the production trim on the model characterised at typical, is
 
     make typical
 
@@ -114,12 +138,20 @@ The test command is
 
     make check
 
-It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and its SPICE view) and the lo core's layout, runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what is missing and calls it. `make records` runs the mixdown bench at the slow and fast corners outside CI, and `make datasheet` redraws the plots of doc/datasheet.rst (it needs matplotlib for python3, from PyPI).
-`make crossings` runs the mixdown and tails benches at every corner of records/crossings.toml, two runs at a time, and writes build/records/crossings.md.
-`make mismatch` runs 10 mismatch samples of the mixdown bench at each corner and writes build/records/mismatch.md.
-`make steps` runs the steps bench at typical.
-`make extracted` runs the mixdown bench at the three corners with the drawn lo core in place of its schematic (records/extracted.toml).
+It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and its SPICE view) and the lo core's layout, runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what is missing and calls it.
 
-A CI run in a fresh clone with an empty HOME, on an 8-core machine, took 562 s of wall time by its own count (9 min 22 s under `/usr/bin/time -v bash .ci/run`) and 29.3 CPU-minutes of user time. The run before the phase lanes took 610 s and 29.8 CPU-minutes. Most of it goes to the wake-up runs of the macro and to the core bench on the extracted lo core, which every deck solves with KLU. The earlier first-cut runs took 182 and 200 s and 14.7 and 15.9 CPU-minutes.
+| Target | Runs |
+|---|---|
+| `make crossings` | mixdown and tails benches at every corner of records/crossings.toml, into build/records/crossings.md |
+| `make mismatch` | 10 mismatch samples of the mixdown bench at each corner, into build/records/mismatch.md |
+| `make steps` | the steps bench at typical |
+| `make extracted` | the mixdown bench at the three corners with the drawn lo core in place of its schematic (records/extracted.toml) |
+| `make records` | the mixdown bench at the slow and fast corners |
+| `make flow` | the logic_flow bench alone: flow/trim_reg.sh runs the flow's own Makefile from $FLOW_HOME with flow/config.mk on two cores in the bench folder, then its KLayout DRC, and prints slack_slow_ns, slack_fast_ns and violations (about one minute) |
+| `make logic` | the register testbench outside signoff |
+| `make datasheet` | the plots of doc/datasheet.rst, from fresh typical mixdown and model_trim runs and the values of the last signoff run (needs matplotlib for python3, from PyPI) |
+| `make readme-table` | the results table of this file, from the spec table of the last signoff run |
 
-The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, KLU and the Icarus co-simulation library, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk).
+@CITIME@
+
+The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, KLU and the Icarus co-simulation library, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk), and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow, platform ihp-sg13g2). `.ci/run` stops with a message when OpenROAD or the flow scripts are missing.

@@ -192,4 +192,4 @@ The first model characterisation at typical (model_trim) moved P45 by 0.51, 0.98
 Combiner inputs in triode at the slow corner
 --------------------------------------------
 
-The model at the slow corner, with codes held from 1.20 V and 27 C, trimmed to 2.43 degrees in the worst of 10 samples (model_trim), and the untrimmed phase at code 8 moved by 1.64 degrees between ss at 1.20 V, 27 C and ss at 1.08 V, -20 C (crossing record). Probing the lanes showed most of the move at the combiner outputs, where P135 turned by 1.5 degrees and the sum cells grew 1 dB against the single-phase cells. The combiner inputs sit between the common source node, at the gate common mode less a Vgs, and the always-on cascode switch, at vdd less a Vgs. At 1.08 V and -20 C that left 0.08 V across the inputs. The replica resistor that sets the gate common mode was cut from 0.35 V to 0.19 V, which gives the inputs 0.17 V and leaves the cell tails 0.27 V. The move of the untrimmed phase at ss, 1.08 V, -20 C fell to 0.13 degree (make crossings), the phase sigma at slow from 1.29 to 0.76 degree (make mismatch), and the worst trimmed sample at slow to 0.60 degree (model_trim). A first step to 0.25 V gave 0.72 degree of move at that crossing. The drift at 1.32 V and -20 C (1.2 degrees at ss) is not mended: the combiner then gives 270 mV, and the single-phase cells, whose common source node carries a 2.4 GHz ripple that the sum cells cancel, compress differently.
+The model at the slow corner, with codes held from 1.20 V and 27 C, trimmed to 2.43 degrees in the worst of 10 samples (model_trim), and the untrimmed phase at code 8 moved by 1.64 degrees between ss at 1.20 V, 27 C and ss at 1.08 V, -20 C (crossing record). Probing the lanes showed most of the move at the combiner outputs, where P135 turned by 1.5 degrees and the sum cells grew 1 dB against the single-phase cells. The combiner inputs sit between the common source node, at the gate common mode less a Vgs, and the always-on cascode switch, at vdd less a Vgs. At 1.08 V and -20 C that left 0.08 V across the inputs. The replica resistor that sets the gate common mode was cut from 0.35 V to 0.19 V, which gives the inputs 0.17 V and leaves the cell tails 0.27 V. The move of the untrimmed phase at ss, 1.08 V, -20 C fell to 0.13 degree (make crossings), the phase sigma at slow from 1.29 to 0.76 degree (make mismatch), and the worst trimmed sample at slow to 0.60 degree (model_trim). A first step to 0.25 V gave 0.72 degree of move at that crossing. The drift at 1.32 V and -20 C (1.16 degrees at ss) is not mended. It appears at the combiner outputs, which then carry 270 mV. The single-phase cells carry a 2.4 GHz ripple on their common source node that the sum cells cancel, but a 0.6 pF capacitor there left the drift at 1.12 degrees, so the ripple is not the cause.

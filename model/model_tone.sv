@@ -1,8 +1,6 @@
 `timescale 1ns / 1fs
 
-// one trim measurement on the model: codes and tone from plusargs, baseband
-// written as an ngspice ascii raw file
-//   +parameters=FILE +ph=N +gn=N +raw=FILE ?+f_if=HZ? ?+stop_ns=NS? ?+step_ns=NS?
+// one trim measurement on the model, as an ngspice ascii raw file
 module model_tone;
 
   logic [3:0] ph, gn;

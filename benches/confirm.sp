@@ -1,4 +1,4 @@
-confirm: whole macro at one pair of codes, rf at 4 f_lo + 40 MHz
+confirm: whole macro at one pair of codes, rf at 4 f_lo + 40 MHz unless the command sets f_rf and the run's length
 .include $ROOT/cir/trim_reg_cosim.sp
 .include $ROOT/benches/harness.inc
 .param f_rf=2.44g

@@ -129,7 +129,7 @@ Phase error before trim (code 8) and after the production trim for each of 10 mi
      - 0.002 deg
      - trim_confirm, schematic
 
-The procedure (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits the differential I and Q outputs over one 200 ns common period of tone and LO, and searches the phase code at gain code 8, then the gain code, then the phase code again, because the gain code moves the phase. It estimates each slope from its own measurements, so the sign and size of a step are not assumed, measures no code pair twice and stops after at most 12 measurements. A trim that ends on a range end with more than half a step left is reported as out of range. One command prefix performs a measurement, so the same search runs on the model, on ngspice and on a tester.
+The procedure (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits the differential I and Q outputs over one 200 ns common period of tone and LO, and searches the phase code at gain code 8, then the gain code, then the phase code again, because the gain code moves the phase. It estimates each slope from its own measurements, so the sign and size of a step are not assumed, measures no code pair twice and stops after at most 12 measurements. A trim that ends on a range end with more than half a step left is reported as out of range. One command prefix performs a measurement, so the same search runs on the model, on ngspice and on a tester. Run on the whole macro at typical without mismatch (make trim-transistors, schematic), it made the same five measurements as on the model and picked the same codes (8, 8), where the transistors read 0.034 degree and 0.009 dB against 0.033 degree and 0.007 dB on the model.
 
 .. image:: img/trim_codes.png
 
@@ -149,7 +149,7 @@ The model (model/ondquad_model.sv, real-number SystemVerilog for Icarus) follows
    B_I     = H_I R conj(D_I),   B_Q = H_Q(g) R conj(D_Q)
    phase error = arg B_Q - arg B_I - 90 degrees,   gain error = 20 log |B_Q| / |B_I|
 
-where R is the RF phasor at the pins and H_I and H_Q are each mixer's conversion, measured as B / (R conj(D)) in the characterisation. The model writes the baseband of the production tone as an ngspice ASCII raw file, which the trim procedure fits like a transistor run. It takes I and Q as having the same baseband response, so an I/Q difference in the output poles appears at 100 MHz in the characterisation and not at the tone of a measurement (the bb_wire_units fault shows this). A characterisation takes 1.2 CPU-minutes at typical and about 1.6 at slow (model_trim runs).
+where R is the RF phasor at the pins and H_I and H_Q are each mixer's conversion, measured as B / (R conj(D)) in the characterisation. The model writes the baseband of the production tone as an ngspice ASCII raw file, which the trim procedure fits like a transistor run. It takes I and Q as having the same baseband response, so an I/Q difference in the output poles appears at 100 MHz in the characterisation and not at the tone of a measurement (the bb_wire_units fault shows this). A characterisation took 60 to 99 s on one thread in the CI run (model_trim).
 
 The model agrees with the transistors within 0.02 degree of untrimmed phase error at code 8 at each corner (trim_confirm, whole macro at 4 f_LO + 40 MHz on the schematic), against the specification's 0.5 degree and the project's goal of 0.2 degree. Code 8 is a characterised state, so the figure checks the characterisation and the transistor bench against each other, and the picked codes check the superposition of the bits.
 

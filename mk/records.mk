@@ -62,6 +62,13 @@ steps: rtl
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/ondquad.toml steps --corner typical -j 1 --out $(RECORDS)/steps | tee $(RECORDS)/steps.txt
 
+# the production trim search run on the transistors at typical
+.PHONY: trim-transistors
+trim-transistors: rtl
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/ondquad.toml trim_transistors --corner typical --samples 0 -j 1 \
+	  --out $(RECORDS)/trim_transistors | tee $(RECORDS)/trim_transistors.txt
+
 # the whole macro on the extracted lo core at the three corners
 EXTRACTED_CORNERS := typical slow fast
 EXTRACTED_DIR := $(RECORDS)/extracted

@@ -22,6 +22,9 @@ namespace eval trimbench {
     # production tone on the model, and the transistor check of benches/confirm.sp
     variable tone {fIf 5e6 t0 0 t1 200e-9}
     variable confirm {fIf 40e6 t0 25e-9 t1 50e-9}
+
+    # transistor runs settle for 25 ns after the codes load
+    variable settle 25e-9
 }
 
 proc trimbench::Env {name} {
@@ -166,11 +169,11 @@ proc trimbench::model {vvp parameters folder phase gain} {
     trim::figures $raw [dict get $tone fIf] [dict get $tone t0] [dict get $tone t1]
 }
 
-# one whole-macro transistor run at the corner and the given codes
-proc trimbench::transistors {folder phase gain} {
+# one whole-macro transistor run at the corner and the given codes, with the
+# rf tone fIf above 4 f_lo and the run ending at stop
+proc trimbench::codes {folder phase gain fIf stop} {
     variable root
     variable fLo
-    variable confirm
     set bits {}
     foreach name {ph gn} code [list $phase $gain] {
         for {set bit 0} {$bit < 4} {incr bit} {
@@ -178,11 +181,31 @@ proc trimbench::transistors {folder phase gain} {
         }
     }
     set headerText [Read [Env SIGNOFF_HEADER]]
-    set deckText [deck [file join $root benches confirm.sp] $headerText [Env SIGNOFF_NETLIST] \
-        [list {^\.param ph_0=.*$} ".param [join $bits]"]]
-    set path [ngspice $folder $deckText confirm.raw]
+    set deckText [deck [file join $root benches confirm.sp] $headerText [Env SIGNOFF_NETLIST] [list \
+        {^\.param ph_0=.*$} ".param [join $bits]" \
+        {^\.param f_rf=.*$} ".param f_rf=[expr {4 * $fLo + $fIf}]" \
+        {^tran .*$} "tran 10p $stop"]]
+    ngspice $folder $deckText confirm.raw
+}
+
+# the transistor check of trim_confirm
+proc trimbench::transistors {folder phase gain} {
+    variable fLo
+    variable confirm
+    set path [codes $folder $phase $gain [dict get $confirm fIf] [dict get $confirm t1]]
     set raw [rawfile::read $path -vars {bb_ip bb_in bb_qp bb_qn rf_p rf_n}]
     iq::mixdown $raw $fLo [dict get $confirm fIf] [dict get $confirm t0] [dict get $confirm t1]
+}
+
+# one trim measurement on the transistors: the production tone over one common
+# period after the codes settle, fitted like the model's
+proc trimbench::tone {folder phase gain} {
+    variable tone
+    variable settle
+    set t0 $settle
+    set t1 [expr {$settle + [dict get $tone t1] - [dict get $tone t0]}]
+    set path [codes [file join $folder ${phase}_$gain] $phase $gain [dict get $tone fIf] $t1]
+    trim::figures $path [dict get $tone fIf] $t0 $t1
 }
 
 # codes from the search on the model characterised at the tester's conditions
@@ -249,14 +272,31 @@ proc trimbench::trimConfirm {folder} {
         phase_code $phase gain_code $gain
 }
 
+# the production search run on the transistors at the corner, as a tester would
+proc trimbench::trimTransistors {folder} {
+    set result [trim::search [list [namespace current]::tone [file join $folder search]]]
+    foreach limit [dict get $result limits] {
+        puts "note: [lindex $limit 0] trim ends at its [lindex $limit 1] end,\
+            [format %.3f [lindex $limit 2]] left"
+    }
+    set figures [dict get $result figures]
+    dict create \
+        phase_error_deg [expr {abs([dict get $figures phase_error_signed_deg])}] \
+        gain_error_db [expr {abs([dict get $figures gain_error_signed_db])}] \
+        phase_code [dict get $result phase_code] gain_code [dict get $result gain_code] \
+        measurements [dict get $result count]
+}
+
 proc trimbench::main {argv} {
-    if {[llength $argv] != 1 || [lindex $argv 0] ni {model_trim trim_confirm}} {
-        error "usage: trimbench.tcl model_trim|trim_confirm"
+    set commands {model_trim trim_confirm trim_transistors}
+    if {[llength $argv] != 1 || [lindex $argv 0] ni $commands} {
+        error "usage: trimbench.tcl [join $commands |]"
     }
     set folder [Env SIGNOFF_DIR]
     switch -- [lindex $argv 0] {
         model_trim {set figures [modelTrim $folder]}
         trim_confirm {set figures [trimConfirm $folder]}
+        trim_transistors {set figures [trimTransistors $folder]}
     }
     command::lines $figures
 }

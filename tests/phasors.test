@@ -212,6 +212,18 @@ test phasors-3.5 {an include that does not exist fails} -body {
     trimbench::expand [templateFile missing.sp [list "title" {.include $ROOT/benches/absent.inc}]]
 } -returnCodes error -match glob -result {*absent.inc, which does not exist}
 
+test phasors-3.6 {a replaced line is put in once, after the header and the cells} -body {
+    set template [templateFile codes.sp [list "title" {.param f_rf=2.44g} {tran 10p 50n}]]
+    set text [trimbench::deck $template "* header" /cells.spice \
+        [list {^\.param f_rf=.*$} ".param f_rf=2405000000" {^tran .*$} "tran 10p 225n"]]
+    split [string trim $text] \n
+} -result {title {* header} {.include "/cells.spice"} {.param f_rf=2405000000} {tran 10p 225n}}
+
+test phasors-3.7 {a line to replace that the template lacks fails} -body {
+    trimbench::deck [templateFile nofrf.sp [list "title" {tran 10p 50n}]] "* header" /cells.spice \
+        [list {^\.param f_rf=.*$} ".param f_rf=2405000000"]
+} -returnCodes error -match glob -result {*has 0 lines matching*}
+
 # the model in Icarus against the plant's own arithmetic
 set modelFolder [scratchfile model]
 set modelParameters [scratchfile plant_parameters.txt]

@@ -44,7 +44,7 @@ The drawn lo core has its own configuration (signoff/lo_core.toml): DRC, LVS and
 
 ## Trim and model
 
-The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one whole-macro transient at the corner and sample (benches/characterise.sp) with code 0 and then each code bit alone, 1.2 CPU-minutes at typical and about 1.6 at slow. The equations, the search and the trim results are in doc/datasheet.rst.
+The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one whole-macro transient at the corner and sample (benches/characterise.sp) with code 0 and then each code bit alone. In the CI run each of the 50 characterisations took 60 to 99 s of wall time on one thread, against a budget of 2 CPU-minutes. The equations, the search and the trim results are in doc/datasheet.rst.
 
 ## Records outside CI
 
@@ -57,9 +57,10 @@ The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I
 | Mismatch, 10 fixed-seed samples at each corner | phase sigma 0.77, 0.76 and 0.72 deg and worst 1.11, 1.63 and 1.58 deg (typical, slow, fast), against 0.8 deg; gain sigma 0.14, 0.15 and 0.15 dB and worst 0.20, 0.25 and 0.27 dB; LO leakage worst -93.7, -90.7 and -99.0 dBm | `make mismatch` |
 | Systematic plus 4 sigma against the trim ranges | phase corrections of -3.1 to +3.0 deg at typical, -3.7 to +2.3 deg at slow and -2.5 to +3.2 deg at fast, inside the built range of -3.82 to +3.56 deg from code 8; gain -0.64 to +0.60 dB, inside | `make mismatch`, `make steps` |
 | Trim steps at typical | phase 0.492 deg a code (0.478 below code 8, 0.508 above), gain 0.120 dB a code (-1.04 to +0.76 dB), phase moved 0.75 deg by gain code 15 | `make steps` |
+| Production trim search on the transistors at typical, no mismatch | the same five measurements and codes (8, 8) as on the model, 0.034 deg and 0.009 dB with the 5 MHz tone, against 0.033 deg and 0.007 dB on the model; about 3 CPU-minutes a measurement | `make trim-transistors` |
 | Whole macro on the extracted lo core | conversion gain -22.2, -15.7 and -37.0 dB and phase error at code 8 1.62, 1.80 and 1.01 deg at typical, slow and fast: the fast corner misses the -24 dB row, because the chain no longer reaches limiting there | `make extracted` |
 | CPU time of one whole-macro mixdown (75 ns) | about 60 s at typical | `signoff sim ... mixdown --corner typical` |
-| CPU time of one characterisation of the model (87 ns) | 1.2 minutes at typical, about 1.6 at slow, against 2 | model_trim runs |
+| Time of one characterisation of the model (87 ns) | 60 to 99 s of wall time on one thread over the 50 runs of model_trim in CI, against 2 CPU-minutes | file times of the CI run |
 | CPU time of the wake-up run (285 ns) | about 4 minutes at slow (budget 8 CPU-minutes) | `signoff sim ... wakeup --corner slow` |
 
 The crossing record (`make crossings`, schematic, code 8). Slow and fast are ss_1v08_m20 and ff_1v32_85. The drift is the phase error less that of the same process at 1.20 V and 27 C, and the tail columns are the lowest and highest 2.4 GHz current of the four mixer tails in uA.
@@ -147,6 +148,7 @@ It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and
 | `make steps` | the steps bench at typical |
 | `make extracted` | the mixdown bench at the three corners with the drawn lo core in place of its schematic (records/extracted.toml) |
 | `make records` | the mixdown bench at the slow and fast corners |
+| `make trim-transistors` | the production trim search on the whole macro at typical, with the 5 MHz tone (trim_transistors bench, about 4 CPU-minutes a measurement) |
 | `make flow` | the logic_flow bench alone: flow/trim_reg.sh runs the flow's own Makefile from $FLOW_HOME with flow/config.mk on two cores in the bench folder, then its KLayout DRC, and prints slack_slow_ns, slack_fast_ns and violations (about one minute) |
 | `make logic` | the register testbench outside signoff |
 | `make datasheet` | the plots of doc/datasheet.rst, from fresh typical mixdown and model_trim runs and the values of the last signoff run (needs matplotlib for python3, from PyPI) |

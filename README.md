@@ -154,6 +154,6 @@ It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and
 | `make datasheet` | the plots of doc/datasheet.rst, from fresh typical mixdown and model_trim runs and the values of the last signoff run (needs matplotlib for python3, from PyPI) |
 | `make readme-table` | the results table of this file, from the spec table of the last signoff run |
 
-A CI run in a fresh clone with an empty HOME, on an 8-core machine, took 1327 s of wall time by its own count (22 min 8 s under `/usr/bin/time -v bash .ci/run`) and 104 CPU-minutes of user time. It ended SIGNOFF PASS for ondquad and SIGNOFF OPEN for lo_core. Most of the time goes to model_trim (50 characterisations over 30 samples) and trim_confirm with its planted fault. The run before the model and the flow took 562 s and 29.3 CPU-minutes.
+A CI run in a fresh clone with an empty HOME, on an 8-core machine, took 1640 s of wall time by its own count (27 min 20 s under `/usr/bin/time -v bash .ci/run`) and 130 CPU-minutes of user time. It ended SIGNOFF PASS for ondquad and SIGNOFF OPEN for lo_core. Most of the time goes to model_trim (50 characterisations over 30 samples) and trim_confirm with its planted fault. An earlier run of the same benches took 1327 s and 104 CPU-minutes, and the run before the model and the flow 562 s and 29.3 CPU-minutes.
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. While rows stand in signoff/pending it ends SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, KLU and the Icarus co-simulation library, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk), and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow, platform ihp-sg13g2). `.ci/run` stops with a message when OpenROAD or the flow scripts are missing.

@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] phasors.tcl]
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
+package require fileutil
 package provide ondquad::trimbench 1.0
 
 namespace eval trimbench {
@@ -34,19 +35,6 @@ proc trimbench::Env {name} {
     return $::env($name)
 }
 
-proc trimbench::Read {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc trimbench::Write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # the corner's header with its supply and temperature replaced, process and seed kept
 proc trimbench::header {text vdd temp} {
     set lines {}
@@ -73,7 +61,7 @@ proc trimbench::header {text vdd temp} {
 proc trimbench::expand {path} {
     variable root
     set lines {}
-    foreach line [split [Read $path] \n] {
+    foreach line [split [fileutil::cat $path] \n] {
         if {[regexp {^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> relative]} {
             set included [file join $root $relative]
             if {![file isfile $included]} {
@@ -104,9 +92,9 @@ proc trimbench::deck {template headerText netlist {replace {}}} {
 # one ngspice run in its own folder; a failed run raises
 proc trimbench::ngspice {folder deckText raw} {
     file mkdir $folder
-    set init [Read [file join [Env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    Write [file join $folder .spiceinit] "set num_threads=1\n$init"
-    Write [file join $folder run.sp] $deckText
+    set init [fileutil::cat [file join [Env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    fileutil::writeFile [file join $folder .spiceinit] "set num_threads=1\n$init"
+    fileutil::writeFile [file join $folder run.sp] $deckText
     file delete -force [file join $folder $raw]
     set here [pwd]
     cd $folder
@@ -115,7 +103,7 @@ proc trimbench::ngspice {folder deckText raw} {
     } finally {
         cd $here
     }
-    set log [Read [file join $folder run.log]]
+    set log [fileutil::cat [file join $folder run.log]]
     if {$status} {
         error "trimbench: ngspice failed in $folder: $message"
     }
@@ -135,7 +123,7 @@ proc trimbench::characterise {folder vdd temp} {
     variable root
     variable fLo
     variable characterisation
-    set headerText [header [Read [Env SIGNOFF_HEADER]] $vdd $temp]
+    set headerText [header [fileutil::cat [Env SIGNOFF_HEADER]] $vdd $temp]
     set deckText [deck [file join $root benches characterise.sp] $headerText [Env SIGNOFF_NETLIST]]
     set path [ngspice $folder $deckText characterise.raw]
     set raw [rawfile::read $path]
@@ -164,7 +152,7 @@ proc trimbench::model {vvp parameters folder phase gain} {
     set log [file rootname $raw].log
     if {[catch {exec vvp -n $vvp +parameters=$parameters +ph=$phase +gn=$gain \
             +raw=$raw +f_if=[dict get $tone fIf] > $log 2>@1}]} {
-        error "trimbench: model run at codes $phase, $gain failed: [string trim [Read $log]]"
+        error "trimbench: model run at codes $phase, $gain failed: [string trim [fileutil::cat $log]]"
     }
     trim::figures $raw [dict get $tone fIf] [dict get $tone t0] [dict get $tone t1]
 }
@@ -180,7 +168,7 @@ proc trimbench::codes {folder phase gain fIf stop} {
             lappend bits "${name}_$bit=[expr {($code >> $bit) & 1}]"
         }
     }
-    set headerText [Read [Env SIGNOFF_HEADER]]
+    set headerText [fileutil::cat [Env SIGNOFF_HEADER]]
     set deckText [deck [file join $root benches confirm.sp] $headerText [Env SIGNOFF_NETLIST] [list \
         {^\.param ph_0=.*$} ".param [join $bits]" \
         {^\.param f_rf=.*$} ".param f_rf=[expr {4 * $fLo + $fIf}]" \
@@ -208,6 +196,14 @@ proc trimbench::tone {folder phase gain} {
     trim::figures $path [dict get $tone fIf] $t0 $t1
 }
 
+# a trim that ended on a range end, said plainly in the bench's output
+proc trimbench::Limits {result} {
+    foreach limit [dict get $result limits] {
+        puts "note: [lindex $limit 0] trim ends at its [lindex $limit 1] end,\
+            [format %.3f [lindex $limit 2]] left"
+    }
+}
+
 # codes from the search on the model characterised at the tester's conditions
 proc trimbench::search {folder vvp} {
     variable testVdd
@@ -215,10 +211,7 @@ proc trimbench::search {folder vvp} {
     set parameters [characterise [file join $folder test] $testVdd $testTemp]
     set result [trim::search [list [namespace current]::model $vvp $parameters \
         [file join $folder search]]]
-    foreach limit [dict get $result limits] {
-        puts "note: [lindex $limit 0] trim ends at its [lindex $limit 1] end,\
-            [format %.3f [lindex $limit 2]] left"
-    }
+    Limits $result
     return $result
 }
 
@@ -275,10 +268,7 @@ proc trimbench::trimConfirm {folder} {
 # the production search run on the transistors at the corner, as a tester would
 proc trimbench::trimTransistors {folder} {
     set result [trim::search [list [namespace current]::tone [file join $folder search]]]
-    foreach limit [dict get $result limits] {
-        puts "note: [lindex $limit 0] trim ends at its [lindex $limit 1] end,\
-            [format %.3f [lindex $limit 2]] left"
-    }
+    Limits $result
     set figures [dict get $result figures]
     dict create \
         phase_error_deg [expr {abs([dict get $figures phase_error_signed_deg])}] \

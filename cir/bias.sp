@@ -1,7 +1,7 @@
-* bias and trim drivers: reference mirrors, replica bias lines, power-down clamps, code drivers
-.subckt bias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vcm vbt vrf pdi pdb ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
+* bias and trim: reference mirrors, replica bias lines, the phase-trim current dac, power-down clamps, code drivers
+.subckt bias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vcm vbt vrf vb45c vb45s pdi pdb g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
 
-* reference diode on the iref pin, the sc and sct tails mirror it 8:1
+* reference diode on the iref pin, the cell tails mirror it 8:1
 XMN0 iref iref fr0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * footers at the cell tails' density, so the ratio holds with the cells' own footers
 XMF0 fr0 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -31,12 +31,46 @@ XMR3 nrf nrf srf vss sg13_lv_nmos w=25u l=0.13u ng=8 as=5.69p ad=4.75p ps=34.9u 
 XRR3 srf vss vss rppd w=1u l=5.9u
 XRF3 nrf vrf vss rppd w=1u l=1.65u
 
+* phase-trim dac: the P45 tails mirror two diodes whose currents the code splits, their sum held
+* unit 2/4 um pMOS at 0.52 uA for 1.3% sigma at 0.19 V overdrive; a code moves 1/148 of the pair, 0.6 degree
+XMN2 vbd iref fr2 vss sg13_lv_nmos w=0.67u l=0.5u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u ; 8.4 uA sets the unit; the step is a ratio of units
+XMF2 fr2 pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD0 vbd vbd vdd vdd sg13_lv_pmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* 66 units to each diode and one more to the C diode, so code 8 splits 74 + 74
+XMDC vb45c vbd vdd vdd sg13_lv_pmos w=132u l=4u ng=66 as=25.68p ad=25.08p ps=161.7u pd=157.1u
+XMDS vb45s vbd vdd vdd sg13_lv_pmos w=132u l=4u ng=66 as=25.68p ad=25.08p ps=161.7u pd=157.1u
+XMDF vb45c vbd vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bit k: 2^k units, to the S diode when the bit is set
+XMD1 d0 vbd vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD2 d1 vbd vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMD3 d2 vbd vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMD4 d3 vbd vdd vdd sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XSS0 vb45s ph0b d0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSC0 vb45c ph0 d0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSS1 vb45s ph1b d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSC1 vb45c ph1 d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSS2 vb45s ph2b d2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSC2 vb45c ph2 d2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSS3 vb45s ph3b d3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSC3 vb45c ph3 d3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* diodes at the combiner tails' density, 39 uA at code 8, which the 12-unit tails mirror to 200 uA
+XMRC vb45c vb45c frc vss sg13_lv_nmos w=3.1u l=0.5u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u
+XMRS vb45s vb45s frs vss sg13_lv_nmos w=3.1u l=0.5u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u
+XMFC frc pdb vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
+XMFS frs pdb vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
+* 0.3 pF on each line against the 2.4 GHz that the tails' drains couple back
+XCC1 vb45c vss cap_cmim w=14u l=14u
+XCS1 vb45s vss cap_cmim w=14u l=14u
+
 * power-down clamps: iref held at vss (its source stays on), mirror line cut, replica lines grounded
 XMC0 iref pdi vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMC1 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC2 vcm pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC3 vbt pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC4 vrf pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5 vbd pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC6 vb45c pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC7 vb45s pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * power-down buffer
 XNpd1 pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,7 +78,7 @@ XPpd1 pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XNpd2 pdi pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPpd2 pdi pdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* code drivers, true and complement for the steering pairs
+* code drivers, true and complement for the steering switches
 XNp0a ph0b pc0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPp0a ph0b pc0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNp0b ph0 ph0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -83,4 +117,6 @@ XW1 iref vss cparasitic c=20f
 XW2 vcm vss cparasitic c=20f
 XW3 vbt vss cparasitic c=10f
 XW4 vrf vss cparasitic c=10f
+XW5 vb45c vss cparasitic c=10f
+XW6 vb45s vss cparasitic c=10f
 .ends bias

@@ -29,24 +29,24 @@ XWA sa vdd ma vss sg13_lv_nmos w=36u l=0.13u ng=24 as=7.29p ad=6.84p ps=48.72u p
 XKMA ma vss cparasitic c=3f
 
 * tail a trim segments
-XTAP0 da0 tap vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; one unit, 1/32 of the code 8 current
-XTAN0 da0 tan vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XTAP1 da1 tap vss vss sg13_lv_nmos w=0.8u l=0.25u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u
-XTAN1 da1 tan vss vss sg13_lv_nmos w=0.8u l=0.25u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u
-XTAP2 da2 tap vss vss sg13_lv_nmos w=1.6u l=0.25u ng=4 as=0.424p ad=0.304p ps=4.52u pd=3.12u
-XTAN2 da2 tan vss vss sg13_lv_nmos w=1.6u l=0.25u ng=4 as=0.424p ad=0.304p ps=4.52u pd=3.12u
-XTAP3 da3 tap vss vss sg13_lv_nmos w=3.2u l=0.25u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
-XTAN3 da3 tan vss vss sg13_lv_nmos w=3.2u l=0.25u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
+XTAP0 da0 tap vss vss sg13_lv_nmos w=0.55u l=0.25u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u ; one unit, about 1/25 of the code 8 current, for 0.15 dB a code
+XTAN0 da0 tan vss vss sg13_lv_nmos w=0.55u l=0.25u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+XTAP1 da1 tap vss vss sg13_lv_nmos w=1.1u l=0.25u ng=2 as=0.374p ad=0.209p ps=3.56u pd=1.86u
+XTAN1 da1 tan vss vss sg13_lv_nmos w=1.1u l=0.25u ng=2 as=0.374p ad=0.209p ps=3.56u pd=1.86u
+XTAP2 da2 tap vss vss sg13_lv_nmos w=2.2u l=0.25u ng=4 as=0.583p ad=0.418p ps=5.42u pd=3.72u
+XTAN2 da2 tan vss vss sg13_lv_nmos w=2.2u l=0.25u ng=4 as=0.583p ad=0.418p ps=5.42u pd=3.72u
+XTAP3 da3 tap vss vss sg13_lv_nmos w=4.4u l=0.25u ng=8 as=1.001p ad=0.836p ps=9.14u pd=7.44u
+XTAN3 da3 tan vss vss sg13_lv_nmos w=4.4u l=0.25u ng=8 as=1.001p ad=0.836p ps=9.14u pd=7.44u
 
 * tail a steering
-XSA0 sa g0 da0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 1.5 um a unit as in the main switch, so every path has the same pole
-XVA0 vdd g0b da0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XSA1 sa g1 da1 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XVA1 vdd g1b da1 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XSA2 sa g2 da2 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
-XVA2 vdd g2b da2 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
-XSA3 sa g3 da3 vss sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
-XVA3 vdd g3b da3 vss sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
+XSA0 sa g0 da0 vss sg13_lv_nmos w=2.062u l=0.13u ng=1 as=0.7011p ad=0.7011p ps=4.804u pd=4.804u ; 3.75 um of switch a um of segment, as in the main switch, so every path has the same pole
+XVA0 vdd g0b da0 vss sg13_lv_nmos w=2.062u l=0.13u ng=1 as=0.7011p ad=0.7011p ps=4.804u pd=4.804u
+XSA1 sa g1 da1 vss sg13_lv_nmos w=4.125u l=0.13u ng=2 as=1.403p ad=0.7838p ps=9.61u pd=4.885u
+XVA1 vdd g1b da1 vss sg13_lv_nmos w=4.125u l=0.13u ng=2 as=1.403p ad=0.7838p ps=9.61u pd=4.885u
+XSA2 sa g2 da2 vss sg13_lv_nmos w=8.25u l=0.13u ng=4 as=2.186p ad=1.568p ps=14.49u pd=9.77u
+XVA2 vdd g2b da2 vss sg13_lv_nmos w=8.25u l=0.13u ng=4 as=2.186p ad=1.568p ps=14.49u pd=9.77u
+XSA3 sa g3 da3 vss sg13_lv_nmos w=16.5u l=0.13u ng=8 as=3.754p ad=3.135p ps=24.27u pd=19.54u
+XVA3 vdd g3b da3 vss sg13_lv_nmos w=16.5u l=0.13u ng=8 as=3.754p ad=3.135p ps=24.27u pd=19.54u
 
 * tail b coupling and bias
 XCBP lo_bp tbp cap_cmim w=20u l=20u
@@ -63,24 +63,24 @@ XWB sb vdd mb vss sg13_lv_nmos w=36u l=0.13u ng=24 as=7.29p ad=6.84p ps=48.72u p
 XKMB mb vss cparasitic c=3f
 
 * tail b trim segments
-XTBP0 db0 tbp vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XTBN0 db0 tbn vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XTBP1 db1 tbp vss vss sg13_lv_nmos w=0.8u l=0.25u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u
-XTBN1 db1 tbn vss vss sg13_lv_nmos w=0.8u l=0.25u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u
-XTBP2 db2 tbp vss vss sg13_lv_nmos w=1.6u l=0.25u ng=4 as=0.424p ad=0.304p ps=4.52u pd=3.12u
-XTBN2 db2 tbn vss vss sg13_lv_nmos w=1.6u l=0.25u ng=4 as=0.424p ad=0.304p ps=4.52u pd=3.12u
-XTBP3 db3 tbp vss vss sg13_lv_nmos w=3.2u l=0.25u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
-XTBN3 db3 tbn vss vss sg13_lv_nmos w=3.2u l=0.25u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
+XTBP0 db0 tbp vss vss sg13_lv_nmos w=0.55u l=0.25u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+XTBN0 db0 tbn vss vss sg13_lv_nmos w=0.55u l=0.25u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+XTBP1 db1 tbp vss vss sg13_lv_nmos w=1.1u l=0.25u ng=2 as=0.374p ad=0.209p ps=3.56u pd=1.86u
+XTBN1 db1 tbn vss vss sg13_lv_nmos w=1.1u l=0.25u ng=2 as=0.374p ad=0.209p ps=3.56u pd=1.86u
+XTBP2 db2 tbp vss vss sg13_lv_nmos w=2.2u l=0.25u ng=4 as=0.583p ad=0.418p ps=5.42u pd=3.72u
+XTBN2 db2 tbn vss vss sg13_lv_nmos w=2.2u l=0.25u ng=4 as=0.583p ad=0.418p ps=5.42u pd=3.72u
+XTBP3 db3 tbp vss vss sg13_lv_nmos w=4.4u l=0.25u ng=8 as=1.001p ad=0.836p ps=9.14u pd=7.44u
+XTBN3 db3 tbn vss vss sg13_lv_nmos w=4.4u l=0.25u ng=8 as=1.001p ad=0.836p ps=9.14u pd=7.44u
 
 * tail b steering
-XSB0 sb g0 db0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XVB0 vdd g0b db0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XSB1 sb g1 db1 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XVB1 vdd g1b db1 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XSB2 sb g2 db2 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
-XVB2 vdd g2b db2 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
-XSB3 sb g3 db3 vss sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
-XVB3 vdd g3b db3 vss sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
+XSB0 sb g0 db0 vss sg13_lv_nmos w=2.062u l=0.13u ng=1 as=0.7011p ad=0.7011p ps=4.804u pd=4.804u
+XVB0 vdd g0b db0 vss sg13_lv_nmos w=2.062u l=0.13u ng=1 as=0.7011p ad=0.7011p ps=4.804u pd=4.804u
+XSB1 sb g1 db1 vss sg13_lv_nmos w=4.125u l=0.13u ng=2 as=1.403p ad=0.7838p ps=9.61u pd=4.885u
+XVB1 vdd g1b db1 vss sg13_lv_nmos w=4.125u l=0.13u ng=2 as=1.403p ad=0.7838p ps=9.61u pd=4.885u
+XSB2 sb g2 db2 vss sg13_lv_nmos w=8.25u l=0.13u ng=4 as=2.186p ad=1.568p ps=14.49u pd=9.77u
+XVB2 vdd g2b db2 vss sg13_lv_nmos w=8.25u l=0.13u ng=4 as=2.186p ad=1.568p ps=14.49u pd=9.77u
+XSB3 sb g3 db3 vss sg13_lv_nmos w=16.5u l=0.13u ng=8 as=3.754p ad=3.135p ps=24.27u pd=19.54u
+XVB3 vdd g3b db3 vss sg13_lv_nmos w=16.5u l=0.13u ng=8 as=3.754p ad=3.135p ps=24.27u pd=19.54u
 
 * baseband loads
 XPP lp pd vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u ; 0.2 um leaks a quarter of 0.13 um at the fast corner, with the same drop

@@ -1,7 +1,7 @@
 * bias and trim: reference mirrors, replica bias lines, the phase-trim current dac, power-down clamps, code drivers
-.subckt bias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vcm vbt vrf vb45c vb45s pdi pdb g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
+.subckt bias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vbn vcm vbt vrf vb45c vb45s pdi pdb g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
 
-* reference diode on the iref pin, the cell tails mirror it 8:1
+* reference diode on the iref pin, for the replica and dac mirrors
 XMN0 iref iref fr0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * footers at the cell tails' density, so the ratio holds with the cells' own footers
 XMF0 fr0 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -32,14 +32,19 @@ XRR3 srf vss vss rppd w=1u l=5.9u
 XRF3 nrf vrf vss rppd w=1u l=1.65u
 
 * phase-trim dac: the P45 tails mirror two diodes whose currents the code splits, their sum held
-* unit 2/4 um pMOS at 0.52 uA for 1.3% sigma at 0.19 V overdrive; a code moves 1/148 of the pair, 0.6 degree
-XMN2 vbd iref fr2 vss sg13_lv_nmos w=0.67u l=0.5u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u ; 8.4 uA sets the unit; the step is a ratio of units
-XMF2 fr2 pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD0 vbd vbd vdd vdd sg13_lv_pmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-* 66 units to each diode and one more to the C diode, so code 8 splits 74 + 74
-XMDC vb45c vbd vdd vdd sg13_lv_pmos w=132u l=4u ng=66 as=25.68p ad=25.08p ps=161.7u pd=157.1u
-XMDS vb45s vbd vdd vdd sg13_lv_pmos w=132u l=4u ng=66 as=25.68p ad=25.08p ps=161.7u pd=157.1u
+* unit 2/4 um pMOS at 0.68 uA for 1.2% sigma; a code moves 1/140 of the pair, 0.6 degree
+XMN2 vbd iref fr2 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a copy of the reference diode, so a unit is near iref/74
+XMF2 fr2 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD0 vbd vbd vdd vdd sg13_lv_pmos w=148u l=4u ng=74 as=28.72p ad=28.12p ps=180.7u pd=176.1u
+* 62 units to each diode and one more to the C diode, so code 8 splits 70 + 70
+XMDC vb45c vbd vdd vdd sg13_lv_pmos w=124u l=4u ng=62 as=24.16p ad=23.56p ps=152.2u pd=147.6u
+XMDS vb45s vbd vdd vdd sg13_lv_pmos w=124u l=4u ng=62 as=24.16p ad=23.56p ps=152.2u pd=147.6u
 XMDF vb45c vbd vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the line of every other cell tail, 70 units into a copy of the reference diode, so that
+* all three lines see the same pMOS vds and track over supply
+XMDN vbn vbd vdd vdd sg13_lv_pmos w=140u l=4u ng=70 as=27.28p ad=26.6p ps=169.8u pd=165.2u
+XMRN vbn vbn frn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMFN frn pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit k: 2^k units, to the S diode when the bit is set
 XMD1 d0 vbd vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD2 d1 vbd vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -53,11 +58,11 @@ XSS2 vb45s ph2b d2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XSC2 vb45c ph2 d2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSS3 vb45s ph3b d3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSC3 vb45c ph3 d3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* diodes at the combiner tails' density, 39 uA at code 8, which the 12-unit tails mirror to 200 uA
-XMRC vb45c vb45c frc vss sg13_lv_nmos w=3.1u l=0.5u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u
-XMRS vb45s vb45s frs vss sg13_lv_nmos w=3.1u l=0.5u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u
-XMFC frc pdb vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
-XMFS frs pdb vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1 as=0.527p ad=0.527p ps=3.78u pd=3.78u
+* diodes drawn as the reference diode, 50 uA at code 8, so the P45 tails match the other cells'
+XMRC vb45c vb45c frc vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMRS vb45s vb45s frs vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMFC frc pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFS frs pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 0.3 pF on each line against the 2.4 GHz that the tails' drains couple back
 XCC1 vb45c vss cap_cmim w=14u l=14u
 XCS1 vb45s vss cap_cmim w=14u l=14u
@@ -68,6 +73,7 @@ XMC1 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMC2 vcm pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC3 vbt pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC4 vrf pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC8 vbn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5 vbd pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC6 vb45c pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC7 vb45s pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -117,6 +123,7 @@ XW1 iref vss cparasitic c=20f
 XW2 vcm vss cparasitic c=20f
 XW3 vbt vss cparasitic c=10f
 XW4 vrf vss cparasitic c=10f
+XW7 vbn vss cparasitic c=20f
 XW5 vb45c vss cparasitic c=10f
 XW6 vb45s vss cparasitic c=10f
 .ends bias

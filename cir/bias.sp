@@ -18,7 +18,8 @@ XMP3 nrf vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u p
 * At the slow corner the tails keep 0.27 V of vds and the combiner inputs 0.17 V under their
 * cascode switches. Over 0.35 V the inputs had 0.08 V, in triode, and the phase followed the supply.
 XMR1 ncm ncm scm vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-XRR1 scm vss vss rppd w=1u l=3.6u
+XRR1 scm fcm vss rppd w=1u l=3.6u
+XMF3 fcm pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; opened in power-down, when vcm is held at vdd
 XRF1 ncm vcm vss rppd w=1u l=1.65u
 
 * mixer tail gates: a tail replica at its own density plus i*r in rppd
@@ -28,28 +29,28 @@ XRF2 nbt vbt vss rppd w=1u l=1.65u
 
 * quad gate common mode: one quad finger at its density over 0.32 V of rppd
 XMR3 nrf nrf srf vss sg13_lv_nmos w=25u l=0.13u ng=8 as=5.69p ad=4.75p ps=34.9u pd=28u
-XRR3 srf vss vss rppd w=1u l=5.9u
+XRR3 srf frf vss rppd w=1u l=5.9u
+XMF4 frf pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRF3 nrf vrf vss rppd w=1u l=1.65u
 
 * phase-trim dac: the P45 tails mirror two diodes whose currents the code splits, their sum held
 * unit 2/4 um pMOS at 0.68 uA for 1.2% sigma; a code moves 1/140 of the pair, 0.6 degree
 XMN2 vbd iref fr2 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a copy of the reference diode, so a unit is near iref/74
 XMF2 fr2 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD0 vbd vbd vdd vdd sg13_lv_pmos w=148u l=4u ng=74 as=28.72p ad=28.12p ps=180.7u pd=176.1u
+XMD0 vbd vbd vdd vdd sg13_lv_pmos w=37u l=1u ng=37 as=7.18p ad=7.18p ps=52.36u pd=52.36u
 * 62 units to each diode and one more to the C diode, so code 8 splits 70 + 70
-XMDC vb45c vbd vdd vdd sg13_lv_pmos w=124u l=4u ng=62 as=24.16p ad=23.56p ps=152.2u pd=147.6u
-XMDS vb45s vbd vdd vdd sg13_lv_pmos w=124u l=4u ng=62 as=24.16p ad=23.56p ps=152.2u pd=147.6u
-XMDF vb45c vbd vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDC vb45c vbd vdd vdd sg13_lv_pmos w=29.5u l=1u ng=59 as=5.68p ad=5.68p ps=52.72u pd=52.72u
+XMDS vb45s vbd vdd vdd sg13_lv_pmos w=29u l=1u ng=58 as=5.66p ad=5.51p ps=52.64u pd=51.04u
 * the line of every other cell tail, 70 units into a copy of the reference diode, so that
 * all three lines see the same pMOS vds and track over supply
-XMDN vbn vbd vdd vdd sg13_lv_pmos w=140u l=4u ng=70 as=27.28p ad=26.6p ps=169.8u pd=165.2u
+XMDN vbn vbd vdd vdd sg13_lv_pmos w=32u l=1u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u
 XMRN vbn vbn frn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMFN frn pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit k: 2^k units, to the S diode when the bit is set
-XMD1 d0 vbd vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD2 d1 vbd vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMD3 d2 vbd vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMD4 d3 vbd vdd vdd sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMD1 d0 vbd vdd vdd sg13_lv_pmos w=1.85u l=4u ng=1 as=0.629p ad=0.629p ps=4.38u pd=4.38u
+XMD2 d1 vbd vdd vdd sg13_lv_pmos w=3.7u l=4u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
+XMD3 d2 vbd vdd vdd sg13_lv_pmos w=7.4u l=4u ng=4 as=1.961p ad=1.406p ps=13.22u pd=8.92u
+XMD4 d3 vbd vdd vdd sg13_lv_pmos w=14.8u l=4u ng=8 as=3.367p ad=2.812p ps=22.14u pd=17.84u
 XSS0 vb45s ph0b d0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSC0 vb45c ph0 d0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSS1 vb45s ph1b d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,9 +71,9 @@ XCS1 vb45s vss cap_cmim w=14u l=14u
 * power-down clamps: iref held at vss (its source stays on), mirror line cut, replica lines grounded
 XMC0 iref pdi vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMC1 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC2 vcm pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC2 vcm pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC3 vbt pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC4 vrf pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC4 vrf pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC8 vbn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5 vbd pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC6 vb45c pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

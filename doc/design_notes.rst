@@ -193,3 +193,28 @@ Combiner inputs in triode at the slow corner
 --------------------------------------------
 
 The model at the slow corner, with codes held from 1.20 V and 27 C, trimmed to 2.43 degrees in the worst of 10 samples (model_trim), and the untrimmed phase at code 8 moved by 1.64 degrees between ss at 1.20 V, 27 C and ss at 1.08 V, -20 C (crossing record). Probing the lanes showed most of the move at the combiner outputs, where P135 turned by 1.5 degrees and the sum cells grew 1 dB against the single-phase cells. The combiner inputs sit between the common source node, at the gate common mode less a Vgs, and the always-on cascode switch, at vdd less a Vgs. At 1.08 V and -20 C that left 0.08 V across the inputs. The replica resistor that sets the gate common mode was cut from 0.35 V to 0.19 V, which gives the inputs 0.17 V and leaves the cell tails 0.27 V. The move of the untrimmed phase at ss, 1.08 V, -20 C fell to 0.13 degree (make crossings), the phase sigma at slow from 1.29 to 0.76 degree (make mismatch), and the worst trimmed sample at slow to 0.60 degree (model_trim). A first step to 0.25 V gave 0.72 degree of move at that crossing. The drift at 1.32 V and -20 C (1.16 degrees at ss) is not mended. It appears at the combiner outputs, which then carry 270 mV. The single-phase cells carry a 2.4 GHz ripple on their common source node that the sum cells cancel, but a 0.6 pF capacitor there left the drift at 1.12 degrees, so the ripple is not the cause.
+
+Sum cells lag as their output swing grows
+-----------------------------------------
+
+With the cascodes and trim segments gone, the first schematic of the three-group combiner cell read 0.38 degree at code 8 and typical, but the untrimmed phase drifted by up to 1.5 degrees at ss, 1.08 V, -20 C. Probing the four combiner outputs showed the sum cells (P45, P135) lagging the single-phase cells by an amount that rose with amplitude. The cells were then driven alone from ideal C and S sources at ss, 1.32 V, -20 C: the lag difference read 0.04 degree at 23 mV of output, 1.1 degrees at 218 mV and 3.6 degrees at 355 mV, close to the square of the output swing. It was gone with the drains held at a fixed voltage, at 10 MHz, and unchanged with the output common mode held or the tails made ideal, so it comes from the drain swing acting on the input devices' charge, which a sum cell's pairs see 45 degrees away from their gates and a single-phase pair sees in phase. A cascode on the outputs cut it to a third but put the inputs near triode at 1.08 V, and cascodes are kept off the 1.2 GHz nodes. The loads are now 1 kohm, which roughly halves the effect at the swing the chain needs, and the coupling onto the shared nodes is 200 fF, so the combiner works at a lower level.
+
+Combiner harmonics turned into phase by the lanes
+-------------------------------------------------
+
+The combiner outputs carry 1 to 3% of third harmonic, and its phase against the fundamental differs by about 150 degrees between the sum and single-phase cells. A compressing driver rank mixes that harmonic back onto the fundamental, so the first lane ranks added up to 1.1 degrees of I/Q error at -20 C. The lane now has three ranks of 6/0.13 um pairs on 0.15 mA with 5.3 kohm loads and 300 fF couplings, whose first ranks stay linear while their load poles filter the harmonic, and a 24/0.13 um limiter. Over the crossings the untrimmed drift from 1.20 V and 27 C then reads -0.19 to +0.49 degree at tt, -0.27 to +0.73 at ss and -0.14 to +0.37 at ff, above the 0.2 degree budget. The trial record (standalone cells, rotated phases, cascodes, lane widths and couplings) is in the design review.
+
+P45 tails moved against the other cells over supply
+---------------------------------------------------
+
+The dac feeds the P45 tail diodes through a pMOS mirror while the other cells' tails mirrored the iref pin directly. The mirror's devices see vds that change with the supply, so the P45 tail current moved by -8% at 1.08 V and +8% at 1.32 V against the other cells, which set the P45 amplitude and its lag apart. Every cell tail line (vbn) now comes from a diode fed by the same pMOS units as the two P45 lines, and the three lines agree within 2 mV at the three corners. The slow-corner drift fell from 0.72 to 0.36 degree.
+
+Phase step 0.93 degree with a 1/96 unit
+---------------------------------------
+
+A dac unit of 1/96 of the P45 cell's current, which gives 0.6 degree for square-law pairs, moved the phase 0.93 degree a code, because the combiner pairs sit in moderate inversion where the weight goes closer to linearly with the current. The unit is now 1/140 of the pair, and the steps bench reads 0.61 degree a code.
+
+Wake-up held by the coupling caps' charge
+-----------------------------------------
+
+With three lane ranks behind 300 fF couplings, wake-up read 220 ns at slow. In power-down vcm was grounded while the drains sat at vdd, so about 13 pF of couplings had to be charged through the 200 uA vcm replica after pd fell, and the bias lines took 80 ns before the baseband appeared. vcm and vrf are now held at vdd in power-down and their replicas sit on footer switches, so both plates of every coupling cap start near vdd. The dac's pMOS devices outside the trim bits are 0.5/1 um units, which took about 15 pF off the vbd line. Wake-up now reads 95 ns at slow and power-down 1.32 uA at fast.

@@ -1,5 +1,5 @@
 * bias and trim: reference mirrors, replica bias lines, the phase-trim current dac, power-down clamps, code drivers
-.subckt bias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vbn vcm vbt vrf vb45c vb45s pdi pdb g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
+.subckt bias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vbn vbk vcm vbt vrf vb45c vb45s pdi pdb g0 g1 g2 g3 g0b g1b g2b g3b vdd vss
 
 * reference diode on the iref pin, for the replica and dac mirrors
 XMN0 iref iref fr0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -33,47 +33,57 @@ XRR3 srf frf vss rppd w=1u l=5.9u
 XMF4 frf pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRF3 nrf vrf vss rppd w=1u l=1.65u
 
-* phase-trim dac: the P45 tails mirror two diodes whose currents the code splits, their sum held
-* unit 2/4 um pMOS at 0.68 uA for 1.2% sigma; a code moves 1/140 of the pair, 0.6 degree
-XMN2 vbd iref fr2 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a copy of the reference diode, so a unit is near iref/74
+* cell tail lines and phase-trim dac
+* A copy of the reference diode sets a pMOS unit of 1/2 um near 0.68 uA. Every cell tail line
+* takes its current from these units into an nMOS diode, so all lines see the same pMOS vds.
+XMN2 vbd iref fr2 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMF2 fr2 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD0 vbd vbd vdd vdd sg13_lv_pmos w=37u l=1u ng=37 as=7.18p ad=7.18p ps=52.36u pd=52.36u
-* 62 units to each diode and one more to the C diode, so code 8 splits 70 + 70
-XMDC vb45c vbd vdd vdd sg13_lv_pmos w=29.5u l=1u ng=59 as=5.68p ad=5.68p ps=52.72u pd=52.72u
-XMDS vb45s vbd vdd vdd sg13_lv_pmos w=29u l=1u ng=58 as=5.66p ad=5.51p ps=52.64u pd=51.04u
-* the line of every other cell tail, 70 units into a copy of the reference diode, so that
-* all three lines see the same pMOS vds and track over supply
-XMDN vbn vbd vdd vdd sg13_lv_pmos w=32u l=1u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u
+XMD0 vbd vbd vdd vdd sg13_lv_pmos w=74u l=2u ng=74 as=14.36p ad=14.06p ps=104.7u pd=102.1u
+
+* vbn, every tail outside the combiner, 70 units
+XMDN vbn vbd vdd vdd sg13_lv_pmos w=70u l=2u ng=70 as=13.6p ad=13.3p ps=99.2u pd=96.6u
 XMRN vbn vbn frn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMFN frn pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* bit k: 2^k units, to the S diode when the bit is set
-XMD1 d0 vbd vdd vdd sg13_lv_pmos w=1.85u l=4u ng=1 as=0.629p ad=0.629p ps=4.38u pd=4.38u
-XMD2 d1 vbd vdd vdd sg13_lv_pmos w=3.7u l=4u ng=2 as=1.258p ad=0.703p ps=8.76u pd=4.46u
-XMD3 d2 vbd vdd vdd sg13_lv_pmos w=7.4u l=4u ng=4 as=1.961p ad=1.406p ps=13.22u pd=8.92u
-XMD4 d3 vbd vdd vdd sg13_lv_pmos w=14.8u l=4u ng=8 as=3.367p ad=2.812p ps=22.14u pd=17.84u
-XSS0 vb45s ph0b d0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSC0 vb45c ph0 d0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSS1 vb45s ph1b d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSC1 vb45c ph1 d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSS2 vb45s ph2b d2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSC2 vb45c ph2 d2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSS3 vb45s ph3b d3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSC3 vb45c ph3 d3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* diodes drawn as the reference diode, 50 uA at code 8, so the P45 tails match the other cells'
-XMRC vb45c vb45c frc vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMRS vb45s vb45s frs vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* vbk, the combiner tails, 70 units into a diode of their long units
+XMDK vbk vbd vdd vdd sg13_lv_pmos w=70u l=2u ng=70 as=13.6p ad=13.3p ps=99.2u pd=96.6u
+XMRK vbk vbk frk vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMFK frk pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* vb45c and vb45s, the P45 tails: a code moves one unit of 140 between them, 0.6 degree
+* the bases differ by a quarter unit, which the bits' switches take from the S side at code 8
+XMDC vb45c vbd vdd vdd sg13_lv_pmos w=62.5u l=2u ng=63 as=12.02p ad=12.02p ps=87.73u pd=87.73u
+XMDS vb45s vbd vdd vdd sg13_lv_pmos w=62.75u l=2u ng=63 as=12.07p ad=12.07p ps=87.99u pd=87.99u
+XMRC vb45c vb45c frc vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMRS vb45s vb45s frs vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMFC frc pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFS frs pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 0.3 pF on each line against the 2.4 GHz that the tails' drains couple back
 XCC1 vb45c vss cap_cmim w=14u l=14u
 XCS1 vb45s vss cap_cmim w=14u l=14u
 
-* power-down clamps: iref held at vss (its source stays on), mirror line cut, replica lines grounded
+* bit k: 2^k units, to the S diode when the bit is set
+XMD1 d0 vbd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2 d1 vbd vdd vdd sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMD3 d2 vbd vdd vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMD4 d3 vbd vdd vdd sg13_lv_pmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XSS0 vb45s ph0b d0 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XSC0 vb45c ph0 d0 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XSS1 vb45s ph1b d1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XSC1 vb45c ph1 d1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XSS2 vb45s ph2b d2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XSC2 vb45c ph2 d2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XSS3 vb45s ph3b d3 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XSC3 vb45c ph3 d3 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* power-down clamps: iref held at vss (its source stays on), mirror lines cut, tail lines grounded
+* vcm and vrf go to vdd instead, so every coupling cap rests with both plates near vdd and wakes charged
 XMC0 iref pdi vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMC1 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC2 vcm pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC3 vbt pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC4 vrf pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC9 vbk pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC8 vbn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5 vbd pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC6 vb45c pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -125,6 +135,7 @@ XW2 vcm vss cparasitic c=20f
 XW3 vbt vss cparasitic c=10f
 XW4 vrf vss cparasitic c=10f
 XW7 vbn vss cparasitic c=20f
+XW8 vbk vss cparasitic c=10f
 XW5 vb45c vss cparasitic c=10f
 XW6 vb45s vss cparasitic c=10f
 .ends bias

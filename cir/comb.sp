@@ -11,9 +11,9 @@ XMcp on cp sc vss sg13_lv_nmos w=9.87u l=0.35u ng=7 as=2.087p ad=2.087p ps=14.24
 XMcn op cn sc vss sg13_lv_nmos w=9.87u l=0.35u ng=7 as=2.087p ad=2.087p ps=14.24u pd=14.24u
 
 * tails, units of 1.33/0.5 um at the 12.5 uA/um of the reference diode, 16.7 uA a unit
-XTa sa vba cf vss sg13_lv_nmos w=15.96u l=0.5u ng=12 as=3.431p ad=3.032p ps=23.78u pd=20.52u
-XTb sb vbb cf vss sg13_lv_nmos w=6.65u l=0.5u ng=5 as=1.463p ad=1.463p ps=10.18u pd=10.18u
-XTc sc vbc cf vss sg13_lv_nmos w=9.31u l=0.5u ng=7 as=1.968p ad=1.968p ps=13.6u pd=13.6u
+XTa sa vba cf vss sg13_lv_nmos w=31.92u l=1u ng=12 as=6.863p ad=6.065p ps=42.4u pd=36.48u
+XTb sb vbb cf vss sg13_lv_nmos w=13.3u l=1u ng=5 as=2.926p ad=2.926p ps=18.16u pd=18.16u
+XTc sc vbc cf vss sg13_lv_nmos w=18.62u l=1u ng=7 as=3.937p ad=3.937p ps=24.24u pd=24.24u
 * footer, opened in power-down: the long tails leak more than a short switch at the fast corner
 XF cf en vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 

@@ -24,7 +24,6 @@ XT2 s2 vbn f2 vss sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=
 XF2 f2 en vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XL2p vdd d2p vss rppd w=1u l=20.07u
 XL2n vdd d2n vss rppd w=1u l=20.07u
-
 XC3p d2p g3p cap_cmim w=14u l=14u
 XC3n d2n g3n cap_cmim w=14u l=14u
 XR3p vcm g3p vss rppd w=0.5u l=38u
@@ -36,13 +35,13 @@ XF3 f3 en vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=
 XL3p vdd d3p vss rppd w=1u l=20.07u
 XL3n vdd d3n vss rppd w=1u l=20.07u
 
-* limiter, switching on 0.2 V at ff, 1.08 V, 85 C
+* limiter, 12.5 um2 inputs: its offset skews the lo duty cycle, which the mixer tails turn into phase
 XC4p d3p glp cap_cmim w=14u l=14u
 XC4n d3n gln cap_cmim w=14u l=14u
 XR4p vcm glp vss rppd w=0.5u l=38u
 XR4n vcm gln vss rppd w=0.5u l=38u
-XM4p on glp s4 vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XM4n op gln s4 vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XM4p on glp s4 vss sg13_lv_nmos w=48u l=0.26u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+XM4n op gln s4 vss sg13_lv_nmos w=48u l=0.26u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
 XT4 s4 vbn f4 vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XF4 f4 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XL4p vdd op vss rppd w=1u l=5.88u ; 1.6 kohm: 0.2 mA gives about 0.3 V of lo at the mixer tail gates

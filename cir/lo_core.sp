@@ -1,5 +1,5 @@
 * lo core: doubler, the four combiner cells and one lane a phase, the common-centroid core
-.subckt lo_core cp cn sp sn l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn vb45c vb45s en vdd vss
+.subckt lo_core cp cn sp sn l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn vbk vb45c vb45s en vdd vss
 Xdbl cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss doubler
 
 * one coupled node each for C and S, shared by the four cells, 200 fF against about 250 fF of gates, a level the combiner takes without compressing
@@ -16,12 +16,13 @@ XRB4 vcm ksn vss rppd w=0.5u l=19u
 
 * combiner: P0 = C, P45 = C + S, P90 = S, P135 = S - C
 * single-phase cells drive a + b (17 units, 0.707 of the current) and hold c on vcm
-Xp0 kcp kcn kcp kcn vcm vcm s0 s0 q0 p0p p0n vbn vbn vbn en vdd vss comb
-Xp90 ksp ksn ksp ksn vcm vcm s90 s90 q90 p90p p90n vbn vbn vbn en vdd vss comb
-* sum cells drive a with one input and b + c with the other, 12 + 12 units at half the current each
-* the phase code sets the split of the P45 tails
+* the combiner tails take vbk, from a diode of their own long units
+Xp0 kcp kcn kcp kcn vcm vcm s0 s0 q0 p0p p0n vbk vbk vbk en vdd vss comb
+Xp90 ksp ksn ksp ksn vcm vcm s90 s90 q90 p90p p90n vbk vbk vbk en vdd vss comb
+* sum cells drive a with C (inverted in P135) and b + c with S, 12 + 12 units at half the current each,
+* so any difference between the groups turns both sum cells alike; the phase code splits the P45 tails
 Xp45 kcp kcn ksp ksn ksp ksn t45 u45 u45 p45p p45n vb45c vb45s vb45s en vdd vss comb
-Xp135 ksp ksn kcn kcp kcn kcp t135 u135 u135 p135p p135n vbn vbn vbn en vdd vss comb
+Xp135 kcn kcp ksp ksn ksp ksn t135 u135 u135 p135p p135n vbk vbk vbk en vdd vss comb
 
 * one lane a phase
 Xl0 p0p p0n l0p l0n vcm vbn en vdd vss lane

@@ -5,11 +5,11 @@
 Xreg load rst_n ph0 ph1 ph2 ph3 gn0 gn1 gn2 gn3 pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vdd vss trim_reg
 
 * bias, power-down and code drivers
-Xbias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vbn vcm vbt vrf vb45c vb45s pdi pdb g0 g1 g2 g3 g0b g1b g2b g3b vdd vss bias
+Xbias iref pd pc0 pc1 pc2 pc3 gc0 gc1 gc2 gc3 vbn vbk vcm vbt vrf vb45c vb45s pdi pdb g0 g1 g2 g3 g0b g1b g2b g3b vdd vss bias
 
 * lo path
 Xppf lo_p lo_n cp cn sp sn vcm vss ppf
-Xcore cp cn sp sn p0p p0n p45p p45n p90p p90n p135p p135n vcm vbn vb45c vb45s pdb vdd vss lo_core
+Xcore cp cn sp sn p0p p0n p45p p45n p90p p90n p135p p135n vcm vbn vbk vb45c vb45s pdb vdd vss lo_core
 
 * mixers, I on P0 and P90 at gain code 8, Q on P45 and P135 with the gain trim
 Xmi p0p p0n p90p p90n rf_p rf_n bb_ip bb_in vbt vrf pdi vss vss vss vdd vdd vdd vdd vss vdd vss mixer

@@ -62,6 +62,13 @@ steps: rtl
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/ondquad.toml steps --corner typical -j 1 --out $(RECORDS)/steps | tee $(RECORDS)/steps.txt
 
+# limiter gates and lane outputs at ff, 1.08 V, 85 C, at the normal lo and with the lo lowered
+.PHONY: limiter
+limiter: rtl
+	@mkdir -p $(RECORDS)
+	signoff sim records/crossings.toml limiter --corner ff_1v08_85 -j 1 --out $(RECORDS)/limiter > $(RECORDS)/limiter.txt; \
+	  status=$$?; cat $(RECORDS)/limiter.txt; exit $$status
+
 # the production trim search run on the transistors at typical
 .PHONY: trim-transistors
 trim-transistors: rtl
@@ -85,3 +92,13 @@ $(EXTRACTED_DIR)/%.log:
 	@mkdir -p $(@D)
 	signoff sim records/extracted.toml mixdown --corner $* -j 1 --out $(EXTRACTED_DIR)/$* > $@ 2>&1 \
 	  || echo "run failed, exit $$?" >> $@
+
+# extracted wiring of the 1.2 GHz nodes of the drawn lo core against their budgets
+.PHONY: wiring
+wiring: layout
+	@mkdir -p $(RECORDS)
+	signoff extract signoff/lo_core.toml lo_core
+	tclsh tcl/wiring.tcl build/extracted/lo_core.spice > $(RECORDS)/wiring.md.tmp \
+	  || { rm -f $(RECORDS)/wiring.md.tmp; exit 1; }
+	mv $(RECORDS)/wiring.md.tmp $(RECORDS)/wiring.md
+	cat $(RECORDS)/wiring.md

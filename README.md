@@ -42,6 +42,10 @@ Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors a
 
 The drawn lo core has its own configuration (signoff/lo_core.toml): DRC, LVS and extraction of its eight cells, and the I/Q phase error of its four outputs on the extracted netlist, which reads 1.34 degrees against 0.5 at typical, unmet, with 197 mV at the core outputs (core bench).
 
+The wiring record (`make wiring`) sums, for each 1.2 GHz net of the extracted lo core, every capacitor of the netlist on it, so a coupling capacitor between two such nets counts on both. The MIM capacitors, which the netlist holds as devices, are not counted. The budgets are 15 fF on the shared combiner nodes (kcp, kcn, ksp, ksn) and 10 fF on the squarer outputs, the combiner outputs, the nodes of each lane (g1, d1, g2, d2, g3, d3, gl) and the lane outputs. The p and n nets of a pair must agree within 1 fF, and the four phases of a node within 0.5 fF, taken over the p nets and over the n nets apart. The table marks each figure met or unmet, and the target fails only when the netlist is missing, unreadable or lacks a listed net.
+
+The limiter bench runs the whole macro twice at code 8, first with the normal LO and then with the LO sources lowered to lo_scale (0.63) of their amplitude, and fits the 1.2 GHz amplitude across the limiter gates and the lane outputs over 35 to 50 ns. The register is taken as kit cells in this bench, because the co-simulated RTL runs once in an ngspice process. The gates are saved under their schematic names and under the flat names of an extracted core (xl0_glp), because signoff maps probe names only into a drawn cell that the deck instantiates itself.
+
 ## Trim and model
 
 The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one whole-macro transient at the corner and sample (benches/characterise.sp) with code 0 and then each code bit alone. In the CI run each of the 50 characterisations took 60 to 99 s of wall time on one thread, against a budget of 2 CPU-minutes. The equations, the search and the trim results are in doc/datasheet.rst.
@@ -59,6 +63,7 @@ The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I
 | Trim steps at typical | phase 0.492 deg a code (0.478 below code 8, 0.508 above), gain 0.120 dB a code (-1.04 to +0.76 dB), phase moved 0.75 deg by gain code 15 | `make steps` |
 | Production trim search on the transistors at typical, no mismatch | the same five measurements and codes (8, 8) as on the model, 0.034 deg and 0.009 dB with the 5 MHz tone, against 0.033 deg and 0.007 dB on the model; about 3 CPU-minutes a measurement | `make trim-transistors` |
 | Whole macro on the extracted lo core | conversion gain -22.2, -15.7 and -37.0 dB and phase error at code 8 1.62, 1.80 and 1.01 deg at typical, slow and fast: the fast corner misses the -24 dB row, because the chain no longer reaches limiting there | `make extracted` |
+| Limiter margin at ff, 1.08 V, 85 C, code 8 (schematic) | with the LO sources at 0.63 of their amplitude the limiter gates fall by 6.26 to 6.41 dB, from 159 to 174 mV, and the lane outputs by 4.78 to 5.16 dB (worst P90), from 200 to 212 mV. The limiter does not switch fully at this crossing and passes most of the drop | `make limiter` |
 | CPU time of one whole-macro mixdown (75 ns) | about 60 s at typical | `signoff sim ... mixdown --corner typical` |
 | Time of one characterisation of the model (87 ns) | 60 to 99 s of wall time on one thread over the 50 runs of model_trim in CI, against 2 CPU-minutes | file times of the CI run |
 | CPU time of the wake-up run (285 ns) | about 4 minutes at slow (budget 8 CPU-minutes) | `signoff sim ... wakeup --corner slow` |
@@ -118,9 +123,9 @@ The phase error is (phi_Q - phi_I) - 90 degrees, wrapped to +-180, and the gain 
 |---|---|
 | cir/ | one subcircuit a file: ppf, sc (the matched source-coupled cell) and sch (its half-current twin), sct and scw (the sum and single-phase combiner cells with phase-trim segments), amp and lim (the driver and limiter cells), doubler, lo_core (the combiner and one lane of driver and limiter cells a phase), mixer, bias, ondquad, and the d_cosim wrapper of the register |
 | rtl/ | trim_reg.sv |
-| benches/ | ngspice decks (mixdown, supply, powerdown, wakeup, core with the lo core between the filter and the mixers, characterise and confirm for the model and trim benches, and the margins, tails and steps records) and the Icarus testbench of the trim register |
+| benches/ | ngspice decks (mixdown, supply, powerdown, wakeup, core with the lo core between the filter and the mixers, characterise and confirm for the model and trim benches, and the margins, tails, steps and limiter records) and the Icarus testbench of the trim register |
 | model/ | the real-number model of the macro and its one-tone top |
-| tcl/ | raw file reader, sine fit, I/Q, core-phase, tail-current and trim-step figures used as bench post-processing, the model's characterisation (phasors.tcl), the production trim search (trim.tcl), the model_trim and trim_confirm commands (trimbench.tcl), and the record tables |
+| tcl/ | raw file reader, sine fit, I/Q, core-phase, tail-current, trim-step and limiter figures used as bench post-processing, the model's characterisation (phasors.tcl), the production trim search (trim.tcl), the model_trim and trim_confirm commands (trimbench.tcl), the record tables and the wiring record of the extracted lo core (wiring.tcl) |
 | tests/ | tcltest suite of the measurement code, with its inputs in tests/cases |
 | tools/, mk/ | register synthesis and its SPICE netlist, the register testbench's run script, datasheet plots and the README table, make rules |
 | flow/ | the register's OpenROAD flow: configuration, SDC, step hooks, the run script and the reader of its figures |
@@ -146,6 +151,8 @@ It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and
 | `make crossings` | mixdown and tails benches at every corner of records/crossings.toml, into build/records/crossings.md |
 | `make mismatch` | 10 mismatch samples of the mixdown bench at each corner, into build/records/mismatch.md |
 | `make steps` | the steps bench at typical |
+| `make limiter` | the limiter bench at ff_1v08_85, into build/records/limiter.txt |
+| `make wiring` | extraction of the drawn lo core and the wiring capacitance of its 1.2 GHz nodes, into build/records/wiring.md |
 | `make extracted` | the mixdown bench at the three corners with the drawn lo core in place of its schematic (records/extracted.toml) |
 | `make records` | the mixdown bench at the slow and fast corners |
 | `make trim-transistors` | the production trim search on the whole macro at typical, with the 5 MHz tone (trim_transistors bench, about 4 CPU-minutes a measurement) |

@@ -44,7 +44,7 @@ The drawn lo core has its own configuration (signoff/lo_core.toml): DRC, LVS and
 
 The wiring record (`make wiring`) sums, for each 1.2 GHz net of the extracted lo core, every capacitor of the netlist on it, so a coupling capacitor between two such nets counts on both. The MIM capacitors, which the netlist holds as devices, are not counted. The budgets are 15 fF on the shared combiner nodes (kcp, kcn, ksp, ksn) and 10 fF on the squarer outputs, the combiner outputs, the nodes of each lane (g1, d1, g2, d2, g3, d3, gl) and the lane outputs. The p and n nets of a pair must agree within 1 fF, and the four phases of a node within 0.5 fF, taken over the p nets and over the n nets apart. The table marks each figure met or unmet, and the target fails only when the netlist is missing, unreadable or lacks a listed net.
 
-The limiter bench runs the whole macro twice at code 8, first with the normal LO and then with the LO sources lowered to lo_scale (0.63) of their amplitude, and fits the 1.2 GHz amplitude across the limiter gates and the lane outputs over 35 to 50 ns. The register is taken as kit cells in this bench, because the co-simulated RTL runs once in an ngspice process. The gates are saved under their schematic names and under the flat names of an extracted core (xl0_glp), because signoff maps probe names only into a drawn cell that the deck instantiates itself.
+The limiter bench runs the whole macro twice at code 8, first with the normal LO and then with the LO sources lowered to lo_scale (0.63) of their amplitude, and fits the 1.2 GHz amplitude across the limiter gates and the lane outputs over 35 to 50 ns. The register is taken as kit cells in this bench, because the co-simulated RTL runs once in an ngspice process. The gates are saved under their schematic names and under the flat names of an extracted core (xl0_glp), because signoff maps probe names only into a drawn cell that the deck instantiates itself. records/extracted.toml holds the same crossing, so the bench can run with the extracted core in place.
 
 ## Trim and model
 

@@ -57,25 +57,29 @@ module trim_reg_tb;
 
   // Ideal plant by the design rules, with code 8 nominal for both trims. C and
   // S have equal amplitude at 1.2 GHz and S lags C by 90 degrees, P0 = C,
-  // P90 = S, P135 = S - C and P45 = C + S. Each phase step moves 1.05% of a
-  // unit pair weight in P45 from C to S (0.6 degree at 2.4 GHz), and the Q
-  // mixer rises 0.15 dB a gain step against an I mixer of 1. State 0 is code
-  // 0, 8 steps below nominal, and state b + 1 is bit b alone.
+  // P90 = S, P135 = S - C and P45 = C + S. Each phase step turns P45 by
+  // 0.6 degree toward S, and each gain step adds 0.15 dB at code 8 to a Q
+  // mixer against an I mixer of 1.
   localparam real LO_VOLTS = 0.3;
-  localparam real PHASE_STEP = 0.0105;
-  localparam real GAIN_STEP_DB = 0.15;
+  localparam real PHASE_STEP = 0.6 * 3.14159265358979323846 / 180.0;
+  localparam real GAIN_STEP = 10.0 ** (0.15 / 20.0) - 1.0;
 
   task automatic set_ideal_plant;
-    int steps;
-    for (int state = 0; state < 5; state++) begin
-      steps = (state == 0 ? 0 : 1 << (state - 1)) - 8;
-      model.set_lo(0, state, LO_VOLTS, 0.0);
-      model.set_lo(1, state, LO_VOLTS * (1.0 - PHASE_STEP * steps), -LO_VOLTS * (1.0 + PHASE_STEP * steps));
-      model.set_lo(2, state, 0.0, -LO_VOLTS);
-      model.set_lo(3, state, -LO_VOLTS, -LO_VOLTS);
-      model.set_mixer_q(state, 10.0 ** (GAIN_STEP_DB * steps / 20.0), 0.0);
+    model.set_lo(0, 0, LO_VOLTS, 0.0);
+    model.set_lo(1, 0, LO_VOLTS * $cos(8 * PHASE_STEP) + LO_VOLTS * $sin(8 * PHASE_STEP),
+                 LO_VOLTS * $sin(8 * PHASE_STEP) - LO_VOLTS * $cos(8 * PHASE_STEP));
+    model.set_lo(2, 0, 0.0, -LO_VOLTS);
+    model.set_lo(3, 0, -LO_VOLTS, -LO_VOLTS);
+    for (int phase = 0; phase < 4; phase++) begin
+      model.set_lo(phase, 1, 0.0, phase == 1 ? -PHASE_STEP : 0.0);
+      model.set_lo(phase, 2, 0.0, 0.0);
     end
     model.set_mixer_i(1.0, 0.0);
+    model.set_mixer_q(0, 1.0 - 8 * GAIN_STEP, 0.0);
+    model.set_mixer_q(1, GAIN_STEP, 0.0);
+    model.set_mixer_q(2, 2 * GAIN_STEP, 0.0);
+    model.set_mixer_q(3, GAIN_STEP, 0.0);
+    model.set_mixer_q(4, 0.0, 0.0);
     model.ready();
   endtask
 

@@ -138,20 +138,69 @@ Phase and gain error of the model against each code with the other code at 8 (mo
 Model
 -----
 
-The model (model/ondquad_model.sv, real-number SystemVerilog for Icarus) follows the macro from its LO phasors at the mixer tail gates. Its parameters come from one transient of the whole macro at the corner and sample (benches/characterise.sp), which loads phase and gain code 0 and then each bit of both codes alone and fits each state over 10 ns with an RF tone 100 MHz above 4 f_LO. One strobe sets a bit of both codes because the phase bits move only the Q LO phasors and the gain bits only the Q mixer's conversion. With P_k(c) the 1.2 GHz phasor of phase k at phase code c and bit b of c written c_b,
+The model (model/ondquad_model.sv, real-number SystemVerilog for Icarus) follows the macro from its LO phasors at the mixer tail gates. Its parameters come from one 87 ns transient of the whole macro at the corner and sample (benches/characterise.sp), which holds five code pairs for 10 ns each: (4, 1), (4, 9), (4, 4), (12, 14) and (12, 6) as (phase, gain). With p and g the phase and gain codes and g_b bit b of g,
 
 .. code-block:: text
 
-   P_k(c)  = P_k(0) + sum_b c_b (P_k(bit b) - P_k(0))
-   T_k     = P_k^2 / 2                          2.4 GHz part of the squared tail drive
-   D_I     = T_0 - T_90,   D_Q = T_45 - T_135
-   H_Q(g)  = H_Q(0) + sum_b g_b (H_Q(bit b) - H_Q(0))
-   B_I     = H_I R conj(D_I),   B_Q = H_Q(g) R conj(D_Q)
+   P_k(p, g) = P_k(0, 0) exp(a_k p + c_k g)     c_0 = c_90 = 0,  c_45 = c_135
+   T_k       = P_k^2 / 2                        2.4 GHz part of the squared tail drive
+   D_I       = T_0 - T_90,   D_Q = T_45 - T_135
+   H_Q(g)    = h_0 + h_1 g_0 + h_2 g_1 + h_3 (4 g_2 + 8 g_3) + h_4 g^2
+   B_I       = H_I R conj(D_I),   B_Q = H_Q(g) R conj(D_Q)
    phase error = arg B_Q - arg B_I - 90 degrees,   gain error = 20 log |B_Q| / |B_I|
 
-where R is the RF phasor at the pins and H_I and H_Q are each mixer's conversion, measured as B / (R conj(D)) in the characterisation. The model writes the baseband of the production tone as an ngspice ASCII raw file, which the trim procedure fits like a transistor run. It takes I and Q as having the same baseband response, so an I/Q difference in the output poles appears at 100 MHz in the characterisation and not at the tone of a measurement (the bb_wire_units fault shows this). A characterisation took 60 to 99 s on one thread in the CI run (model_trim).
+where R is the RF phasor at the pins and H_I and H_Q are each mixer's conversion, measured as B / (R conj(D)). The complex a_k and c_k are fitted by least squares in the logarithm of the phasors, and the five h terms are solved from the five gain codes. H_I is the mean over the windows.
 
-The model agrees with the transistors within 0.02 degree of untrimmed phase error at code 8 at each corner (trim_confirm, whole macro at 4 f_LO + 40 MHz on the schematic), against the specification's 0.5 degree and the project's goal of 0.2 degree. Code 8 is a characterised state, so the figure checks the characterisation and the transistor bench against each other, and the picked codes check the superposition of the bits.
+The phase code sets the ratio of the DC currents in the two P45 tail lines, so P45 turns by a nearly fixed angle a code (0.55 degree at 1.2 GHz at typical). Adding each bit's phasor change to code 0 would overstate the amplitude of P45 at codes that combine bits by up to 0.07 dB, so angles and log amplitudes are superposed instead. The angle a code grows by 0.013 degree from code 0 to code 15, which a law through phase codes 4 and 12 leaves within 0.02 degree. The gain code loads P45 and P135 alike (0.012 degree a code at typical), which c_45 carries.
+
+The gain trim does not add its bits. At typical and 40 MHz on the schematic, each bit alone moves the I/Q phase by +0.12, +0.05, -0.16 and -0.31 degree from gain code 0, while bits 2 and 3 together move it by +0.01 degree. The law of H_Q therefore takes a term for each of bits 0 and 1, one per unit of bits 2 and 3, and the square of the code. Solved from the five characterised gain codes, it leaves 0.16 degree and 0.02 dB at most against the 16 gain codes at phase code 8 (the transistor check's bench at each code).
+
+The I/Q balance also depends on the baseband frequency at gain codes away from 8, because the Q output pole moves with the quad current. From 5 to 40 MHz the phase error moves by -0.17 degree at gain code 0 and +0.14 degree at gain code 15, and from 40 to 100 MHz by up to 0.3 degree more. The characterisation therefore applies its RF tone 40 MHz above 4 f_LO, as the transistor check does, and fits the baseband over windows of 0.4 period together with the products of the RF tone with the 2.4 GHz tail current and its harmonics (tcl/sinefit.tcl, tones). The model gives the I/Q figures at 40 MHz for any tone it is run with, so a trim searched on the model nulls the error at 40 MHz, while a tester trimming at 5 MHz would settle up to about 0.2 degree away at the extreme gain codes.
+
+The phase-trim dac settles with a time constant of about 1.4 ns, so the one phase step of the characterisation is given 7.5 ns and each gain step 2.5 ns. The first window starts at 20.4 ns, while the mixers are still settling from the start of the run, and reads about 0.1 degree high on a 40 MHz fit. A characterisation takes about 60 s of wall time on one thread at typical.
+
+The model check (make model-check) compares the model characterised at typical without mismatch with the whole macro at six code pairs that the characterisation does not hold, against 0.2 degree and 0.05 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes (phase, gain)
+     - Phase error, model
+     - Phase error, transistors
+     - Gain error, model
+     - Gain error, transistors
+   * - (3, 12)
+     - -2.714 deg
+     - -2.643 deg
+     - 0.570 dB
+     - 0.549 dB
+   * - (12, 3)
+     - 3.216 deg
+     - 3.075 deg
+     - -0.899 dB
+     - -0.883 dB
+   * - (5, 5)
+     - -1.446 deg
+     - -1.391 deg
+     - -0.538 dB
+     - -0.547 dB
+   * - (14, 14)
+     - 4.409 deg
+     - 4.407 deg
+     - 0.860 dB
+     - 0.850 dB
+   * - (0, 15)
+     - -3.929 deg
+     - -3.966 deg
+     - 0.923 dB
+     - 0.920 dB
+   * - (15, 0)
+     - 4.838 deg
+     - 4.714 deg
+     - -1.399 dB
+     - -1.414 dB
+
+Over the 16 gain codes at phase code 8 the model departs from the transistors by 0.17 degree and 0.021 dB at most, and by 0.08 degree at code (8, 8).
 
 Corners
 -------
@@ -182,7 +231,7 @@ Trim codes
      - 0.120 dB on the Q channel
      - -1.04 to +0.76 dB
 
-Both codes are captured on the rising edge of load and set to 8 while rst_n is low. A phase step moves a unit of width from the C pair of the P45 combiner cell to its S pair. A gain step steers the drain current of binary-weighted tail segments of the Q mixer between the quad and vdd, so the LO load stays constant. Gain code 15 still moves the phase by 0.75 degree, so the trim search runs phase, gain and phase again. Steps and ranges are from the steps bench at typical (make steps, schematic).
+Both codes are captured on the rising edge of load and set to 8 while rst_n is low. A phase step moves DC current from the C tail line of the P45 combiner cell to its S tail line through a binary current dac, with the sum of the two held, so no switch sits on a 1.2 GHz node. A gain step steers the drain current of binary-weighted tail segments of the Q mixer between the quad and vdd, so the LO load stays constant. Gain code 15 still moves the phase by 0.75 degree, so the trim search runs phase, gain and phase again. Steps and ranges are from the steps bench at typical (make steps, schematic).
 
 Layout
 ------

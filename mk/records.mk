@@ -85,3 +85,15 @@ $(EXTRACTED_DIR)/%.log:
 	@mkdir -p $(@D)
 	signoff sim records/extracted.toml mixdown --corner $* -j 1 --out $(EXTRACTED_DIR)/$* > $@ 2>&1 \
 	  || echo "run failed, exit $$?" >> $@
+
+# the model characterised at typical against the transistors at code pairs it does not hold
+.PHONY: model-check
+model-check: rtl
+	@mkdir -p $(RECORDS)
+	rm -rf $(RECORDS)/model_check
+	signoff sim signoff/ondquad.toml model_check --corner typical --samples 0 -j 1 \
+	  --out $(RECORDS)/model_check > $(RECORDS)/model_check.log 2>&1 \
+	  || echo "run failed, exit $$?" >> $(RECORDS)/model_check.log
+	tclsh tcl/records.tcl model_check $(RECORDS)/model_check.log \
+	  $(RECORDS)/model_check/spec/model_check/typical/command.log > $(RECORDS)/model_check.md; \
+	  status=$$?; cat $(RECORDS)/model_check.md; exit $$status

@@ -38,6 +38,10 @@ package complex_pkg;
     return cplx(re(a), -im(a));
   endfunction
 
+  function automatic complex_t cexp(input complex_t a);
+    return cplx($exp(re(a)) * $cos(im(a)), $exp(re(a)) * $sin(im(a)));
+  endfunction
+
   function automatic real magnitude(input complex_t a);
     return $sqrt(re(a) * re(a) + im(a) * im(a));
   endfunction
@@ -57,7 +61,7 @@ package complex_pkg;
 
 endpackage
 
-// ondquad from its characterised phasors: the lo phasors at the mixer tail
+// ondquad from its characterised laws: the lo phasors at the mixer tail
 // gates, squared into 2.4 GHz tail currents, differenced per mixer and
 // converted with the rf tone to I and Q baseband
 module ondquad_model
@@ -78,11 +82,17 @@ module ondquad_model
   localparam int P0 = 0, P45 = 1, P90 = 2, P135 = 3;
   localparam real PI = 3.14159265358979323846;
 
-  // state 0 is code 0, state b + 1 is bit b alone
-  complex_t lo [0:3][0:4];
+  // lo terms: base phasor at codes 0 and 0, then the natural log of its
+  // change a phase code step and a gain code step
+  localparam int BASE = 0, PHASE = 1, GAIN = 2;
+
+  // Q conversion terms: base, bit 0, bit 1, a unit of bits 2 and 3, code squared
+  localparam int BIT0 = 1, BIT1 = 2, UPPER = 3, SQUARE = 4;
+
+  complex_t lo [0:3][0:2];
   complex_t mixer_i;
   complex_t mixer_q [0:4];
-  bit       given_lo [0:3][0:4];
+  bit       given_lo [0:3][0:2];
   bit       given_i;
   bit       given_q [0:4];
   bit       loaded;
@@ -93,9 +103,9 @@ module ondquad_model
   complex_t conversion_q;
   complex_t baseband_i, baseband_q;
 
-  task automatic set_lo(input int phase, input int state, input real re_part, input real im_part);
-    lo[phase][state] = cplx(re_part, im_part);
-    given_lo[phase][state] = 1;
+  task automatic set_lo(input int phase, input int term, input real re_part, input real im_part);
+    lo[phase][term] = cplx(re_part, im_part);
+    given_lo[phase][term] = 1;
   endtask
 
   task automatic set_mixer_i(input real re_part, input real im_part);
@@ -103,29 +113,45 @@ module ondquad_model
     given_i = 1;
   endtask
 
-  task automatic set_mixer_q(input int state, input real re_part, input real im_part);
-    mixer_q[state] = cplx(re_part, im_part);
-    given_q[state] = 1;
+  task automatic set_mixer_q(input int term, input real re_part, input real im_part);
+    mixer_q[term] = cplx(re_part, im_part);
+    given_q[term] = 1;
   endtask
 
   // every parameter given, then the outputs follow
   task automatic ready;
     for (int phase = 0; phase < 4; phase++)
-      for (int state = 0; state < 5; state++)
-        if (!given_lo[phase][state])
-          $fatal(1, "ondquad_model: lo phasor %0d in state %0d not given", phase, state);
+      for (int term = 0; term < 3; term++)
+        if (!given_lo[phase][term])
+          $fatal(1, "ondquad_model: lo phasor %0d term %0d not given", phase, term);
     if (!given_i)
       $fatal(1, "ondquad_model: I mixer conversion not given");
-    for (int state = 0; state < 5; state++)
-      if (!given_q[state])
-        $fatal(1, "ondquad_model: Q mixer conversion in state %0d not given", state);
+    for (int term = 0; term < 5; term++)
+      if (!given_q[term])
+        $fatal(1, "ondquad_model: Q mixer conversion term %0d not given", term);
     loaded = 1;
   endtask
 
-  // lines "lo PHASE STATE RE IM", "mixer_i RE IM" and "mixer_q STATE RE IM"
+  function automatic int lo_term(input string name);
+    if (name == "base") return BASE;
+    if (name == "phase") return PHASE;
+    if (name == "gain") return GAIN;
+    return -1;
+  endfunction
+
+  function automatic int mixer_term(input string name);
+    if (name == "base") return BASE;
+    if (name == "bit0") return BIT0;
+    if (name == "bit1") return BIT1;
+    if (name == "upper") return UPPER;
+    if (name == "square") return SQUARE;
+    return -1;
+  endfunction
+
+  // lines "lo PHASE TERM RE IM", "mixer_i RE IM" and "mixer_q TERM RE IM"
   task automatic load(input string path);
-    int file, count, phase, state;
-    string kind, line;
+    int file, count, phase, term;
+    string kind, name, line;
     real re_part, im_part;
     file = $fopen(path, "r");
     if (file == 0)
@@ -135,20 +161,22 @@ module ondquad_model
         continue;
       count = $sscanf(line, "%s", kind);
       if (kind == "lo") begin
-        count = $sscanf(line, "%s %d %d %f %f", kind, phase, state, re_part, im_part);
-        if (count != 5 || phase < 0 || phase > 3 || state < 0 || state > 4)
+        count = $sscanf(line, "%s %d %s %f %f", kind, phase, name, re_part, im_part);
+        term = lo_term(name);
+        if (count != 5 || phase < 0 || phase > 3 || term < 0)
           $fatal(1, "ondquad_model: %s: bad line '%s'", path, line);
-        set_lo(phase, state, re_part, im_part);
+        set_lo(phase, term, re_part, im_part);
       end else if (kind == "mixer_i") begin
         count = $sscanf(line, "%s %f %f", kind, re_part, im_part);
         if (count != 3)
           $fatal(1, "ondquad_model: %s: bad line '%s'", path, line);
         set_mixer_i(re_part, im_part);
       end else if (kind == "mixer_q") begin
-        count = $sscanf(line, "%s %d %f %f", kind, state, re_part, im_part);
-        if (count != 4 || state < 0 || state > 4)
+        count = $sscanf(line, "%s %s %f %f", kind, name, re_part, im_part);
+        term = mixer_term(name);
+        if (count != 4 || term < 0)
           $fatal(1, "ondquad_model: %s: bad line '%s'", path, line);
-        set_mixer_q(state, re_part, im_part);
+        set_mixer_q(term, re_part, im_part);
       end else begin
         $fatal(1, "ondquad_model: %s: unknown line '%s'", path, line);
       end
@@ -157,23 +185,19 @@ module ondquad_model
     ready();
   endtask
 
-  // code bits add their own change of each phasor to code 0
-  function automatic complex_t phasor(input int phase, input logic [3:0] code);
-    complex_t sum;
-    sum = lo[phase][0];
-    for (int bit_index = 0; bit_index < 4; bit_index++)
-      if (code[bit_index])
-        sum = add(sum, sub(lo[phase][bit_index + 1], lo[phase][0]));
-    return sum;
+  function automatic complex_t phasor(input int phase, input logic [3:0] phase_code, input logic [3:0] gain_code);
+    return mul(lo[phase][BASE], cexp(add(scale(lo[phase][PHASE], real'(phase_code)), scale(lo[phase][GAIN], real'(gain_code)))));
   endfunction
 
   function automatic complex_t gain_trimmed(input logic [3:0] code);
     complex_t sum;
-    sum = mixer_q[0];
-    for (int bit_index = 0; bit_index < 4; bit_index++)
-      if (code[bit_index])
-        sum = add(sum, sub(mixer_q[bit_index + 1], mixer_q[0]));
-    return sum;
+    sum = mixer_q[BASE];
+    if (code[0])
+      sum = add(sum, mixer_q[BIT0]);
+    if (code[1])
+      sum = add(sum, mixer_q[BIT1]);
+    sum = add(sum, scale(mixer_q[UPPER], 4 * code[2] + 8 * code[3]));
+    return add(sum, scale(mixer_q[SQUARE], real'(code) * real'(code)));
   endfunction
 
   always @(ph, gn, rf_amplitude, loaded) begin
@@ -182,7 +206,7 @@ module ondquad_model
       gain_error_db = 0.0 / 0.0;
     end else if (loaded) begin
       for (int phase = 0; phase < 4; phase++) begin
-        p[phase] = phasor(phase, ph);
+        p[phase] = phasor(phase, ph, gn);
 
         // 2.4 GHz part of v^2 for v = |P| cos(wt + arg P)
         tail[phase] = scale(mul(p[phase], p[phase]), 0.5);

@@ -1,7 +1,10 @@
 package require Tcl 8.6
 package provide ondquad::records 1.0
 
-namespace eval records {}
+namespace eval records {
+    # model against transistors away from the characterised codes
+    variable modelLimits {phase 0.2 gain 0.05}
+}
 
 # figures of one bench from the output of signoff sim, as a dict of run name to
 # a dict of figure to value; a run is a corner, or a corner and sample
@@ -201,9 +204,90 @@ proc records::mismatch {folder corners count} {
     list [join $lines \n] $failed
 }
 
+# "name = value" lines of a command bench's output, as a dict
+proc records::figureLines {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "records: unreadable line '$line'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Model check table from one model_check run: its signoff log, for a failed
+# run, and the command's own output, which holds every figure. Returns the
+# table, the failed runs and the code pairs whose difference exceeds a limit.
+proc records::modelCheck {log output} {
+    variable modelLimits
+    if {[regexp -line {^run failed} [readFile $log]] || ![file isfile $output]} {
+        return [list "" [list "model_check"] {}]
+    }
+    if {[catch {figureLines [readFile $output]} figures]} {
+        return [list "" [list "model_check: $figures"] {}]
+    }
+    set pairs {}
+    dict for {name value} $figures {
+        if {[regexp {^phase_delta_(\d+)_(\d+)_deg$} $name -> phase gain]} {
+            lappend pairs [list $phase $gain]
+        }
+    }
+    if {[llength $pairs] == 0} {
+        return [list "" [list "model_check: no code pair"] {}]
+    }
+    set phaseLimit [dict get $modelLimits phase]
+    set gainLimit [dict get $modelLimits gain]
+    set lines [list "| Phase code | Gain code | Phase error, model (deg) | Phase error, transistors (deg) | Difference (deg) | Gain error, model (dB) | Gain error, transistors (dB) | Difference (dB) | Within $phaseLimit deg and $gainLimit dB |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    set failed {}
+    set misses {}
+    set worst {phase 0.0 gain 0.0}
+    foreach pair $pairs {
+        lassign $pair phase gain
+        set row [list $phase $gain]
+        set complete 1
+        foreach name {phase gain} unit {deg db} {
+            foreach part {model transistors delta} {
+                set key ${name}_${part}_${phase}_${gain}_$unit
+                if {[dict exists $figures $key]} {
+                    lappend row [format %.3f [dict get $figures $key]]
+                } else {
+                    lappend row failed
+                    set complete 0
+                }
+            }
+        }
+        if {!$complete} {
+            lappend failed "model_check codes $phase, $gain"
+            lappend row failed
+        } else {
+            set phaseDelta [dict get $figures phase_delta_${phase}_${gain}_deg]
+            set gainDelta [dict get $figures gain_delta_${phase}_${gain}_db]
+            foreach name {phase gain} delta [list $phaseDelta $gainDelta] {
+                dict set worst $name [expr {max([dict get $worst $name], abs($delta))}]
+            }
+            if {abs($phaseDelta) <= $phaseLimit && abs($gainDelta) <= $gainLimit} {
+                lappend row yes
+            } else {
+                lappend row no
+                lappend misses "$phase, $gain"
+            }
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines "" [format "Largest difference: %.3f deg of phase and %.3f dB of gain, against %s deg and %s dB." \
+        [dict get $worst phase] [dict get $worst gain] $phaseLimit $gainLimit]
+    list [join $lines \n] $failed $misses
+}
+
 proc records::main {argv} {
-    set usage "usage: records.tcl crossings FOLDER CORNER...\n       records.tcl mismatch FOLDER SAMPLES CORNER..."
+    set usage "usage: records.tcl crossings FOLDER CORNER...\n       records.tcl mismatch FOLDER SAMPLES CORNER...\n       records.tcl model_check LOG OUTPUT"
     set corners [lassign $argv command folder]
+    set misses {}
     switch -- $command {
         crossings {
             lassign [crossings $folder $corners] table failed
@@ -215,6 +299,12 @@ proc records::main {argv} {
             }
             lassign [mismatch $folder $corners $count] table failed
         }
+        model_check {
+            if {[llength $corners] != 1} {
+                error "model_check needs the run's log and the command's output\n$usage"
+            }
+            lassign [modelCheck $folder [lindex $corners 0]] table failed misses
+        }
         default {
             error $usage
         }
@@ -222,7 +312,7 @@ proc records::main {argv} {
     if {[llength $corners] == 0} {
         error "no corners given\n$usage"
     }
-    list $table $failed
+    list $table $failed $misses
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
@@ -230,10 +320,14 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "records.tcl: $result"
         exit 1
     }
-    lassign $result table failed
+    lassign $result table failed misses
     puts $table
     if {[llength $failed]} {
         puts stderr "records.tcl: failed runs: [join $failed {, }]"
+        exit 1
+    }
+    if {[llength $misses]} {
+        puts stderr "records.tcl: outside the limits at codes [join $misses {; }]"
         exit 1
     }
 }

@@ -13,12 +13,16 @@ namespace eval trimbench {
     variable testVdd 1.20
     variable testTemp 27
 
-    # windows of benches/characterise.sp
+    # code pairs and windows of benches/characterise.sp
     variable characterisation {
-        fIf 100e6
-        starts {25e-9 38e-9 51e-9 64e-9 77e-9}
+        fIf 40e6
+        states {{4 1} {4 9} {4 4} {12 14} {12 6}}
+        starts {20.4e-9 33.3e-9 46.2e-9 64.1e-9 77e-9}
         window 10e-9
     }
+
+    # code pairs of the model check, none of them characterised
+    variable checkPairs {{3 12} {12 3} {5 5} {14 14} {0 15} {15 0}}
 
     # production tone on the model, and the transistor check of benches/confirm.sp
     variable tone {fIf 5e6 t0 0 t1 200e-9}
@@ -127,11 +131,11 @@ proc trimbench::characterise {folder vdd temp} {
     set deckText [deck [file join $root benches characterise.sp] $headerText [Env SIGNOFF_NETLIST]]
     set path [ngspice $folder $deckText characterise.raw]
     set raw [rawfile::read $path]
-    set parameters [phasors::parameters $raw $fLo \
-        [dict get $characterisation fIf] [dict get $characterisation starts] \
+    set measured [phasors::parameters $raw $fLo [dict get $characterisation fIf] \
+        [dict get $characterisation states] [dict get $characterisation starts] \
         [dict get $characterisation window]]
     set file [file join $folder parameters.txt]
-    phasors::write $file $parameters
+    phasors::write $file [phasors::law $measured]
     return $file
 }
 
@@ -277,8 +281,36 @@ proc trimbench::trimTransistors {folder} {
         measurements [dict get $result count]
 }
 
+# the model characterised at the corner against the transistors at code pairs
+# that the characterisation does not hold
+proc trimbench::modelCheck {folder} {
+    variable characterisation
+    variable checkPairs
+    foreach pair $checkPairs {
+        if {$pair in [dict get $characterisation states]} {
+            error "trimbench: code pair $pair of the model check is characterised"
+        }
+    }
+    set vvp [compile [file join $folder model]]
+    set parameters [characterise [file join $folder corner] [Env SIGNOFF_VDD] [Env SIGNOFF_TEMP]]
+    set figures [dict create]
+    foreach pair $checkPairs {
+        lassign $pair phase gain
+        set model [model $vvp $parameters [file join $folder held] $phase $gain]
+        set transistors [transistors [file join $folder pairs ${phase}_$gain] $phase $gain]
+        foreach name {phase gain} key {phase_error_signed_deg gain_error_signed_db} unit {deg db} {
+            set m [dict get $model $key]
+            set t [dict get $transistors $key]
+            dict set figures ${name}_model_${phase}_${gain}_$unit $m
+            dict set figures ${name}_transistors_${phase}_${gain}_$unit $t
+            dict set figures ${name}_delta_${phase}_${gain}_$unit [expr {$m - $t}]
+        }
+    }
+    return $figures
+}
+
 proc trimbench::main {argv} {
-    set commands {model_trim trim_confirm trim_transistors}
+    set commands {model_trim trim_confirm trim_transistors model_check}
     if {[llength $argv] != 1 || [lindex $argv 0] ni $commands} {
         error "usage: trimbench.tcl [join $commands |]"
     }
@@ -287,6 +319,7 @@ proc trimbench::main {argv} {
         model_trim {set figures [modelTrim $folder]}
         trim_confirm {set figures [trimConfirm $folder]}
         trim_transistors {set figures [trimTransistors $folder]}
+        model_check {set figures [modelCheck $folder]}
     }
     command::lines $figures
 }

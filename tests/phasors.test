@@ -3,20 +3,23 @@ source [file join $root tcl trimbench.tcl]
 
 set pi [expr {acos(-1)}]
 set fLo 600e6
-set fIf 100e6
-set starts {25e-9 38e-9 51e-9 64e-9 77e-9}
-set window 10e-9
+set characterisation $trimbench::characterisation
+set fIf [dict get $characterisation fIf]
+set states [dict get $characterisation states]
+set starts [dict get $characterisation starts]
+set window [dict get $characterisation window]
 
-# a plant with known phasors: lo at the four tail gates per state, rf, and the two conversions
+# A plant with known laws, as {amplitude degrees} pairs for phasors and
+# {log-amplitude radians} pairs for the terms a code step.
 set plantLo {
-    p0 {{0.33 -2} {0.33 -2} {0.33 -2} {0.33 -2} {0.33 -2}}
-    p45 {{0.31 -40} {0.31 -40.5} {0.31 -41} {0.31 -42} {0.31 -44}}
-    p90 {{0.32 -93} {0.32 -93} {0.32 -93} {0.32 -93} {0.32 -93}}
-    p135 {{0.30 -139} {0.30 -139} {0.30 -139} {0.30 -139} {0.30 -139}}
+    p0 {{0.33 -2} {0 0.0005} {0 0}}
+    p45 {{0.31 -40} {0.001 -0.0096} {-0.0002 -0.0002}}
+    p90 {{0.32 -93} {0 0.0001} {0 0}}
+    p135 {{0.30 -139} {0 -0.0004} {-0.0002 -0.0002}}
 }
 set plantRf {0.014 20}
 set plantI {1.5 54}
-set plantQ {{1.3 55} {1.32 55.1} {1.34 55.2} {1.39 55.0} {1.48 54.7}}
+set plantQ {base {1.3 55} bit0 {0.02 60} bit1 {0.04 58} upper {0.021 52} square {2e-4 100}}
 
 proc cpolar {pair} {
     lassign $pair amplitude degrees
@@ -28,11 +31,37 @@ proc angle {z} {
     expr {atan2($im, $re) * 180 / $::pi}
 }
 
-# baseband phasors of a state, from the plant's own numbers
-proc plantBaseband {state {sideband lower}} {
+proc plus {a b} {
+    phasors::sub $a [phasors::sub {0 0} $b]
+}
+
+proc times {a k} {
+    lmap part $a {expr {$part * $k}}
+}
+
+# the plant's laws, written apart from the model's source
+proc loOf {name phaseCode gainCode} {
+    lassign [dict get $::plantLo $name] base phase gain
+    lassign $phase phaseLog phaseRad
+    lassign $gain gainLog gainRad
+    set logAmplitude [expr {$phaseLog * $phaseCode + $gainLog * $gainCode}]
+    set radians [expr {$phaseRad * $phaseCode + $gainRad * $gainCode}]
+    phasors::mul [cpolar $base] [list [expr {exp($logAmplitude) * cos($radians)}] [expr {exp($logAmplitude) * sin($radians)}]]
+}
+
+proc conversionQ {gainCode} {
+    set q [cpolar [dict get $::plantQ base]]
+    if {$gainCode & 1} {set q [plus $q [cpolar [dict get $::plantQ bit0]]]}
+    if {$gainCode & 2} {set q [plus $q [cpolar [dict get $::plantQ bit1]]]}
+    set units [expr {4 * (($gainCode >> 2) & 1) + 8 * (($gainCode >> 3) & 1)}]
+    set q [plus $q [times [cpolar [dict get $::plantQ upper]] $units]]
+    plus $q [times [cpolar [dict get $::plantQ square]] [expr {$gainCode * $gainCode}]]
+}
+
+proc plantBaseband {phaseCode gainCode {sideband lower}} {
     foreach name {p0 p45 p90 p135} {
-        set p [cpolar [lindex [dict get $::plantLo $name] $state]]
-        set tail($name) [lmap x [phasors::mul $p $p] {expr {$x / 2}}]
+        set p [loOf $name $phaseCode $gainCode]
+        set tail($name) [times [phasors::mul $p $p] 0.5]
     }
     set r [cpolar $::plantRf]
     set dI [phasors::sub $tail(p0) $tail(p90)]
@@ -42,35 +71,32 @@ proc plantBaseband {state {sideband lower}} {
         set dQ [phasors::conj $dQ]
     }
     list [phasors::mul [cpolar $::plantI] [phasors::mul $r $dI]] \
-        [phasors::mul [cpolar [lindex $::plantQ $state]] [phasors::mul $r $dQ]]
+        [phasors::mul [conversionQ $gainCode] [phasors::mul $r $dQ]]
 }
 
-proc stateAt {t} {
-    set state 0
-    foreach start [lrange $::starts 1 end] {
+# the code pair held at time t; a pair holds from 2 ns before its window
+proc pairAt {t} {
+    set pair [lindex $::states 0]
+    foreach start [lrange $::starts 1 end] next [lrange $::states 1 end] {
         if {$t >= $start - 2e-9} {
-            incr state
+            set pair $next
         }
     }
-    return $state
+    return $pair
 }
 
 proc wave {times frequency phasorOf} {
     lmap t $times {
-        lassign [{*}$phasorOf [stateAt $t]] re im
+        lassign [{*}$phasorOf {*}[pairAt $t]] re im
         expr {$re * cos(2 * $::pi * $frequency * $t) - $im * sin(2 * $::pi * $frequency * $t)}
     }
 }
 
-proc loOf {name state} {
-    cpolar [lindex [dict get $::plantLo $name] $state]
+proc basebandOf {which sideband phaseCode gainCode} {
+    lindex [plantBaseband $phaseCode $gainCode $sideband] [expr {$which eq "i" ? 0 : 1}]
 }
 
-proc basebandOf {which sideband state} {
-    lindex [plantBaseband $state $sideband] [expr {$which eq "i" ? 0 : 1}]
-}
-
-proc rfOf {state} {
+proc rfOf {phaseCode gainCode} {
     cpolar $::plantRf
 }
 
@@ -78,7 +104,9 @@ proc half {values sign} {
     lmap x $values {expr {$sign * $x / 2}}
 }
 
-# a characterisation raw file of the plant, each differential pair split about zero
+# A characterisation raw file of the plant, each differential pair split
+# about zero. The baseband also carries the rf tone times the 2.4 GHz tail
+# current, 4.84 GHz at 8% of the wanted tone, as the macro's outputs do.
 proc plantFile {name {sideband lower} {drop ""}} {
     set times [rawgen::times 87e-9 4e-12]
     set names {time}
@@ -96,13 +124,16 @@ proc plantFile {name {sideband lower} {drop ""}} {
             lappend columns [half $wave $sign]
         }
     }
-    set rf [wave $times [expr {4 * $::fLo + $::fIf}] rfOf]
+    set fRf [expr {4 * $::fLo + $::fIf}]
+    set rf [wave $times $fRf rfOf]
     foreach node {rf_p rf_n} sign {1 -1} {
         lappend names v($node)
         lappend columns [half $rf $sign]
     }
-    foreach which {i q} {
+    foreach which {i q} leak {17.0 -61.0} {
         set bb [wave $times $::fIf [list basebandOf $which $sideband]]
+        set product [rawgen::tone $times 2.6e-4 [expr {$fRf + 4 * $::fLo}] $leak]
+        set bb [lmap x $bb y $product {expr {$x + $y}}]
         foreach node [list bb_${which}p bb_${which}n] sign {1 -1} {
             lappend names v($node)
             lappend columns [half $bb $sign]
@@ -131,25 +162,34 @@ proc samePolar {got expected amplitudeTolerance degreeTolerance} {
     return "$got is not $expected"
 }
 
-set plantRaw [plantFile plant.raw]
+# "ok" when a complex number is within tolerance of expected
+proc sameComplex {got expected tolerance} {
+    if {[phasors::magnitude [phasors::sub $got $expected]] <= $tolerance} {
+        return ok
+    }
+    return "$got is not $expected +- $tolerance"
+}
 
-test phasors-1.1 {lo phasors at the tail gates come back in every state} -body {
-    set parameters [phasors::parameters [rawfile::read $plantRaw] $fLo $fIf $starts $window]
+set plantRaw [plantFile plant.raw]
+set measured [phasors::parameters [rawfile::read $plantRaw] $fLo $fIf $states $starts $window]
+set law [phasors::law $measured]
+
+test phasors-1.1 {lo phasors at the tail gates come back in every window} -body {
     set result {}
-    foreach {name state re im} [dict get $parameters lo] {
-        lappend result [samePolar [polarOf $re $im] [lindex [dict get $plantLo $name] $state] 1e-4 0.01]
+    foreach {name state re im} [dict get $measured lo] {
+        lappend result [samePolar [polarOf $re $im] [polarOf {*}[loOf $name {*}[lindex $states $state]]] 1e-4 0.01]
     }
     lsort -unique $result
 } -result ok
 
-test phasors-1.2 {both conversions come back, the Q one in every state} -body {
-    set parameters [phasors::parameters [rawfile::read $plantRaw] $fLo $fIf $starts $window]
+test phasors-1.2 {both conversions come back in every window, past the 4.84 GHz product} -body {
     set result {}
-    foreach {state re im} [dict get $parameters mixer_i] {
+    foreach {state re im} [dict get $measured mixer_i] {
         lappend result [samePolar [polarOf $re $im] $plantI 1e-3 0.02]
     }
-    foreach {state re im} [dict get $parameters mixer_q] {
-        lappend result [samePolar [polarOf $re $im] [lindex $plantQ $state] 1e-3 0.02]
+    foreach {state re im} [dict get $measured mixer_q] {
+        set gainCode [lindex $states $state 1]
+        lappend result [samePolar [polarOf $re $im] [polarOf {*}[conversionQ $gainCode]] 1e-3 0.02]
     }
     lsort -unique $result
 } -result ok
@@ -157,26 +197,141 @@ test phasors-1.2 {both conversions come back, the Q one in every state} -body {
 # rf times lo instead of rf times its conjugate is the other sideband
 test phasors-1.3 {a plant on the wrong sideband gives other conversions} -body {
     set raw [rawfile::read [plantFile upper.raw upper]]
-    set parameters [phasors::parameters $raw $fLo $fIf $starts $window]
-    lassign [dict get $parameters mixer_i] state re im
+    set other [phasors::parameters $raw $fLo $fIf $states $starts $window]
+    lassign [dict get $other mixer_i] state re im
     samePolar [polarOf $re $im] $plantI 1e-3 0.02
 } -match glob -result {* is not *}
 
+test phasors-1.4 {the lo laws come back: base, phase step and gain step} -body {
+    set result {}
+    dict for {name terms} $plantLo {
+        lassign $terms base phase gain
+        lappend result [samePolar [polarOf {*}[dict get $law lo $name base]] $base 2e-4 0.01] \
+            [sameComplex [dict get $law lo $name phase] $phase 2e-6] \
+            [sameComplex [dict get $law lo $name gain] $gain 2e-6]
+    }
+    lsort -unique $result
+} -result ok
+
+test phasors-1.5 {the Q conversion terms and the I conversion come back} -body {
+    set result [list [samePolar [polarOf {*}[dict get $law mixer_i]] $plantI 1e-3 0.02]]
+    dict for {term value} $plantQ {
+        lappend result [sameComplex [dict get $law mixer_q $term] [cpolar $value] 2e-3]
+    }
+    lsort -unique $result
+} -result ok
+
+test phasors-1.6 {the 4.84 GHz product moves a plain fit of the baseband tone} -body {
+    set raw [rawfile::read $plantRaw]
+    lassign [iq::baseband $raw] inphase
+    set t0 [lindex $starts 0]
+    set plain [sinefit::fit [rawfile::vector $raw time] $inphase $fIf $t0 [expr {$t0 + $window}]]
+    set expected [polarOf {*}[lindex [plantBaseband {*}[lindex $states 0]] 0]]
+    samePolar [list [dict get $plain amplitude] [dict get $plain phase]] $expected 1e-3 0.02
+} -match glob -result {* is not *}
+
 test phasors-2.1 {a missing tail gate fails} -body {
-    phasors::parameters [rawfile::read [plantFile drop.raw lower xdut.xmq.tbn]] $fLo $fIf $starts $window
+    phasors::parameters [rawfile::read [plantFile drop.raw lower xdut.xmq.tbn]] $fLo $fIf $states $starts $window
 } -returnCodes error -match glob -result {*no variable 'xdut.xmq.tbn'*}
 
-test phasors-2.2 {windows that are not whole periods fail} -body {
-    phasors::parameters [rawfile::read $plantRaw] $fLo $fIf $starts 7e-9
+test phasors-2.2 {windows that are not whole lo periods fail} -body {
+    phasors::parameters [rawfile::read $plantRaw] $fLo $fIf $states $starts 7e-9
 } -returnCodes error -match glob -result {*not a whole number of periods*}
 
-test phasors-2.3 {four windows are not enough} -body {
-    phasors::parameters [rawfile::read $plantRaw] $fLo $fIf [lrange $starts 0 3] $window
-} -returnCodes error -match glob -result {*five windows*}
+test phasors-2.3 {more code pairs than windows fail} -body {
+    phasors::parameters [rawfile::read $plantRaw] $fLo $fIf [concat $states {{8 8}}] $starts $window
+} -returnCodes error -match glob -result {*6 code pairs against 5 windows*}
 
 test phasors-2.4 {a truncated characterisation fails} -body {
     rawfile::read [rawgen::truncate $plantRaw [scratchfile cut.raw] 1000]
 } -returnCodes error -match glob -result {*cut short*}
+
+test phasors-2.5 {a code out of range fails} -body {
+    phasors::parameters [rawfile::read $plantRaw] $fLo $fIf [lreplace $states 0 0 {4 16}] $starts $window
+} -returnCodes error -match glob -result {*'4 16' is not a pair of codes*}
+
+# laws that the code pairs cannot fix
+proc withStates {pairs} {
+    dict replace $::measured states $pairs
+}
+
+test phasors-2.6 {four gain codes do not fix the Q conversion} -body {
+    phasors::law [withStates {{4 1} {4 9} {4 4} {12 14} {12 9}}]
+} -returnCodes error -match glob -result {*4 gain codes (1 4 9 14), five are needed*}
+
+test phasors-2.7 {one phase code does not fix the phase step} -body {
+    phasors::law [withStates {{4 1} {4 9} {4 4} {4 14} {4 6}}]
+} -returnCodes error -match glob -result {*one phase code (4)*}
+
+test phasors-2.8 {no phase code at two gain codes leaves the gain load open} -body {
+    phasors::law [withStates {{4 1} {5 9} {6 4} {12 14} {13 6}}]
+} -returnCodes error -match glob -result {*gain load on P45 and P135 is unknown*}
+
+test phasors-2.9 {gain codes whose terms are dependent fail} -body {
+    phasors::law [withStates {{4 0} {4 4} {4 8} {12 12} {12 1}}]
+} -returnCodes error -match glob -result {*do not fix the terms of the Q conversion*}
+
+# the deck's pins against the code pairs and windows above
+proc pinLevel {text name t} {
+    if {![regexp -line "^V$name $name 0 (.*)\$" $text -> source]} {
+        error "no source for pin $name"
+    }
+    if {$source eq "0"} {
+        return 0
+    }
+    if {$source eq "{vdd}"} {
+        return 1
+    }
+    if {![regexp {^pwl\((.*)\)$} $source -> points]} {
+        error "pin $name: unread source '$source'"
+    }
+    set level 0
+    foreach {time value} [string map {n e-9} $points] {
+        if {$time <= $t} {
+            set level [expr {$value eq "0" ? 0 : 1}]
+        }
+    }
+    return $level
+}
+
+proc loadEdges {text} {
+    regexp -line {^Vload load 0 pwl\((.*)$} $text -> first
+    set points $first
+    foreach line [split $text \n] {
+        if {[string match "+ *" $line] && [info exists points]} {
+            append points " " [string range $line 2 end]
+        }
+    }
+    set points [string map {n e-9 ( "" ) ""} $points]
+    set edges {}
+    set last 0
+    foreach {time value} $points {
+        set level [expr {$value eq "0" ? 0 : 1}]
+        if {$level && !$last} {
+            lappend edges $time
+        }
+        set last $level
+    }
+    return $edges
+}
+
+test phasors-3.8 {benches/characterise.sp holds each code pair over its window, loaded before it} -body {
+    set text [fileutil::cat [file join $root benches characterise.sp]]
+    set result {}
+    set edges [loadEdges $text]
+    foreach pair $states start $starts edge $edges next [lrange $edges 1 end] {
+        set phaseCode 0
+        set gainCode 0
+        foreach bit {0 1 2 3} {
+            incr phaseCode [expr {[pinLevel $text ph$bit $edge] << $bit}]
+            incr gainCode [expr {[pinLevel $text gn$bit $edge] << $bit}]
+        }
+        lappend result [expr {[list $phaseCode $gainCode] eq $pair && $edge < $start
+            && ($next eq "" || $next > $start + $window)}]
+    }
+    list [llength $edges] [lsort -unique $result] \
+        [regexp -line {^\.param f_rf=([0-9.]+)g} $text -> frf] [expr {$frf * 1e9 == 4 * $fLo + $fIf}]
+} -result {5 1 1 1}
 
 # header of the corner, rewritten for the tester's conditions
 set header "* slow\n.lib models.lib mos_ss\n.option seed=3\n.temp -20\n.param vdd=1.08\n"
@@ -227,39 +382,18 @@ test phasors-3.7 {a line to replace that the template lacks fails} -body {
 # the model in Icarus against the plant's own arithmetic
 set modelFolder [scratchfile model]
 set modelParameters [scratchfile plant_parameters.txt]
-phasors::write $modelParameters [phasors::parameters [rawfile::read $plantRaw] $fLo $fIf $starts $window]
+phasors::write $modelParameters $law
 
-proc plus {a b} {
-    phasors::sub $a [phasors::sub {0 0} $b]
-}
-
-# code bits add their own change to code 0, independently of the model's source
 proc expectedError {phaseCode gainCode} {
-    foreach name {p0 p45 p90 p135} {
-        set lo($name) [loOf $name 0]
-        for {set bit 0} {$bit < 4} {incr bit} {
-            if {($phaseCode >> $bit) & 1} {
-                set lo($name) [plus $lo($name) [phasors::sub [loOf $name [expr {$bit + 1}]] [loOf $name 0]]]
-            }
-        }
-        set tail($name) [phasors::mul $lo($name) $lo($name)]
-    }
-    set q [cpolar [lindex $::plantQ 0]]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        if {($gainCode >> $bit) & 1} {
-            set q [plus $q [phasors::sub [cpolar [lindex $::plantQ [expr {$bit + 1}]]] [cpolar [lindex $::plantQ 0]]]]
-        }
-    }
-    set bI [phasors::mul [cpolar $::plantI] [phasors::conj [phasors::sub $tail(p0) $tail(p90)]]]
-    set bQ [phasors::mul $q [phasors::conj [phasors::sub $tail(p45) $tail(p135)]]]
+    lassign [plantBaseband $phaseCode $gainCode] bI bQ
     list [iq::wrap [expr {[angle $bQ] - [angle $bI] - 90}]] \
         [expr {20 * log10([phasors::magnitude $bQ] / [phasors::magnitude $bI])}]
 }
 
-test phasors-4.1 {model errors at codes 0, 3, 8 and 15 match the plant} -body {
+test phasors-4.1 {model errors at codes 0, 3, 8, 15 and two crossed pairs match the plant} -body {
     set vvp [trimbench::compile $modelFolder]
     set result {}
-    foreach {phaseCode gainCode} {0 0 3 5 8 8 15 15} {
+    foreach {phaseCode gainCode} {0 0 3 5 8 8 15 15 3 12 12 3} {
         set figures [trimbench::model $vvp $modelParameters $modelFolder $phaseCode $gainCode]
         lassign [expectedError $phaseCode $gainCode] phase gain
         lappend result [within [dict get $figures phase_error_signed_deg] $phase 0.02] \
@@ -275,15 +409,26 @@ test phasors-4.2 {the phase error rises by several degrees from code 0 to 15} -b
     expr {$high - $low > 3}
 } -result 1
 
-test phasors-4.3 {a parameter file with a state missing stops the model} -body {
-    set chan [open $modelParameters]
-    set lines [lsearch -all -inline -not [split [read $chan] \n] {mixer_q 3 *}]
-    close $chan
+test phasors-4.3 {a parameter file with a term missing stops the model} -body {
+    set lines [lsearch -all -inline -not [split [fileutil::cat $modelParameters] \n] {mixer_q upper *}]
     set broken [scratchfile broken_parameters.txt]
-    set chan [open $broken w]
-    puts $chan [join $lines \n]
-    close $chan
+    fileutil::writeFile $broken [join $lines \n]
     trimbench::model [trimbench::compile $modelFolder] $broken $modelFolder 8 8
-} -returnCodes error -match glob -result {*mixer*state 3*}
+} -returnCodes error -match glob -result {*Q mixer conversion term 3 not given*}
+
+test phasors-4.4 {a parameter file with an unknown term stops the model} -body {
+    set broken [scratchfile unknown_parameters.txt]
+    fileutil::writeFile $broken [string map {"lo 1 gain" "lo 1 gian"} [fileutil::cat $modelParameters]]
+    trimbench::model [trimbench::compile $modelFolder] $broken $modelFolder 8 8
+} -returnCodes error -match glob -result {*bad line 'lo 1 gian*}
+
+test phasors-4.5 {the model check refuses a characterised code pair} -setup {
+    set saved $trimbench::checkPairs
+    set trimbench::checkPairs [list {3 12} [lindex $states 2]]
+} -body {
+    trimbench::modelCheck [scratchfile check]
+} -cleanup {
+    set trimbench::checkPairs $saved
+} -returnCodes error -match glob -result {*code pair 4 4 of the model check is characterised*}
 
 cleanupTests

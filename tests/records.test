@@ -104,5 +104,60 @@ test records-5.2 {command line passes when every run has figures} -body {
     catch {exec [info nameofexecutable] $script crossings $crossings tt_1v20_27}
 } -result 0
 
+# model check: two pairs within the limits, one outside on gain only
+proc checkLine {pairs} {
+    set parts {}
+    foreach {phase gain model transistors modelDb transistorsDb} $pairs {
+        lappend parts "phase_model_${phase}_${gain}_deg=$model" "phase_transistors_${phase}_${gain}_deg=$transistors" \
+            "phase_delta_${phase}_${gain}_deg=[expr {$model - $transistors}]" \
+            "gain_model_${phase}_${gain}_db=$modelDb" "gain_transistors_${phase}_${gain}_db=$transistorsDb" \
+            "gain_delta_${phase}_${gain}_db=[expr {$modelDb - $transistorsDb}]"
+    }
+    return "[join [lmap part $parts {string map {= { = }} $part}] \n]\n"
+}
+
+set checkLog [scratchfile model_check.log]
+writeText $checkLog "model_check typical: phase_model_3_12_deg=-2.7 and 17 more\nNot a sign-off.\n"
+set checkOutput [scratchfile command.log]
+writeText $checkOutput [checkLine {3 12 -2.70 -2.64 0.57 0.55 12 3 3.22 3.07 -0.90 -0.88 0 15 -3.93 -3.97 0.98 0.92}]
+
+test records-6.1 {model check rows, worst differences and the pair outside} -body {
+    lassign [records::modelCheck $checkLog $checkOutput] table failed misses
+    set lines [split $table \n]
+    list [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] [lindex $lines end] $failed $misses
+} -result {{| 3 | 12 | -2.700 | -2.640 | -0.060 | 0.570 | 0.550 | 0.020 | yes |} {| 12 | 3 | 3.220 | 3.070 | 0.150 | -0.900 | -0.880 | -0.020 | yes |} {| 0 | 15 | -3.930 | -3.970 | 0.040 | 0.980 | 0.920 | 0.060 | no |} {Largest difference: 0.150 deg of phase and 0.060 dB of gain, against 0.2 deg and 0.05 dB.} {} {{0, 15}}}
+
+test records-6.2 {the worst is taken by magnitude, a negative difference first} -body {
+    writeText [scratchfile order.log] [checkLine {5 5 -1.70 -1.39 -0.50 -0.55 14 14 4.41 4.40 0.86 0.85}]
+    lassign [records::modelCheck $checkLog [scratchfile order.log]] table failed misses
+    list [lindex [split $table \n] end] $misses
+} -result {{Largest difference: 0.310 deg of phase and 0.050 dB of gain, against 0.2 deg and 0.05 dB.} {{5, 5}}}
+
+test records-6.3 {a pair with a figure missing is a failed run} -body {
+    set lines [lsearch -all -inline -not [split [checkLine {3 12 -2.70 -2.64 0.57 0.55 12 3 3.22 3.07 -0.90 -0.88}] \n] gain_delta_12_3_db*]
+    writeText [scratchfile missing.log] [join $lines \n]
+    lassign [records::modelCheck $checkLog [scratchfile missing.log]] table failed misses
+    list [lindex [split $table \n] 3] $failed
+} -result {{| 12 | 3 | 3.220 | 3.070 | 0.150 | -0.900 | -0.880 | failed | failed |} {{model_check codes 12, 3}}}
+
+test records-6.4 {a run that failed gives no table} -body {
+    writeText [scratchfile crashed.log] "trimbench.tcl: ngspice failed\nrun failed, exit 1\n"
+    records::modelCheck [scratchfile crashed.log] $checkOutput
+} -result {{} model_check {}}
+
+test records-6.5 {a garbled figure gives no table} -body {
+    writeText [scratchfile garbled.log] "phase_model_3_12_deg = -2.7x\n"
+    records::modelCheck $checkLog [scratchfile garbled.log]
+} -result {{} {{model_check: records: unreadable line 'phase_model_3_12_deg = -2.7x'}} {}}
+
+test records-6.7 {no command output gives no table} -body {
+    records::modelCheck $checkLog [scratchfile absent.log]
+} -result {{} model_check {}}
+
+test records-6.6 {command line fails on a pair outside the limits} -body {
+    list [catch {exec [info nameofexecutable] $script model_check $checkLog $checkOutput} output] \
+        [string match "*outside the limits at codes 0, 15" $output]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

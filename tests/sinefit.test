@@ -49,5 +49,48 @@ test sinefit-2.4 {empty window} -body {
     sinefit::fit $times [rawgen::tone $times 1.0 5e6 0.0] 5e6 0.5e-6 0.5e-6
 } -returnCodes error -match glob -result {sinefit: empty window *}
 
+# several tones at once in a window that holds none of them whole
+set fine [rawgen::times 20e-9 5e-12]
+
+proc mixture {times parts} {
+    set sum [lrepeat [llength $times] 0.0]
+    foreach part $parts {
+        set sum [lmap a $sum b [rawgen::tone $times {*}$part] {expr {$a + $b}}]
+    }
+    return $sum
+}
+
+test sinefit-3.1 {a 40 MHz tone over 0.4 period beside a 4.84 GHz tone} -body {
+    set values [mixture $fine {{3e-3 40e6 25.0 0.01} {2.6e-4 4.84e9 -70.0}}]
+    set fit [sinefit::tones $fine $values {40e6 4.84e9} 5e-9 15e-9]
+    lassign [dict get $fit tones] wanted other
+    list [within [dict get $wanted amplitude] 3e-3 1e-8] [within [dict get $wanted phase] 25.0 1e-3] \
+        [within [dict get $other amplitude] 2.6e-4 1e-8] [within [dict get $other phase] -70.0 1e-2] \
+        [within [dict get $fit offset] 0.01 1e-8]
+} -result {ok ok ok ok ok}
+
+test sinefit-3.2 {the same window fitted for 40 MHz alone is moved by the other tone} -body {
+    set values [mixture $fine {{3e-3 40e6 25.0 0.01} {2.6e-4 4.84e9 -70.0}}]
+    set fit [sinefit::fit $fine $values 40e6 5e-9 15e-9]
+    within [dict get $fit phase] 25.0 1e-3
+} -match glob -result {* is not 25.0 +- 1e-3}
+
+test sinefit-3.3 {a tone given twice fails} -body {
+    sinefit::tones $fine [rawgen::tone $fine 1.0 40e6 0.0] {40e6 4.84e9 40e6} 5e-9 15e-9
+} -returnCodes error -match glob -result {*given twice*}
+
+test sinefit-3.4 {tones that the window cannot tell apart fail} -body {
+    sinefit::tones $fine [rawgen::tone $fine 1.0 40e6 0.0] {40e6 40.0000001e6} 5e-9 15e-9
+} -returnCodes error -match glob -result {*singular fit*}
+
+test sinefit-3.5 {too few points for the highest tone} -body {
+    set coarse [rawgen::times 20e-9 40e-12]
+    sinefit::tones $coarse [rawgen::tone $coarse 1.0 40e6 0.0] {40e6 9.64e9} 5e-9 15e-9
+} -returnCodes error -match glob -result {sinefit: too few points, * of 9.64e+09 Hz}
+
+test sinefit-3.6 {no frequency at all} -body {
+    sinefit::tones $fine [rawgen::tone $fine 1.0 40e6 0.0] {} 5e-9 15e-9
+} -returnCodes error -result {sinefit: no frequency given}
+
 file delete -force $scratch
 cleanupTests

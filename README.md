@@ -44,7 +44,7 @@ The drawn lo core has its own configuration (signoff/lo_core.toml): DRC, LVS and
 
 ## Trim and model
 
-The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one whole-macro transient at the corner and sample (benches/characterise.sp) with code 0 and then each code bit alone. In the CI run each of the 50 characterisations took 60 to 99 s of wall time on one thread, against a budget of 2 CPU-minutes. The equations, the search and the trim results are in doc/datasheet.rst.
+The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one 87 ns whole-macro transient at the corner and sample (benches/characterise.sp) that holds five code pairs with the RF tone 40 MHz above 4 f_LO. The phase code turns the LO phasors by a fixed angle and log amplitude a code, and the Q conversion follows a law with a term for each of gain bits 0 and 1, one per unit of bits 2 and 3 and the square of the gain code, because the gain bits do not add. In the CI run each of the 50 characterisations took 60 to 99 s of wall time on one thread, against a budget of 2 CPU-minutes. The equations, the search and the trim results are in doc/datasheet.rst.
 
 ## Records outside CI
 
@@ -57,6 +57,7 @@ The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I
 | Mismatch, 10 fixed-seed samples at each corner | phase sigma 0.77, 0.76 and 0.72 deg and worst 1.11, 1.63 and 1.58 deg (typical, slow, fast), against 0.8 deg; gain sigma 0.14, 0.15 and 0.15 dB and worst 0.20, 0.25 and 0.27 dB; LO leakage worst -93.7, -90.7 and -99.0 dBm | `make mismatch` |
 | Systematic plus 4 sigma against the trim ranges | phase corrections of -3.1 to +3.0 deg at typical, -3.7 to +2.3 deg at slow and -2.5 to +3.2 deg at fast, inside the built range of -3.82 to +3.56 deg from code 8; gain -0.64 to +0.60 dB, inside | `make mismatch`, `make steps` |
 | Trim steps at typical | phase 0.492 deg a code (0.478 below code 8, 0.508 above), gain 0.120 dB a code (-1.04 to +0.76 dB), phase moved 0.75 deg by gain code 15 | `make steps` |
+| Model against the transistors at typical, no mismatch, at code pairs (3, 12), (12, 3), (5, 5), (14, 14), (0, 15) and (15, 0), none of them characterised | MODELCHECK | `make model-check` |
 | Production trim search on the transistors at typical, no mismatch | the same five measurements and codes (8, 8) as on the model, 0.034 deg and 0.009 dB with the 5 MHz tone, against 0.033 deg and 0.007 dB on the model; about 3 CPU-minutes a measurement | `make trim-transistors` |
 | Whole macro on the extracted lo core | conversion gain -22.2, -15.7 and -37.0 dB and phase error at code 8 1.62, 1.80 and 1.01 deg at typical, slow and fast: the fast corner misses the -24 dB row, because the chain no longer reaches limiting there | `make extracted` |
 | CPU time of one whole-macro mixdown (75 ns) | about 60 s at typical | `signoff sim ... mixdown --corner typical` |
@@ -148,6 +149,7 @@ It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and
 | `make steps` | the steps bench at typical |
 | `make extracted` | the mixdown bench at the three corners with the drawn lo core in place of its schematic (records/extracted.toml) |
 | `make records` | the mixdown bench at the slow and fast corners |
+| `make model-check` | the model_check bench at typical: the model characterised as model_trim does against benches/confirm.sp at six code pairs, into build/records/model_check.md |
 | `make trim-transistors` | the production trim search on the whole macro at typical, with the 5 MHz tone (trim_transistors bench, about 4 CPU-minutes a measurement) |
 | `make flow` | the logic_flow bench alone: flow/trim_reg.sh runs the flow's own Makefile from $FLOW_HOME with flow/config.mk on two cores in the bench folder, then its KLayout DRC, and prints slack_slow_ns, slack_fast_ns and violations (about one minute) |
 | `make logic` | the register testbench outside signoff |

@@ -5,7 +5,7 @@ characterise: lo phasors at the mixer tail gates and mixer conversion at five co
 .options num_threads=1 method=gear reltol=1e-4 klu
 
 * The rf tone sits 40 MHz above 4 f_lo, as in the transistor check, because the
-* Q output pole moves with the gain code and the I/Q balance with it.
+* Q baseband response changes with the gain code and the I/Q balance with the tone.
 * Codes (phase, gain): (4, 1) from 2 ns, then (4, 9), (4, 4), (12, 14) and (12, 6)
 * from the strobes at 30.8, 43.7, 56.6 and 74.5 ns. Windows of 10 ns start at
 * 20.4, 33.3, 46.2, 64.1 and 77 ns.

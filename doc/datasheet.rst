@@ -155,7 +155,7 @@ The phase code sets the ratio of the DC currents in the two P45 tail lines, so P
 
 The gain trim does not add its bits. At typical and 40 MHz on the schematic, each bit alone moves the I/Q phase by +0.12, +0.05, -0.16 and -0.31 degree from gain code 0, while bits 2 and 3 together move it by +0.01 degree. The law of H_Q therefore takes a term for each of bits 0 and 1, one per unit of bits 2 and 3, and the square of the code. Solved from the five characterised gain codes, it leaves 0.16 degree and 0.02 dB at most against the 16 gain codes at phase code 8 (the transistor check's bench at each code).
 
-The I/Q balance also depends on the baseband frequency at gain codes away from 8, because the Q output pole moves with the quad current. From 5 to 40 MHz the phase error moves by -0.17 degree at gain code 0 and +0.14 degree at gain code 15, and from 40 to 100 MHz by up to 0.3 degree more. The characterisation therefore applies its RF tone 40 MHz above 4 f_LO, as the transistor check does, and fits the baseband over windows of 0.4 period together with the products of the RF tone with the 2.4 GHz tail current and its harmonics (tcl/sinefit.tcl, tones). The model gives the I/Q figures at 40 MHz for any tone it is run with, so a trim searched on the model nulls the error at 40 MHz, while a tester trimming at 5 MHz would settle up to about 0.2 degree away at the extreme gain codes.
+The I/Q balance also depends on the baseband frequency at gain codes away from 8, because the baseband response of the Q mixer changes with its gain code while that of the I mixer stays at code 8. From 5 to 40 MHz the phase error moves by -0.17 degree at gain code 0 and +0.14 degree at gain code 15, and from 40 to 100 MHz by up to 0.3 degree more. The characterisation therefore applies its RF tone 40 MHz above 4 f_LO, as the transistor check does, and fits the baseband over windows of 0.4 period together with the products of the RF tone with the 2.4 GHz tail current and its harmonics (tcl/sinefit.tcl, tones). The model gives the I/Q figures at 40 MHz for any tone it is run with, so a trim searched on the model nulls the error at 40 MHz, while a tester trimming at 5 MHz would settle up to about 0.2 degree away at the extreme gain codes.
 
 The phase-trim dac settles with a time constant of about 1.4 ns, so the one phase step of the characterisation is given 7.5 ns and each gain step 2.5 ns. The first window starts at 20.4 ns, while the mixers are still settling from the start of the run, and reads about 0.1 degree high on a 40 MHz fit. A characterisation takes about 60 s of wall time on one thread at typical.
 
@@ -200,7 +200,7 @@ The model check (make model-check) compares the model characterised at typical w
      - -1.399 dB
      - -1.414 dB
 
-Over the 16 gain codes at phase code 8 the model departs from the transistors by 0.17 degree and 0.021 dB at most, and by 0.08 degree at code (8, 8).
+Over the 16 gain codes at phase code 8 the model departs from the transistors by 0.17 degree and 0.021 dB at most, and by 0.08 degree at code (8, 8). The same bench at the slow corner departs by 0.34 degree at (15, 0) and 0.27 degree at (5, 5), and at the fast corner by 0.20 degree at (15, 0), so the model misses 0.2 degree there, with 0.043 dB or less of gain.
 
 Corners
 -------

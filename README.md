@@ -57,7 +57,7 @@ The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I
 | Mismatch, 10 fixed-seed samples at each corner | phase sigma 0.77, 0.76 and 0.72 deg and worst 1.11, 1.63 and 1.58 deg (typical, slow, fast), against 0.8 deg; gain sigma 0.14, 0.15 and 0.15 dB and worst 0.20, 0.25 and 0.27 dB; LO leakage worst -93.7, -90.7 and -99.0 dBm | `make mismatch` |
 | Systematic plus 4 sigma against the trim ranges | phase corrections of -3.1 to +3.0 deg at typical, -3.7 to +2.3 deg at slow and -2.5 to +3.2 deg at fast, inside the built range of -3.82 to +3.56 deg from code 8; gain -0.64 to +0.60 dB, inside | `make mismatch`, `make steps` |
 | Trim steps at typical | phase 0.492 deg a code (0.478 below code 8, 0.508 above), gain 0.120 dB a code (-1.04 to +0.76 dB), phase moved 0.75 deg by gain code 15 | `make steps` |
-| Model against the transistors at typical, no mismatch, at code pairs (3, 12), (12, 3), (5, 5), (14, 14), (0, 15) and (15, 0), none of them characterised | at typical every pair within 0.2 deg and 0.05 dB, largest differences 0.141 deg at (12, 3) and 0.020 dB at (3, 12); at slow 0.337 deg at (15, 0) and 0.274 deg at (5, 5), unmet, and at fast 0.202 deg at (15, 0), unmet, with 0.043 dB or less | `make model-check`, and the model_check bench at slow and fast |
+| Model against the transistors without mismatch at code pairs (3, 12), (12, 3), (5, 5), (14, 14), (0, 15) and (15, 0), none of them characterised | at typical every pair within 0.2 deg and 0.05 dB, largest differences 0.141 deg at (12, 3) and 0.020 dB at (3, 12); at slow 0.337 deg at (15, 0) and 0.274 deg at (5, 5), unmet, and at fast 0.202 deg at (15, 0), unmet, with 0.043 dB or less | `make model-check`, and the model_check bench at slow and fast |
 | Production trim search on the transistors at typical, no mismatch | the same five measurements and codes (8, 8) as on the model, 0.034 deg and 0.009 dB with the 5 MHz tone, against 0.033 deg and 0.007 dB on the model; about 3 CPU-minutes a measurement | `make trim-transistors` |
 | Whole macro on the extracted lo core | conversion gain -22.2, -15.7 and -37.0 dB and phase error at code 8 1.62, 1.80 and 1.01 deg at typical, slow and fast: the fast corner misses the -24 dB row, because the chain no longer reaches limiting there | `make extracted` |
 | CPU time of one whole-macro mixdown (75 ns) | about 60 s at typical | `signoff sim ... mixdown --corner typical` |

@@ -61,8 +61,31 @@ proc trimbench::header {text vdd temp} {
     join $lines \n
 }
 
-# a deck with every .include $ROOT/... written in place and $ROOT resolved
-proc trimbench::expand {path} {
+# subcircuit names that a netlist and the files it includes define
+proc trimbench::subcircuits {path} {
+    if {![file isfile $path]} {
+        error "trimbench: netlist $path does not exist"
+    }
+    set names {}
+    foreach line [split [fileutil::cat $path] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        } elseif {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> included]} {
+            if {[file pathtype $included] ne "absolute"} {
+                set included [file join [file dirname $path] $included]
+            }
+            if {[file isfile $included]} {
+                lappend names {*}[subcircuits $included]
+            }
+        }
+    }
+    return $names
+}
+
+# a deck with every .include $ROOT/... written in place and $ROOT resolved;
+# a file whose subcircuits the netlist already defines is left out, so a
+# drawn cell's extracted netlist is the one simulated
+proc trimbench::expand {path {given {}}} {
     variable root
     set lines {}
     foreach line [split [fileutil::cat $path] \n] {
@@ -71,7 +94,16 @@ proc trimbench::expand {path} {
             if {![file isfile $included]} {
                 error "trimbench: $path includes $included, which does not exist"
             }
-            lappend lines "* from $relative" [expand $included]
+            set defines [subcircuits $included]
+            set missing [lmap name $defines {
+                if {$name in $given} continue
+                set name
+            }]
+            if {[llength $defines] > 0 && [llength $missing] == 0} {
+                lappend lines "* $relative left out: the netlist defines [join $defines {, }]"
+            } else {
+                lappend lines "* from $relative" [expand $included $given]
+            }
         } else {
             lappend lines [string map [list {$ROOT} $root] $line]
         }
@@ -81,7 +113,7 @@ proc trimbench::expand {path} {
 
 # title line of the template, then header, cells and the rest of the template
 proc trimbench::deck {template headerText netlist {replace {}}} {
-    set body [expand $template]
+    set body [expand $template [subcircuits $netlist]]
     foreach {pattern line} $replace {
         set count [regsub -line -- $pattern $body $line body]
         if {$count != 1} {

@@ -367,17 +367,39 @@ test phasors-3.5 {an include that does not exist fails} -body {
     trimbench::expand [templateFile missing.sp [list "title" {.include $ROOT/benches/absent.inc}]]
 } -returnCodes error -match glob -result {*absent.inc, which does not exist}
 
+set cells [templateFile cells.spice [list "* cells" ".subckt ppf a b" ".ends ppf"]]
+
 test phasors-3.6 {a replaced line is put in once, after the header and the cells} -body {
     set template [templateFile codes.sp [list "title" {.param f_rf=2.44g} {tran 10p 50n}]]
-    set text [trimbench::deck $template "* header" /cells.spice \
+    set text [trimbench::deck $template "* header" $cells \
         [list {^\.param f_rf=.*$} ".param f_rf=2405000000" {^tran .*$} "tran 10p 225n"]]
     split [string trim $text] \n
-} -result {title {* header} {.include "/cells.spice"} {.param f_rf=2405000000} {tran 10p 225n}}
+} -result [list title {* header} ".include \"$cells\"" {.param f_rf=2405000000} {tran 10p 225n}]
 
 test phasors-3.7 {a line to replace that the template lacks fails} -body {
-    trimbench::deck [templateFile nofrf.sp [list "title" {tran 10p 50n}]] "* header" /cells.spice \
+    trimbench::deck [templateFile nofrf.sp [list "title" {tran 10p 50n}]] "* header" $cells \
         [list {^\.param f_rf=.*$} ".param f_rf=2405000000"]
 } -returnCodes error -match glob -result {*has 0 lines matching*}
+
+# a drawn cell's extracted netlist stands in for its schematic
+set extracted [templateFile extracted.spice [list "* drawn" ".include \"$cells\"" \
+    ".SUBCKT lo_core cp cn" ".ends"]]
+
+test phasors-3.8 {a schematic that the netlist defines is left out, the others stay} -body {
+    set template [templateFile harness.sp [list "title" {.include $ROOT/cir/lo_core.sp} \
+        {.include $ROOT/cir/doubler.sp}]]
+    set text [trimbench::deck $template "* header" $extracted]
+    list [regexp -line {^\.subckt lo_core } $text] [regexp -line {^\.subckt doubler } $text] \
+        [regexp -line {^\* cir/lo_core.sp left out: the netlist defines lo_core$} $text]
+} -result {0 1 1}
+
+test phasors-3.9 {subcircuits of a netlist include those of its own includes, in lower case} -body {
+    lsort [trimbench::subcircuits $extracted]
+} -result {lo_core ppf}
+
+test phasors-3.10 {a netlist that does not exist fails} -body {
+    trimbench::deck [templateFile plain.sp [list "title"]] "* header" [scratchfile absent.spice]
+} -returnCodes error -match glob -result {*absent.spice does not exist}
 
 # the model in Icarus against the plant's own arithmetic
 set modelFolder [scratchfile model]

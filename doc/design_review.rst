@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names the failing case, its severity, the fix taken and the test or run that covers it. Findings R1 to R3 came from a second review of the plan and were checked against the built circuit where a simulation could show them. DR10 to DR14 came from the review of the plan's revision after the first cut. The lo chain as built after that revision (limiting, two driver ranks, cascoded combiner cells) departs from the reviewed plan, so it was given with the requirements alone to one more reviewer, whose findings are LC1 to LC8. Figures are from schematic runs unless the row says extracted.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names the failing case, its severity, the fix taken and the test or run that covers it. Findings R1 to R3 came from a second review of the plan and were checked against the built circuit where a simulation could show them. DR10 to DR14 came from the review of the plan's revision after the first cut. The lo chain as built after that revision (limiting, two driver ranks, cascoded combiner cells) departs from the reviewed plan, so it was given with the requirements alone to one more reviewer, whose findings are LC1 to LC8. DR15 to DR19 came from the review of the drawn core. The lo chain built after it (one three-group combiner cell, the phase trim as a current dac, three driver ranks in each lane, vcm and vrf held at vdd in power-down) again departs from the reviewed plan, so it was given with the requirements alone to another reviewer, whose findings are LD1 to LD7. Figures are from schematic runs unless the row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,68 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - low
      - Already in the design: both reference-side devices of the bias block sit on footers at the cell tails' density (design notes of the first cut).
      - supply_current; the tails bench.
+   * - DR15
+     - A single-phase pair that carries the whole cell current runs at twice the density of the sum-cell pairs and leaves its tail in triode at ss, 1.08 V, -20 C.
+     - high
+     - One combiner cell (cir/comb.sp) with three groups of 1.41/0.35 um units on their own tails: a (12), b (5) and c (7). Single-phase cells drive a and b (17 units, 0.707 of the current) and hold c on vcm, sum cells drive a with C and b and c with S (12 + 12), so every driven pair runs at one density. The tails are 2.66/1 um units on vbk.
+     - the crossing record (drift at ss, 1.08 V, -20 C and 1.32 V, -20 C); mixdown at slow.
+   * - DR16
+     - The gate-drain feedforward of a pair lags its output by w Cgd / gm, which differs between sum and single-phase cells and drifts with temperature.
+     - high
+     - The equal density of DR15. A second lag was found that goes as the square of the output swing (the sum cells' pairs see their drain 45 degrees away from their gate), so the loads are 1 kohm and the shared nodes take 200 fF couplings (design notes).
+     - phase error at code 8 on mixdown; the core row on the extracted core; the drift column of the crossing record.
+   * - DR17
+     - A dac step of 2.1% of the cell current moves P45 by 1.2 degrees.
+     - medium
+     - The unit is 1/140 of the P45 tail current (0.71%), because the combiner pairs sit in moderate inversion, where the weight goes nearer to linearly with the current than square law gives. A 1/96 unit read 0.93 degree a code (design notes).
+     - make steps; trimmed_phase_model and trimmed_phase.
+   * - DR18
+     - CI on the extracted core breaks its 150 CPU-minute budget.
+     - medium
+     - One extracted characterisation was timed before the layout keys were set (README).
+     - the CI time recorded in the README.
+   * - DR19
+     - The conversion-gain spread cannot close while the limited lo's tail current follows mobility.
+     - medium
+     - Not built: the limiter tail current from a replica of the mixer tail over a matched rppd. gain_spread and tail_current_spread stay in signoff/pending with their best figures.
+     - conversion_gain at every corner; the crossing record with the tails bench.
+   * - C2
+     - Changes 1 and 2 of the revision after the drawn core: the phase trim as a dc current ratio and one combiner cell at one density.
+     - high
+     - The first schematic of the three-group cell read 0.38 degree at code 8 and typical but drifted by up to 1.5 degrees at ss, 1.08 V, -20 C. Driven alone from ideal C and S sources at ss, 1.32 V, -20 C, the sum cells lagged the single-phase cells by 0.04 degree at 23 mV of output, 1.1 degrees at 218 mV and 3.6 degrees at 355 mV. A cascode on the outputs cut the lag to a third but put the inputs near triode at 1.08 V, so the loads went to 1 kohm instead. Lane ranks that compressed mixed the combiner's third harmonic back onto the fundamental (1.1 degrees at -20 C), so each lane has three linear ranks and a limiter. The P45 tails, fed through the dac's pMOS mirror, moved 8% against the other cells from 1.08 to 1.32 V until every tail line took its current from the same pMOS units, which took the slow-corner drift from 0.72 to 0.36 degree.
+     - make crossings, make steps, make mismatch; the design notes give each trial.
+   * - LD1
+     - With vcm and vrf at vdd in power-down every signal pair is on, so the leakage of each tail at ff, 1.32 V, 85 C carries the power-down current.
+     - high
+     - Already in the design: every doubler, combiner and lane tail sits on its own footer that pd opens, the mixer tails are grounded, the pMOS mirror gates are pulled to vdd and the iref clamp sinks the reference, which must stay on in power-down (ports table). The 50 uA through the clamp comes from the external source and is not drawn from vdd.
+     - powerdown_current at fast, and the planted fault powerdown_clamp.
+   * - LD2
+     - The conversion gain at fast has little margin, and the passives crossed against the transistors or gain code 0 can take it below -24 dB.
+     - high
+     - Not changed. The crossing record holds ff with bcs passives at 1.08 V and 85 C, and gain_spread stays pending (DR19).
+     - conversion_gain at every corner; the crossing record.
+   * - LD3
+     - A code found at 1.20 V and 27 C and held at ss, 1.08 V, -20 C adds the drift and half a step to the mismatch residue and can pass 1 degree.
+     - medium
+     - The trim rule of R1 already holds the codes found at 1.20 V and 27 C while the corner's own model judges them.
+     - trimmed_phase_model at slow; phase_drift in signoff/pending.
+   * - LD4
+     - The sum and single-phase cells give third harmonics of different phase, which the lanes' poles turn into an I/Q error that a linear model does not hold.
+     - medium
+     - Confirmed on the schematic (design notes: combiner harmonics turned into phase by the lanes). The lane's first ranks stay linear and their load poles filter the harmonic before the limiter. The model is characterised on the whole macro, so the error at code 8 is inside its parameters, and the model check judges it at other codes.
+     - model_agreement; make model-check.
+   * - LD5
+     - The lane couplings do not rest at their operating voltage in power-down, so wake-up leans on the vcm replica's feed.
+     - low
+     - Not changed. The vcm replica sources 200 uA.
+     - wakeup at every corner, on the extracted core.
+   * - LD6
+     - The dac's currents balance a little away from code 8, and ten samples do not show the tails of the trim reach.
+     - low
+     - The bases of the two P45 lines differ by a quarter unit, which puts the balance at code 8 (design notes). The reach is judged against systematic plus 4 sigma of the mismatch record.
+     - make mismatch and make steps (range against systematic plus 4 sigma).
+   * - LD7
+     - The dac's pMOS units have about 0.1 V above saturation at slow, and a switch that drops too much shrinks the mid-scale step.
+     - low
+     - The steering switches are 4/0.13 um pMOS on every bit, both sides switched, so each bit's units always see one switch.
+     - make steps at typical; trimmed_phase_model at slow.

@@ -42,6 +42,12 @@ proc phasors::div {a b} {
     list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
 }
 
+proc phasors::add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
 proc phasors::sub {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -292,4 +298,86 @@ proc phasors::write {path law} {
         lappend lines [format "mixer_q %s %.12g %.12g" $term {*}[dict get $law mixer_q $term]]
     }
     fileutil::writeFile $path "[join $lines \n]\n"
+}
+
+# the laws back from a parameter file of phasors::write
+proc phasors::read {path} {
+    if {![file isfile $path]} {
+        error "phasors: parameter file $path does not exist"
+    }
+    set names {0 p0 1 p45 2 p90 3 p135}
+    set law [dict create]
+    foreach line [split [fileutil::cat $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        set numbers [lrange $words end-1 end]
+        foreach number $numbers {
+            if {![string is double -strict $number]} {
+                error "phasors: cannot read '$line' in $path"
+            }
+        }
+        switch -- [lindex $words 0]/[llength $words] {
+            lo/5 {
+                lassign $words - index term
+                if {![dict exists $names $index] || $term ni {base phase gain}} {
+                    error "phasors: cannot read '$line' in $path"
+                }
+                dict set law lo [dict get $names $index] $term $numbers
+            }
+            mixer_i/3 {
+                dict set law mixer_i $numbers
+            }
+            mixer_q/4 {
+                set term [lindex $words 1]
+                if {$term ni {base bit0 bit1 upper square}} {
+                    error "phasors: cannot read '$line' in $path"
+                }
+                dict set law mixer_q $term $numbers
+            }
+            default {
+                error "phasors: cannot read '$line' in $path"
+            }
+        }
+    }
+    foreach name {p0 p45 p90 p135} {
+        foreach term {base phase gain} {
+            if {![dict exists $law lo $name $term]} {
+                error "phasors: $path gives no $term of $name"
+            }
+        }
+    }
+    if {![dict exists $law mixer_i]} {
+        error "phasors: $path gives no I conversion"
+    }
+    foreach term {base bit0 bit1 upper square} {
+        if {![dict exists $law mixer_q $term]} {
+            error "phasors: $path gives no Q conversion term $term"
+        }
+    }
+    return $law
+}
+
+# The laws of one mismatch sample on the drawn core: the nominal laws of the
+# drawn core moved by what the sample moves on the schematic core, as ratios
+# for the base phasors and the I conversion, as differences for the code
+# terms and the Q conversion terms.
+proc phasors::shift {nominal reference sample} {
+    set result [dict create]
+    foreach name {p0 p45 p90 p135} {
+        dict set result lo $name base [mul [dict get $nominal lo $name base] \
+            [div [dict get $sample lo $name base] [dict get $reference lo $name base]]]
+        foreach term {phase gain} {
+            dict set result lo $name $term [add [dict get $nominal lo $name $term] \
+                [sub [dict get $sample lo $name $term] [dict get $reference lo $name $term]]]
+        }
+    }
+    dict set result mixer_i [mul [dict get $nominal mixer_i] \
+        [div [dict get $sample mixer_i] [dict get $reference mixer_i]]]
+    foreach term {base bit0 bit1 upper square} {
+        dict set result mixer_q $term [add [dict get $nominal mixer_q $term] \
+            [sub [dict get $sample mixer_q $term] [dict get $reference mixer_q $term]]]
+    }
+    return $result
 }

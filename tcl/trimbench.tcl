@@ -30,6 +30,11 @@ namespace eval trimbench {
 
     # transistor runs settle for 25 ns after the codes load
     variable settle 25e-9
+
+    # drawn cells whose samples run on the schematic (--schematic-deltas), and
+    # the polls of 5 s that a run waits for a shared nominal characterisation
+    variable drawn {}
+    variable polls 720
 }
 
 proc trimbench::Env {name} {
@@ -155,12 +160,18 @@ proc trimbench::ngspice {folder deckText raw} {
 }
 
 # characterise the macro at one supply and temperature, write the model's parameters
-proc trimbench::characterise {folder vdd temp} {
+proc trimbench::characterise {folder vdd temp {netlist ""} {cornerHeader ""}} {
     variable root
     variable fLo
     variable characterisation
-    set headerText [header [fileutil::cat [Env SIGNOFF_HEADER]] $vdd $temp]
-    set deckText [deck [file join $root benches characterise.sp] $headerText [Env SIGNOFF_NETLIST]]
+    if {$netlist eq ""} {
+        set netlist [Env SIGNOFF_NETLIST]
+    }
+    if {$cornerHeader eq ""} {
+        set cornerHeader [fileutil::cat [Env SIGNOFF_HEADER]]
+    }
+    set headerText [header $cornerHeader $vdd $temp]
+    set deckText [deck [file join $root benches characterise.sp] $headerText $netlist]
     set path [ngspice $folder $deckText characterise.raw]
     set raw [rawfile::read $path]
     set measured [phasors::parameters $raw $fLo [dict get $characterisation fIf] \
@@ -169,6 +180,118 @@ proc trimbench::characterise {folder vdd temp} {
     set file [file join $folder parameters.txt]
     phasors::write $file [phasors::law $measured]
     return $file
+}
+
+# the corner's header without mismatch, and whether it had any
+proc trimbench::nominal {text} {
+    set lines {}
+    set changed 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.lib\s} $line]} {
+            incr changed [regsub -all {_mismatch\M} $line {} line]
+        }
+        lappend lines $line
+    }
+    list [join $lines \n] [expr {$changed > 0}]
+}
+
+# the netlist with the drawn cells' extractions replaced by their schematics
+proc trimbench::schematic {folder netlist cells} {
+    variable root
+    set lines {}
+    set dropped {}
+    set skip 0
+    foreach line [split [fileutil::cat $netlist] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] \
+                && [string tolower $name] in $cells} {
+            set skip 1
+            lappend dropped [string tolower $name]
+        }
+        if {!$skip} {
+            lappend lines $line
+        } elseif {[regexp -nocase {^\s*\.ends\M} $line]} {
+            set skip 0
+        }
+    }
+    foreach cell $cells {
+        if {$cell ni $dropped} {
+            error "trimbench: the netlist holds no drawn cell $cell"
+        }
+        set path [file join $root cir $cell.sp]
+        if {![file isfile $path]} {
+            error "trimbench: no schematic $path for drawn cell $cell"
+        }
+        lappend lines ".include \"$path\""
+    }
+    file mkdir $folder
+    set path [file join $folder schematic.spice]
+    fileutil::writeFile $path "[join $lines \n]\n"
+    return $path
+}
+
+# A nominal characterisation that every sample and bench of the run shares:
+# the first caller runs it under a lock file, the others wait for its
+# parameters, polling a fixed number of times.
+proc trimbench::shared {key headerText command} {
+    variable polls
+    set folder [file join [file dirname [file dirname [Env SIGNOFF_DIR]]] nominal $key]
+    file mkdir [file dirname $folder]
+    set seedless [regsub -all -line {^\s*\.option\s+seed=.*$} $headerText {}]
+    if {![catch {open $folder.lock {WRONLY CREAT EXCL}} chan]} {
+        close $chan
+        file mkdir $folder
+        fileutil::writeFile [file join $folder header.spice] $seedless
+        if {[catch {{*}$command $folder} path]} {
+            fileutil::writeFile [file join $folder failed] $path
+            error "trimbench: nominal characterisation $key failed: $path"
+        }
+        return $path
+    }
+    for {set poll 0} {$poll < $polls} {incr poll} {
+        if {[file exists [file join $folder failed]]} {
+            error "trimbench: nominal characterisation $key failed in another run"
+        }
+        if {[file isfile [file join $folder parameters.txt]]} {
+            if {[fileutil::cat [file join $folder header.spice]] ne $seedless} {
+                error "trimbench: nominal characterisation $key was run with another header"
+            }
+            return [file join $folder parameters.txt]
+        }
+        after 5000
+    }
+    error "trimbench: nominal characterisation $key not ready after $polls polls"
+}
+
+proc trimbench::nominalRun {vdd temp netlist headerText folder} {
+    characterise $folder $vdd $temp $netlist $headerText
+}
+
+# The model's parameters at one supply and temperature. With drawn cells
+# named, the nominal laws come from their extraction and a mismatch sample
+# adds what it moves on their schematic, so the samples run on the schematic.
+proc trimbench::parameters {folder vdd temp} {
+    variable drawn
+    set cornerHeader [fileutil::cat [Env SIGNOFF_HEADER]]
+    if {[llength $drawn] == 0} {
+        return [characterise $folder $vdd $temp]
+    }
+    lassign [nominal $cornerHeader] nominalHeader sample
+    set key [Env SIGNOFF_CORNER]_${vdd}_$temp
+    set extracted [shared ${key}_drawn $nominalHeader [list [namespace current]::nominalRun \
+        $vdd $temp [Env SIGNOFF_NETLIST] $nominalHeader]]
+    if {!$sample} {
+        file mkdir $folder
+        file copy -force $extracted [file join $folder parameters.txt]
+        return [file join $folder parameters.txt]
+    }
+    set netlist [schematic $folder [Env SIGNOFF_NETLIST] $drawn]
+    set reference [shared ${key}_schematic $nominalHeader [list [namespace current]::nominalRun \
+        $vdd $temp $netlist $nominalHeader]]
+    set moved [characterise [file join $folder sample] $vdd $temp $netlist $cornerHeader]
+    set law [phasors::shift [phasors::read $extracted] [phasors::read $reference] [phasors::read $moved]]
+    set path [file join $folder parameters.txt]
+    phasors::write $path $law
+    return $path
 }
 
 proc trimbench::compile {folder} {
@@ -244,7 +367,7 @@ proc trimbench::Limits {result} {
 proc trimbench::search {folder vvp} {
     variable testVdd
     variable testTemp
-    set parameters [characterise [file join $folder test] $testVdd $testTemp]
+    set parameters [parameters [file join $folder test] $testVdd $testTemp]
     set result [trim::search [list [namespace current]::model $vvp $parameters \
         [file join $folder search]]]
     Limits $result
@@ -260,7 +383,7 @@ proc trimbench::cornerParameters {folder} {
     if {$vdd == $testVdd && $temp == $testTemp} {
         return [file join $folder test parameters.txt]
     }
-    characterise [file join $folder corner] $vdd $temp
+    parameters [file join $folder corner] $vdd $temp
 }
 
 proc trimbench::modelTrim {folder} {
@@ -342,9 +465,15 @@ proc trimbench::modelCheck {folder} {
 }
 
 proc trimbench::main {argv} {
+    variable drawn
     set commands {model_trim trim_confirm trim_transistors model_check}
+    set usage "usage: trimbench.tcl [join $commands |] ?--schematic-deltas CELL,...?"
+    if {[llength $argv] == 3 && [lindex $argv 1] eq "--schematic-deltas"} {
+        set drawn [lmap cell [split [lindex $argv 2] ,] {string tolower $cell}]
+        set argv [lrange $argv 0 0]
+    }
     if {[llength $argv] != 1 || [lindex $argv 0] ni $commands} {
-        error "usage: trimbench.tcl [join $commands |]"
+        error $usage
     }
     set folder [Env SIGNOFF_DIR]
     switch -- [lindex $argv 0] {

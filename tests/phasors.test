@@ -453,4 +453,159 @@ test phasors-4.5 {the model check refuses a characterised code pair} -setup {
     set trimbench::checkPairs $saved
 } -returnCodes error -match glob -result {*code pair 4 4 of the model check is characterised*}
 
+# the laws of a sample on the drawn core
+test phasors-6.1 {a parameter file reads back as the laws it was written from} -body {
+    set path [scratchfile roundtrip_parameters.txt]
+    phasors::write $path $law
+    set back [phasors::read $path]
+    set result {}
+    foreach name {p0 p45 p90 p135} {
+        foreach term {base phase gain} {
+            foreach a [dict get $law lo $name $term] b [dict get $back lo $name $term] {
+                lappend result [expr {abs($a - $b) <= 1e-9 * max(abs($a), 1e-12)}]
+            }
+        }
+    }
+    foreach term {base bit0 bit1 upper square} {
+        foreach a [dict get $law mixer_q $term] b [dict get $back mixer_q $term] {
+            lappend result [expr {abs($a - $b) <= 1e-9 * max(abs($a), 1e-12)}]
+        }
+    }
+    lsort -unique $result
+} -result 1
+
+test phasors-6.2 {a garbled parameter line fails} -body {
+    set path [scratchfile garbled_parameters.txt]
+    phasors::write $path $law
+    fileutil::writeFile $path [string map {"mixer_i " "mixer_i x "} [fileutil::cat $path]]
+    phasors::read $path
+} -returnCodes error -match glob -result {*cannot read 'mixer_i x *}
+
+test phasors-6.3 {a parameter file without a term fails} -body {
+    set path [scratchfile short_parameters.txt]
+    phasors::write $path $law
+    set lines [lsearch -all -inline -not [split [fileutil::cat $path] \n] {lo 2 gain *}]
+    fileutil::writeFile $path [join $lines \n]
+    phasors::read $path
+} -returnCodes error -match glob -result {*gives no gain of p90}
+
+test phasors-6.4 {a missing parameter file fails} -body {
+    phasors::read [scratchfile absent_parameters.txt]
+} -returnCodes error -match glob -result {*does not exist}
+
+# nominal 1 at 0 deg, schematic 2 at 10 deg, sample 2.2 at 12 deg: the sample
+# moves by 1.1 at 2 deg, and its code terms by (0.02, 0.04)
+proc lawOf {base term} {
+    set result [dict create]
+    foreach name {p0 p45 p90 p135} {
+        dict set result lo $name base $base
+        dict set result lo $name phase $term
+        dict set result lo $name gain $term
+    }
+    dict set result mixer_i $base
+    foreach name {base bit0 bit1 upper square} {
+        dict set result mixer_q $name $term
+    }
+    return $result
+}
+
+test phasors-6.5 {a sample moves the nominal laws by its ratio and its difference to the schematic} -body {
+    set shifted [phasors::shift [lawOf {1 0} {0.01 0.02}] [lawOf [phasors::polar 2 10] {0.01 0.01}] \
+        [lawOf [phasors::polar 2.2 12] {0.03 0.05}]]
+    set base [dict get $shifted lo p45 base]
+    list [format %.6f [phasors::magnitude $base]] \
+        [format %.6f [expr {atan2([lindex $base 1], [lindex $base 0]) * 180 / $pi}]] \
+        [lmap x [dict get $shifted lo p45 phase] {format %.6f $x}] \
+        [lmap x [dict get $shifted mixer_q square] {format %.6f $x}] \
+        [format %.6f [phasors::magnitude [dict get $shifted mixer_i]]]
+} -result {1.100000 2.000000 {0.030000 0.060000} {0.030000 0.060000} 1.100000}
+
+test phasors-6.6 {sample and schematic taken the other way round turn the shift over} -body {
+    set shifted [phasors::shift [lawOf {1 0} {0.01 0.02}] [lawOf [phasors::polar 2.2 12] {0.03 0.05}] \
+        [lawOf [phasors::polar 2 10] {0.01 0.01}]]
+    set base [dict get $shifted lo p0 base]
+    list [format %.4f [phasors::magnitude $base]] \
+        [format %.4f [expr {atan2([lindex $base 1], [lindex $base 0]) * 180 / $pi}]] \
+        [lmap x [dict get $shifted lo p0 gain] {format %.6f $x}]
+} -result {0.9091 -2.0000 {-0.010000 -0.020000}}
+
+# the schematic and nominal variants of a drawn run
+test phasors-7.1 {the nominal header loses the mismatch libraries, and says that it had them} -body {
+    set header "* run\n.lib /m/cornerMOSlv.lib mos_tt_mismatch\n.lib /m/cornerDIO.lib dio_tt\n.option seed=3\n* x_mismatch stays\n"
+    lassign [trimbench::nominal $header] text had
+    list [regexp -all {_mismatch} $text] [regexp -line {^\.lib /m/cornerMOSlv.lib mos_tt$} $text] $had \
+        [lindex [trimbench::nominal $text] 1]
+} -result {1 1 1 0}
+
+test phasors-7.2 {the schematic netlist drops the drawn cells and includes their schematics} -body {
+    set folder [scratchfile schematic_run]
+    set path [trimbench::schematic $folder $extracted {lo_core}]
+    set text [fileutil::cat $path]
+    list [regexp -nocase -line {^\.subckt lo_core} $text] [regexp -line "^\\.include \"$cells\"\$" $text] \
+        [regexp -line "^\\.include \"[file join $root cir lo_core.sp]\"\$" $text]
+} -result {0 1 1}
+
+test phasors-7.3 {a drawn cell that the netlist lacks fails} -body {
+    trimbench::schematic [scratchfile schematic_missing] $extracted {lo_core comb}
+} -returnCodes error -match glob -result {*holds no drawn cell comb}
+
+# a shared nominal run: the first caller runs it, a later one takes its parameters
+proc fakeRun {count folder} {
+    incr ::fakeRuns
+    file mkdir $folder
+    fileutil::writeFile [file join $folder parameters.txt] "run $count\n"
+    file join $folder parameters.txt
+}
+proc failingRun {folder} {
+    error "no raw file"
+}
+
+test phasors-7.4 {a shared run is run once and read by the next caller} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [scratchfile shared_spec] model_trim typical_sample_1]
+    set ::fakeRuns 0
+} -body {
+    set first [trimbench::shared typical_1.2_27_drawn "* h\n.option seed=1\n" {fakeRun 1}]
+    set second [trimbench::shared typical_1.2_27_drawn "* h\n.option seed=2\n" {fakeRun 2}]
+    list $::fakeRuns [expr {$first eq $second}] [string trim [fileutil::cat $second]]
+} -cleanup {
+    array set ::env $saved
+} -result {1 1 {run 1}}
+
+test phasors-7.5 {a shared run made with another header fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [scratchfile shared_spec] model_trim typical_sample_2]
+} -body {
+    trimbench::shared typical_1.2_27_drawn "* other\n" {fakeRun 3}
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*was run with another header}
+
+test phasors-7.6 {a shared run that failed fails its waiting callers too} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [scratchfile shared_failed] model_trim fast_sample_1]
+} -body {
+    set first [catch {trimbench::shared fast_1.32_85_drawn "* h\n" failingRun} message]
+    list $first [string match {*failed: no raw file} $message] \
+        [catch {trimbench::shared fast_1.32_85_drawn "* h\n" {fakeRun 4}} again] \
+        [string match {*failed in another run} $again]
+} -cleanup {
+    array set ::env $saved
+} -result {1 1 1 1}
+
+test phasors-7.7 {a shared run that never ends stops its callers after the polls} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [scratchfile shared_stuck] model_trim slow_sample_1]
+    set nominal [file join [scratchfile shared_stuck] nominal]
+    file mkdir $nominal
+    close [open [file join $nominal slow_1.08_-20_drawn.lock] w]
+    set polls $trimbench::polls
+    set trimbench::polls 1
+} -body {
+    trimbench::shared slow_1.08_-20_drawn "* h\n" {fakeRun 5}
+} -cleanup {
+    array set ::env $saved
+    set trimbench::polls $polls
+} -returnCodes error -match glob -result {*not ready after 1 polls}
+
 cleanupTests

@@ -1,6 +1,54 @@
 set out_dir build/layout
 file mkdir $out_dir
 
+# device sizes: transistors {w l ng}, one finger w/ng wide; resistors {w l};
+# caps by side, all in um
+set sizes {
+    sc_input      {8 0.2 4}
+    sc_tail       {32 0.5 8}
+    sc_footer     {16 0.13 4}
+    sc_load       {1 7.4}
+    sch_input     {8 0.2 4}
+    sch_tail      {16 0.5 4}
+    sch_footer    {8 0.13 2}
+    sch_load      {1 15}
+    lane_input    {6 0.13 4}
+    lane_tail     {12 0.5 3}
+    lane_footer   {6 0.13 2}
+    lane_load     {1 20.07}
+    lane_bias     {0.5 38}
+    lane_coupling 14
+    limiter_input  {48 0.26 24}
+    limiter_tail   {16 0.5 4}
+    limiter_footer {8 0.13 2}
+    limiter_load   {1 5.88}
+    doubler_gain   5.4
+    doubler_sum    5.7
+    doubler_pair   11
+    doubler_bias   {0.5 76}
+    comb_input     {1.41 0.35}
+    comb_tail      {2.66 1}
+    comb_tails     {a 12 b 5 c 7}
+    comb_footer    {16 0.13 4}
+    comb_load      {1 3.6}
+}
+
+# combiner input rows, source and drain strips left to right; the upper and
+# lower rows are each symmetric and hold ap, an, cp and cn, the middle row
+# the odd remainder of b and c, so the six devices share one centroid
+set comb_rows {
+    upper  {sa op sa op sc on sa on sa on sa on sc op sa op sa}
+    middle {sb on sb op sb op sc on sc sc op sc on sb on sb op sb}
+    lower  {sa on sa on sc op sa op sa op sa op sc on sa on sa}
+}
+
+set pins {}
+set arches {}
+
+proc size {key} {
+    return [dict get $::sizes $key]
+}
+
 # drawing primitives, all in um
 
 proc um {value} {
@@ -8,1310 +56,1151 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-proc pad {layer x y {size 0.3}} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# A landing of 0.3 x 0.5 um meets the minimum metal area of 0.144 um2 where
-# nothing else joins the pad.
-proc via {cut x y {length 0.3}} {
-    set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
-    set half [expr {$length / 2.0}]
-    foreach metal [dict get $metals $cut] {
-        rect $metal [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
-    }
-    pad $cut $x $y 0.2
-}
-
-proc hwire {layer x1 x2 y {width 0.3}} {
+# a straight wire, its ends grown by half its width
+proc wire {layer x1 y1 x2 y2 {width 0.2}} {
     set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+# via stack from metal level "from" up to "to", with landings of the minimum area
+proc via {x y from to {landing 0.4} {first 0.3}} {
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 5} {
+            rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            continue
+        }
+        foreach metal [list $level [expr {$level + 1}]] {
+            set half [expr {($metal == 1 ? $first : $landing) / 2.0}]
+            if {$half > 0} {
+                rect metal$metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+            }
+        }
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
 }
 
-# every port leaves its cell on a metal4 column down to the lower edge
-proc drop {net x y {cut {}}} {
-    if {$cut ne ""} {
-        via $cut $x $y
-    }
-    vwire metal4 $x $y $::pin_edge
-    set positions {}
-    if {[dict exists $::pins $::cell $net]} {
-        set positions [dict get $::pins $::cell $net]
-    }
-    dict set ::pins $::cell $net [linsert $positions end [list $x $::pin_edge]]
-    box values [um [expr {$x - 0.1}]] [um [expr {$::pin_edge - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$::pin_edge + 0.1}]]
-    label $net FreeSans 0.2 0 0 0 c metal4
+proc pin {net layer x y} {
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $net FreeSans 0.1 0 0 0 c $layer
     port make
 }
 
-# cells and their pins
-
-proc begin {cell edge} {
-    load $cell
-    set ::cell $cell
-    set ::pin_edge $edge
-    dict set ::pins $cell {}
-}
-
-proc finish {} {
-    select top cell
-    set ::bbox($::cell) [box values]
-    set ::edge($::cell) $::pin_edge
+# a kit device with the lower left corner of its bounding box at (x, y)
+proc device {generator name x y parameters} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [um $x] [um $y]
     select clear
 }
 
-# labels of a cell that is used below a level go, so only the top cell names nets
+# nMOS of nf fingers with gate contacts on the given side (top, bottom or
+# both); returns its strip and gate centres, diffusion edges and pad centres
+proc mos {name w l nf x y side {joined 0}} {
+    set top [expr {$side ne "bottom"}]
+    set bottom [expr {$side ne "top"}]
+    device sg13_lv_nmos $name $x $y [list w $w l $l nf $nf guard 0 conn_gates $joined \
+        viagate 0 topc $top botc $bottom viasrc 0 viadrn 0]
+    set pitch [expr {$l + 0.38}]
+    set strips {}
+    set gates {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + 0.15 + $k * $pitch}]
+        if {$k < $nf} {
+            lappend gates [expr {$x + 0.15 + ($k + 0.5) * $pitch}]
+        }
+    }
+    set low [expr {$y + ($bottom ? 0.37 : 0.18)}]
+    set high [expr {$low + $w}]
+    return [dict create strips $strips gates $gates low $low high $high pitch $pitch \
+        top [expr {$high + 0.22}] bottom [expr {$low - 0.22}] right [expr {$x + 0.3 + $nf * $pitch}] \
+        height [expr {$w + 0.37 + ($top ? 0.37 : 0.18)}]]
+}
+
+# rppd with bar contacts off; returns the centres of its end contacts
+proc rppd {name w l x y} {
+    device rppd $name $x $y [list w $w l $l bar 0 guard 0]
+    set centre [expr {$x + $w / 2.0}]
+    return [list $centre [expr {$y + 0.15}] [expr {$y + $l + 0.71}]]
+}
+
+# rppd without vias on its contacts, upright or turned to lie along x; returns
+# its two contact centres as {x y x y}, lower or left one first
+proc resistor {name w l x y {turned 0}} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0 vias 0
+    select cell $name
+    if {$turned} {
+        rotate 90
+    }
+    move to [um $x] [um $y]
+    select clear
+    set length [expr {$l + 0.86}]
+    if {$turned} {
+        set yc [expr {$y + $w / 2.0}]
+        return [list [expr {$x + 0.15}] $yc [expr {$x + $length - 0.15}] $yc]
+    }
+    set xc [expr {$x + $w / 2.0}]
+    return [list $xc [expr {$y + 0.15}] $xc [expr {$y + $length - 0.15}]]
+}
+
+# contact of a resistor up to metal2
+proc tap {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via $x $y 1 2
+}
+
+proc ptap {x1 x2 y} {
+    rect ptap $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect ptapc [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+    wire metal1 [expr {$x1 + 0.2}] $y [expr {$x2 - 0.2}] $y 0.4
+}
+
+# end fingers of a row, gate and both sides on the neighbouring source strip
+proc dummies {row {side top}} {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set high [dict get $row [expr {$side eq "top" ? "high" : "low"}]]
+    set pad [dict get $row $side]
+    foreach finger {0 end} outer {0 end} inner {1 end-1} {
+        set x [lindex [dict get $row gates] $finger]
+        set edge [strip $row $outer]
+        set next [strip $row $inner]
+        rect metal1 [expr {min($edge, $next) - 0.13}] [expr {$high - $sign * 0.27}] \
+            [expr {max($edge, $next) + 0.13}] [expr {$high - $sign * 0.07}]
+        rect metal1 [expr {min($edge, $x) - 0.13}] [expr {$high - $sign * 0.27}] \
+            [expr {max($edge, $x) + 0.13}] [expr {$pad + $sign * 0.08}]
+    }
+}
+
+# tail strips onto their source and shared lines, even strips on the source
+proc strip_vias {device source shared} {
+    set k 0
+    foreach x [dict get $device strips] {
+        via $x [expr {$k % 2 ? $shared : $source}] 1 2
+        incr k
+    }
+}
+
+# footer drains onto the shared line, sources down or up to the tie
+proc footer_vias {footer shared tie_from tie_to} {
+    set k 0
+    foreach x [dict get $footer strips] {
+        if {$k % 2} {
+            via $x $shared 1 2
+        } else {
+            rect metal1 [expr {$x - 0.13}] [expr {min($tie_from, $tie_to)}] [expr {$x + 0.13}] [expr {max($tie_from, $tie_to)}]
+        }
+        incr k
+    }
+}
+
+proc strip {device k} {
+    return [lindex [dict get $device strips] $k]
+}
+
+proc gate {device k} {
+    return [lindex [dict get $device gates] $k]
+}
+
+# Source-coupled quad: the four inputs in one row as A B C D D C B A, two
+# fingers sharing a drain a unit, so each pair nests its gate and drain
+# arches inside those of the outer pairs. The drains the parent joins (dxp
+# with dxn or with dyp) are neighbouring arches, the outer two for on and the
+# inner two for op, and the loads below are split in halves, A B B A, with
+# their tops at op, on, vdd, vdd.
+proc quad {cell kind order} {
+    load $cell
+    lassign [size ${kind}_input] width l ng
+    set w [expr {$width / $ng}]
+    set nets {M1 {xp dxp} M2 {xn dxn} M3 {yp dyp} M4 {yn dyn}}
+    set sequence [concat $order [lreverse $order]]
+
+    # input row, dummies at both ends tied to the common source
+    set row [mos input $w $l [expr {2 * [llength $sequence] + 2}] 0 0 top]
+    set low [dict get $row low]
+    set high [dict get $row high]
+    set pad [dict get $row top]
+    dummies $row
+    set right [dict get $row right]
+
+    # gate and drain arches, level 1 innermost
+    set count [llength $sequence]
+    for {set u 0} {$u < $count} {incr u} {
+        lassign [dict get $nets [lindex $sequence $u]] gate drain
+        set level [expr {$count / 2 - min($u, $count - 1 - $u)}]
+        set first [gate $row [expr {2 * $u + 1}]]
+        set second [gate $row [expr {2 * $u + 2}]]
+        set x [strip $row [expr {2 * $u + 2}]]
+        set gate_y [expr {$high + 0.58 + ($level - 1) * 0.6}]
+        set drain_y [expr {$low - 0.4 - ($level - 1) * 0.6}]
+        rect metal1 [expr {$first - 0.13}] [expr {$pad - 0.08}] [expr {$second + 0.13}] [expr {$pad + 0.08}]
+        wire metal1 $x $pad $x $gate_y
+        rect metal1 [expr {$x - 0.13}] [expr {$low + 0.07}] [expr {$x + 0.13}] [expr {$drain_y + 0.1}]
+        if {$u < $count / 2} {
+            set mirror [strip $row [expr {2 * ($count - 1 - $u) + 2}]]
+            wire metal1 $x $gate_y $mirror $gate_y
+            wire metal1 $x $drain_y $mirror $drain_y
+            dict set ::pins $cell $gate [list metal1 [expr {($x + $mirror) / 2.0}] $gate_y]
+            dict set ::pins $cell $drain [list metal1 [expr {($x + $mirror) / 2.0}] $drain_y]
+            dict set ::arches $cell $gate $gate_y
+            dict set ::arches $cell $drain $drain_y
+        }
+    }
+    set arch_low [expr {$low - 0.4 - ($count / 2 - 1) * 0.6}]
+
+    # common source over the row
+    set source_y [expr {$low + 0.35}]
+    for {set k 1} {$k < [llength [dict get $row strips]]} {incr k 2} {
+        via [strip $row $k] $source_y 1 2
+    }
+    wire metal2 [strip $row 1] $source_y [strip $row end-1] $source_y 0.3
+
+    # loads, A B B A under the arches
+    lassign [size ${kind}_load] load_w load_l
+    set half [expr {$load_l / 2.0}]
+    set load_top [expr {$arch_low - 0.5}]
+    set load_y [expr {$load_top - $half - 0.86}]
+    set middle [expr {$right / 2.0}]
+    set load_pitch [expr {$load_w + 0.7}]
+    set ends {}
+    foreach k {0 1 2 3} {
+        set x [expr {$middle + ($k - 1.5) * $load_pitch - $load_w / 2.0}]
+        lappend ends [rppd R$k $load_w $half $x $load_y]
+    }
+    lassign [lindex $ends 0] x0 bottom top
+    set x1 [lindex $ends 1 0]
+    set x2 [lindex $ends 2 0]
+    set x3 [lindex $ends 3 0]
+    rect metal1 $x2 [expr {$top - 0.145}] $x3 [expr {$top + 0.145}]
+    rect metal1 $x1 [expr {$bottom - 0.145}] $x2 [expr {$bottom + 0.145}]
+    set link [expr {$bottom - 0.7}]
+    wire metal1 $x0 $bottom $x0 $link
+    wire metal1 $x3 $bottom $x3 $link
+    wire metal1 $x0 $link $x3 $link
+    dict set ::pins $cell vdd [list metal1 [expr {($x2 + $x3) / 2.0}] $top]
+    dict set ::pins $cell op [list metal2 $x0 $top]
+    dict set ::pins $cell on [list metal2 $x1 $top]
+    dict set ::arches $cell centre $middle
+    dict set ::arches $cell loads $top
+
+    # tail and footer, gates up, over a substrate tie
+    lassign [size ${kind}_tail] tail_w tail_l tail_ng
+    lassign [size ${kind}_footer] footer_w footer_l footer_ng
+    set tail_w [expr {$tail_w / $tail_ng}]
+    set footer_w [expr {$footer_w / $footer_ng}]
+    set tail_top [expr {$link - 0.6}]
+    set tail_y [expr {$tail_top - max($tail_w, $footer_w) - 0.55}]
+    set tail [mos tail $tail_w $tail_l $tail_ng 0 $tail_y top 1]
+    set footer [mos footer $footer_w $footer_l $footer_ng [expr {[dict get $tail right] + 0.6}] $tail_y top 1]
+    set cs_y [expr {[dict get $tail high] - 0.4}]
+    set cf_y [expr {[dict get $tail low] + 0.4}]
+    strip_vias $tail $cs_y $cf_y
+    footer_vias $footer $cf_y [expr {$tail_y - 0.6}] [expr {[dict get $footer low] + 0.2}]
+    wire metal2 [strip $tail 0] $cs_y [strip $tail end] $cs_y 0.3
+    wire metal2 [strip $tail 1] $cf_y [strip $footer end-1] $cf_y 0.3
+    set tie_y [expr {$tail_y - 0.6}]
+    ptap -0.2 [expr {[dict get $footer right] + 0.2}] $tie_y
+    dict set ::pins $cell vss [list metal1 0.5 $tie_y]
+    dict set ::pins $cell vbn [list metal1 [gate $tail 0] [dict get $tail top]]
+    dict set ::pins $cell en [list metal1 [gate $footer 0] [dict get $footer top]]
+
+    # common source down the right side to the tail
+    set column [expr {$right + 0.6}]
+    wire metal2 [strip $row end-1] $source_y $column $source_y 0.3
+    wire metal2 $column $source_y $column $cs_y 0.3
+    wire metal2 [strip $tail end] $cs_y $column $cs_y 0.3
+}
+
+# Lane of one phase. Each stage lies under its own couplings, p over n about
+# the centre line, which carries the supplies on metal4. The pair sits on the
+# centre line with the p gates up and the n gates down, and each drain line
+# rises to a topvia in the 2.4 um between the coupling columns, onto the
+# next stage's top plate. The tail and footer lie under the p plate and the
+# bias resistors under their own plates. The loads lie along x, A B A B, so
+# the p and n lines see the same wiring.
+proc lane {cell} {
+    load $cell
+    set side [size lane_coupling]
+    set plate [expr {$side + 1.2}]
+    set column [expr {$plate + 3.0}]
+    set edge 2.0
+    set lines {vdd 1.2 vbn 0.6 vcm 0 en -0.6 vss -1.2}
+    set riser_y 3.8
+    dict for {net y} $lines {
+        dict set ::pins $cell $net [list metal4 0.3 $y]
+    }
+
+    # input risers onto the first top plates
+    set input [expr {1.6 - 0.78}]
+    foreach net {ip in} sign {1 -1} {
+        riser $input [expr {$sign * $riser_y}] [expr {1.6 + 1.0}]
+        dict set ::pins $cell $net [list metal2 $input [expr {$sign * $riser_y}]]
+    }
+
+    foreach stage {1 2 3 4} {
+        set x [expr {1.6 + ($stage - 1) * $column}]
+        set kind [expr {$stage == 4 ? "limiter" : "lane"}]
+        foreach s {p n} sign {1 -1} {
+            device cap_cmim C$stage$s $x [expr {$sign > 0 ? $edge : -$edge - $plate}] [list w $side l $side]
+        }
+
+        # pair: units p n n p, the limiter's twice as wide as the others
+        lassign [size ${kind}_input] width l ng
+        set w [expr {double($width) / $ng}]
+        set unit [expr {$ng / 2}]
+        lassign [size ${kind}_load] load_w load_l
+        set load_length [expr {$load_l / 2.0 + 0.86}]
+        if {$stage < 4} {
+            set load_x [expr {$x + 0.35}]
+            set pair_x [expr {$load_x + $load_length + 0.85}]
+            set tail_x $pair_x
+            set bias_x [expr {$x + 0.5}]
+        } else {
+            set pair_x [expr {$x + 0.5}]
+            set load_x [expr {$pair_x + 0.3 + (2 * $ng + 2) * ($l + 0.38) + 0.85}]
+            set tail_x $load_x
+            set bias_x [expr {$x + 9.0}]
+        }
+        set row [mos P$stage $w $l [expr {2 * $ng + 2}] $pair_x [expr {-$w / 2.0 - 0.37}] both]
+        dummies $row
+        set high [dict get $row high]
+        set low [dict get $row low]
+        set top [dict get $row top]
+        set bottom [dict get $row bottom]
+        set centres {}
+        set drains {p {} n {}}
+        foreach j {0 1 2 3} device {p n n p} {
+            set first [expr {1 + $j * $unit}]
+            set last [expr {($j + 1) * $unit}]
+            lappend centres [strip $row [expr {$first + $unit / 2}]]
+            for {set k [expr {$first + 1}]} {$k <= $last} {incr k 2} {
+                dict lappend drains $device [strip $row $k]
+            }
+            if {$device eq "p"} {
+                rect metal1 [expr {[gate $row $first] - 0.13}] [expr {$top - 0.08}] \
+                    [expr {[gate $row $last] + 0.13}] [expr {$top + 0.08}]
+            }
+        }
+        rect metal1 [expr {[gate $row [expr {1 + $unit}]] - 0.13}] [expr {$bottom - 0.08}] \
+            [expr {[gate $row [expr {3 * $unit}]] + 0.13}] [expr {$bottom + 0.08}]
+
+        # unused gate contacts, grown away from the diffusion to the minimum area
+        set k 0
+        foreach xg [dict get $row gates] {
+            set j [expr {($k - 1) / $unit}]
+            if {$k == 0 || $k == [llength [dict get $row gates]] - 1 || $j == 0 || $j == 3} {
+                rect metal1 [expr {$xg - 0.13}] [expr {$bottom - 0.27}] [expr {$xg + 0.13}] [expr {$bottom + 0.08}]
+            } else {
+                rect metal1 [expr {$xg - 0.13}] [expr {$top - 0.08}] [expr {$xg + 0.13}] [expr {$top + 0.27}]
+            }
+            incr k
+        }
+        set first [lindex $centres 0]
+        set middle [strip $row [expr {1 + 2 * $unit}]]
+        # the pair reaches past its plates, so both gates go to them near its
+        # left end, the n gate beside the p drain that runs down there
+        set bar [expr {$high + 0.8}]
+        set outer [strip $row 0]
+        foreach k {0 3} {
+            wire metal1 [lindex $centres $k] $top [lindex $centres $k] $bar
+        }
+        wire metal1 $first $bar [lindex $centres 3] $bar
+        wire metal1 $first $bar $first 2.3
+        wire metal1 $middle $bottom $middle -$bar
+        wire metal1 $middle -$bar $outer -$bar
+        wire metal1 $outer -$bar $outer -2.3
+        via $first 2.3 1 5
+        via $outer -2.3 1 5
+
+        # the n device drains up to the p line, the p device drains down
+        foreach device {n p} sign {1 -1} {
+            foreach xd [dict get $drains $device] {
+                via $xd [expr {$sign * 0.55}] 1 2
+                wire metal2 $xd [expr {$sign * 0.55}] $xd [expr {$sign * $riser_y}] 0.3
+            }
+        }
+
+        # sources along the centre line, up to the tail on metal3
+        set strips [dict get $row strips]
+        for {set k 1} {$k < [llength $strips]} {incr k 2} {
+            via [strip $row $k] 0 1 2 0
+        }
+        set link [expr {$stage < 4 ? $pair_x - 0.3 : $load_x - 0.45}]
+        set xs [list $link [expr {[strip $row 1] - 0.1}] [expr {[strip $row end-1] + 0.1}]]
+        wire metal2 [tcl::mathfunc::min {*}$xs] 0 [tcl::mathfunc::max {*}$xs] 0 0.2
+        via $link 0 2 3
+
+        # loads along x, A B A B from the top; right ends d p, vdd, vdd, d n
+        set ends {}
+        foreach yc {2.55 0.85 -0.85 -2.55} k {0 1 2 3} {
+            lappend ends [resistor L$stage$k $load_w [expr {$load_l / 2.0}] $load_x [expr {$yc - $load_w / 2.0}] 1]
+        }
+        set left [lindex $ends 0 0]
+        set right [lindex $ends 0 2]
+        wire metal1 [expr {$left - 0.5}] 2.55 $left 2.55
+        wire metal1 [expr {$left - 0.5}] -0.85 $left -0.85
+        wire metal1 [expr {$left - 0.5}] 2.55 [expr {$left - 0.5}] -0.85
+        foreach yc {0.85 -2.55 2.55 0.85 -0.85 -2.55} xc [list $left $left $right $right $right $right] {
+            tap $xc $yc
+        }
+        wire metal2 $left 0.85 $left -2.55 0.3
+        wire metal2 $right 0.85 $right -0.85 0.3
+        via $right 1.2 2 4
+        wire metal2 $right 0.85 $right 1.2 0.3
+        set outputs [expr {$stage < 4 ? $x + $plate + 2.0 : $right}]
+        foreach device {n p} sign {1 -1} {
+            set ys [expr {$sign * 2.55}]
+            set yr [expr {$sign * $riser_y}]
+            wire metal2 $right $ys $right $yr 0.3
+            set xs [concat [dict get $drains $device] [list $right $outputs]]
+            wire metal2 [tcl::mathfunc::min {*}$xs] $yr [tcl::mathfunc::max {*}$xs] $yr 0.3
+            if {$stage < 4} {
+                riser $outputs $yr [expr {$x + $column + 1.0}]
+            }
+        }
+        if {$stage == 4} {
+            dict set ::pins $cell op [list metal2 $right $riser_y]
+            dict set ::pins $cell on [list metal2 $right -$riser_y]
+        }
+
+        # tail and footer under the p plate, gates down, with their substrate tie
+        lassign [size ${kind}_tail] tail_w tail_l tail_ng
+        lassign [size ${kind}_footer] footer_w footer_l footer_ng
+        set tail [mos T$stage [expr {double($tail_w) / $tail_ng}] $tail_l $tail_ng $tail_x 4.6 bottom 1]
+        set footer [mos F$stage [expr {double($footer_w) / $footer_ng}] $footer_l $footer_ng \
+            [expr {[dict get $tail right] + 0.6}] 4.6 bottom 1]
+        set source_y [expr {[dict get $tail low] + 0.35}]
+        set shared_y [expr {min([dict get $tail high], [dict get $footer high]) - 0.35}]
+        set tie_y [expr {max([dict get $tail high], [dict get $footer high]) + 0.7}]
+        strip_vias $tail $source_y $shared_y
+        footer_vias $footer $shared_y [expr {[dict get $footer high] - 0.2}] $tie_y
+        wire metal2 $link $source_y [strip $tail end] $source_y 0.4
+        wire metal2 [strip $tail 1] $shared_y [strip $footer 1] $shared_y 0.4
+        via $link $source_y 2 3
+        wire metal3 $link 0 $link $source_y
+        set tie_right [expr {[dict get $footer right] + 0.2}]
+        ptap [expr {$tail_x - 0.2}] $tie_right $tie_y
+
+        # gates and tie down to their lines on metal3
+        # the drops keep clear of the gate stacks
+        set vbn_x [gate $tail 0]
+        set vss_x [expr {$tail_x + 2.0}]
+        if {$stage < 4} {
+            set en_x [expr {[strip $footer 0] - 0.19}]
+            wire metal1 $en_x [dict get $footer bottom] [gate $footer 0] [dict get $footer bottom] 0.16
+        } else {
+            set en_x [gate $footer 0]
+        }
+        set vbn_y [expr {[dict get $tail bottom] - 0.23}]
+        set en_y [expr {[dict get $footer bottom] - 0.23}]
+        wire metal1 $vbn_x [dict get $tail bottom] $vbn_x $vbn_y
+        wire metal1 $en_x [dict get $footer bottom] $en_x $en_y
+        foreach net {vbn en vss} xs [list $vbn_x $en_x $vss_x] ys [list $vbn_y $en_y $tie_y] {
+            via $xs $ys 1 3
+            wire metal3 $xs $ys $xs [dict get $lines $net]
+            via $xs [dict get $lines $net] 3 4
+        }
+
+        # bias resistors, four segments in a meander under each plate
+        lassign [size lane_bias] bias_w bias_l
+        set segment [expr {$bias_l / 4.0}]
+        foreach sign {1 -1} {
+            set xs {}
+            set base [expr {$sign > 0 ? 4.3 : -4.3 - $segment - 0.86}]
+            for {set k 0} {$k < 4} {incr k} {
+                lappend xs [resistor B$stage$sign$k $bias_w $segment [expr {$bias_x + $k * 1.2}] $base]
+            }
+            set near [expr {$sign > 0 ? 1 : 3}]
+            set far [expr {$sign > 0 ? 3 : 1}]
+            foreach pair {{0 1} {2 3}} {
+                lassign $pair a b
+                wire metal1 [lindex $xs $a 0] [lindex $xs $a $far] [lindex $xs $b 0] [lindex $xs $b $far] 0.16
+            }
+            wire metal1 [lindex $xs 1 0] [lindex $xs 1 $near] [lindex $xs 2 0] [lindex $xs 2 $near] 0.16
+            set gx [lindex $xs 0 0]
+            set gy [lindex $xs 0 $near]
+            rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.15}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
+            via $gx $gy 1 5
+            set vx [lindex $xs 3 0]
+            set vy [lindex $xs 3 $near]
+            rect metal1 [expr {$vx - 0.15}] [expr {$vy - 0.15}] [expr {$vx + 0.15}] [expr {$vy + 0.15}]
+            via $vx $vy 1 3
+            wire metal3 $vx $vy $vx 0
+        }
+        via $vx 0 3 4
+    }
+    set end [expr {max($right, [dict get $footer right]) + 0.3}]
+    dict for {net y} $lines {
+        wire metal4 0 $y $end $y 0.3
+    }
+}
+
+# finger classes of a row of strips: the group from its source strip, p where
+# the drain strip is on; a finger between two strips of one net is a dummy
+proc classes {strips} {
+    set out {}
+    foreach a [lrange $strips 0 end-1] b [lrange $strips 1 end] {
+        if {$a eq $b} {
+            lappend out dummy
+            continue
+        }
+        if {[string index $a 0] eq "s"} {
+            lassign [list $a $b] source drain
+        } else {
+            lassign [list $b $a] source drain
+        }
+        lappend out [string index $source 1][expr {$drain eq "on" ? "p" : "n"}]
+    }
+    return $out
+}
+
+# Gate contacts of the given classes on one side of a row, each class joined
+# at its own level (0 on the contacts themselves), with a stack at its column
+# for the metal4 column of the class; unused contacts grow to the minimum area.
+proc gate_side {row fingers side routes columns base stacks_name} {
+    upvar $stacks_name stacks
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set pad [dict get $row $side]
+    set edge [dict get $row [expr {$side eq "top" ? "high" : "low"}]]
+    set used {}
+    foreach {class level} $routes {
+        lappend used $class
+        set clusters {}
+        set start -1
+        for {set f 0} {$f <= [llength $fingers]} {incr f} {
+            set here [expr {$f < [llength $fingers] && [lindex $fingers $f] eq $class}]
+            if {$here && $start < 0} {
+                set start $f
+            } elseif {!$here && $start >= 0} {
+                lappend clusters [list $start [expr {$f - 1}]]
+                set start -1
+            }
+        }
+        set column [dict get $columns $class]
+        set xs [list $column]
+        foreach cluster $clusters {
+            lassign $cluster first last
+            set x1 [gate $row [expr {$first + 1}]]
+            set x2 [gate $row [expr {$last + 1}]]
+            rect metal1 [expr {$x1 - 0.155}] [expr {$pad - 0.08}] [expr {$x2 + 0.155}] [expr {$pad + 0.08}]
+            lappend xs [expr {($x1 + $x2) / 2.0}]
+        }
+        if {$level == 0} {
+            set y [expr {$pad + $sign * 0.23}]
+            rect metal1 [expr {$column - 0.1}] $pad [expr {$column + 0.1}] $y
+            via $column $y 1 4
+        } else {
+            set y [expr {$edge + $sign * ($base + ($level - 1) * 0.8)}]
+            foreach x [lrange $xs 1 end] {
+                rect metal1 [expr {$x - 0.1}] $pad [expr {$x + 0.1}] [expr {$y - $sign * 0.11}]
+            }
+            wire metal1 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y 0.22
+            via $column $y 1 4 0.4 0
+        }
+        dict lappend stacks $class $y
+    }
+    set f 0
+    foreach class $fingers {
+        if {[lsearch $used $class] < 0} {
+            set x [gate $row [expr {$f + 1}]]
+            rect metal1 [expr {$x - 0.155}] [expr {$pad - $sign * 0.08}] [expr {$x + 0.155}] [expr {$pad + $sign * 0.27}]
+        }
+        incr f
+    }
+}
+
+# Combiner: the three input rows 4 um apart, the upper one gated from above,
+# the lower one from below and the middle one from both sides. Each gate class
+# has one metal4 column down to the lower edge, where the core joins the cells.
+# The drains of the outer rows nest in the gaps towards the middle row, whose
+# drains reach them on metal3, and the outer arches carry op and on to the
+# loads on the left. Sources run along the rows to columns on the left, up to
+# the tails above.
+proc comb {cell} {
+    load $cell
+    lassign [size comb_input] w l
+    set pitch [expr {$l + 0.38}]
+    set columns {ap -0.6 an 0.6 cp 1.8 cn -1.8 bp -3.3 bn 3.3}
+    set source_x {sa -8.8 sb -8.2 sc -7.6}
+    set row_pitch 4.7
+    set top_level [expr {$row_pitch + 0.705 + 1.045 + 2 * 0.8}]
+    set bottom_edge [expr {-$top_level - 0.3}]
+    set stacks {}
+    set sources {}
+    set middle_drains {}
+
+    # input rows: name, centre, gate side, source nets along and across it
+    foreach {name centre side along across} [list \
+        upper $row_pitch top sa sc \
+        middle 0 both sb sc \
+        lower -$row_pitch bottom sa sc] {
+        set strips [dict get $::comb_rows $name]
+        set fingers [classes $strips]
+        set count [expr {[llength $fingers] + 2}]
+        set width [expr {$count * $pitch + 0.3}]
+        set y [expr {$centre - $w / 2.0 - ($side eq "top" ? 0.18 : 0.37)}]
+        set row [mos $name $w $l $count [expr {-$width / 2.0}] $y $side]
+        set high [dict get $row high]
+        set low [dict get $row low]
+
+        # gates
+        switch $side {
+            top {
+                dummies $row top
+                gate_side $row $fingers top {ap 0 cp 1 cn 2 an 3} $columns 1.045 stacks
+            }
+            bottom {
+                dummies $row bottom
+                gate_side $row $fingers bottom {an 0 cn 1 cp 2 ap 3} $columns 1.045 stacks
+            }
+            both {
+                dummies $row top
+                set centre_finger [lsearch $fingers dummy]
+                set x [gate $row [expr {$centre_finger + 1}]]
+                set left [strip $row [expr {$centre_finger + 1}]]
+                set right [strip $row [expr {$centre_finger + 2}]]
+                rect metal1 [expr {$left - 0.13}] [expr {$high - 0.27}] [expr {$right + 0.13}] [expr {$high - 0.07}]
+                rect metal1 [expr {$x - 0.155}] [expr {$high - 0.27}] [expr {$x + 0.155}] [expr {[dict get $row top] + 0.08}]
+                foreach f [list 0 [expr {$centre_finger + 1}] [expr {$count - 1}]] {
+                    set xg [gate $row $f]
+                    rect metal1 [expr {$xg - 0.155}] [expr {[dict get $row bottom] - 0.27}] \
+                        [expr {$xg + 0.155}] [expr {[dict get $row bottom] + 0.08}]
+                }
+                set inner [lreplace $fingers $centre_finger $centre_finger centre]
+                gate_side $row $inner top {cp 1 bp 2} $columns 0.795 stacks
+                gate_side $row $inner bottom {cn 1 bn 2} $columns 0.795 stacks
+            }
+        }
+
+        # sources: one net along the row on metal2, the other on metal2 too in
+        # the middle row and on metal3 across the drain side of the outer rows
+        set away [expr {$side eq "bottom" ? -1 : 1}]
+        foreach net [list $along $across] k {0 1} {
+            if {$side eq "both"} {
+                set y [expr {$centre + ($k ? 0.02 : 0.45)}]
+                set layer 2
+            } elseif {$k == 0} {
+                set y [expr {$centre + $away * 0.3}]
+                set layer 2
+            } else {
+                set y [expr {$centre - $away * 0.3}]
+                set layer 3
+            }
+            set xs [list [dict get $source_x $net]]
+            set i 0
+            foreach strip_net $strips {
+                if {$strip_net eq $net} {
+                    set x [strip $row [expr {$i + 1}]]
+                    lappend xs $x
+                    if {$layer == 2} {
+                        via $x $y 1 2 0
+                    } else {
+                        via $x $y 1 3 0.38
+                    }
+                }
+                incr i
+            }
+            wire metal$layer [expr {[tcl::mathfunc::min {*}$xs] - 0.05}] $y [expr {[tcl::mathfunc::max {*}$xs] + 0.05}] $y
+            dict lappend sources $net [list [dict get $source_x $net] $y $layer]
+        }
+
+        # drains: the middle row's on metal3, the outer rows' nested towards it
+        set i 0
+        foreach strip_net $strips {
+            if {[string index $strip_net 0] eq "o"} {
+                set x [strip $row [expr {$i + 1}]]
+                if {$side eq "both"} {
+                    via $x [expr {$centre - 0.5}] 1 3 0.38
+                    lappend middle_drains $strip_net $x
+                } else {
+                    set level [dict get [expr {$side eq "top" ? {op 2 on 1} : {on 2 op 1}}] $strip_net]
+                    set edge [expr {$side eq "top" ? $low : $high}]
+                    set y [expr {$edge - $away * (0.145 + ($level - 1) * 0.9)}]
+                    set via_y [expr {$centre - $away * 0.47}]
+                    via $x $via_y 1 2 0
+                    wire metal2 $x [expr {$via_y + $away * 0.1}] $x $y
+                    set arch_y($name,$strip_net) $y
+                    lappend arch_xs($name,$strip_net) $x
+                }
+            }
+            incr i
+        }
+    }
+
+    # middle drains up to the upper arch of their net, down to the lower, or
+    # both for the one that joins the two
+    set loads_x [expr {[dict get $source_x sa] - 0.75}]
+    foreach {net x} $middle_drains {
+        set up $arch_y(upper,$net)
+        set down $arch_y(lower,$net)
+        set upper_outer [expr {$net eq "op"}]
+        set reach_up [expr {abs($x) <= 1.2 || $upper_outer}]
+        set reach_down [expr {abs($x) <= 1.2 || !$upper_outer}]
+        set ends {}
+        if {$reach_up} {
+            lappend ends $up
+            lappend arch_xs(upper,$net) $x
+            via $x $up 2 3 0
+        }
+        if {$reach_down} {
+            lappend ends $down
+            lappend arch_xs(lower,$net) $x
+            via $x $down 2 3 0
+        }
+        wire metal3 $x [expr {[tcl::mathfunc::min -0.5 {*}$ends] - 0.05}] $x [expr {[tcl::mathfunc::max -0.5 {*}$ends] + 0.05}]
+    }
+
+    # arches, the outer ones on to the loads
+    foreach name {upper lower} {
+        foreach net {op on} {
+            set xs $arch_xs($name,$net)
+            set y $arch_y($name,$net)
+            if {($name eq "upper") == ($net eq "op")} {
+                lappend xs $loads_x
+                set output($net) $y
+            }
+            wire metal2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y 0.3
+        }
+    }
+
+    # gate columns down to the lower edge
+    dict for {class ys} $stacks {
+        set x [dict get $columns $class]
+        wire metal4 $x [tcl::mathfunc::max {*}$ys] $x $bottom_edge 0.2
+        dict set ::pins $cell $class [list metal4 $x [expr {$bottom_edge + 0.1}]]
+    }
+
+    # a second substrate tie under the lower row, which lies too far from the upper one
+    ptap -7.0 7.0 [expr {$bottom_edge - 0.6}]
+
+    # tails over the upper row, the a group with the footer, b and c above
+    lassign [size comb_tail] tail_w tail_l
+    lassign [size comb_footer] footer_width footer_l footer_ng
+    set footer_w [expr {double($footer_width) / $footer_ng}]
+    set tails [size comb_tails]
+    set first_y [expr {$top_level + 0.55}]
+    set second_y [expr {$first_y + $tail_w + 0.55 + 0.75}]
+    set ta [mos Ta $tail_w $tail_l [dict get $tails a] -5.6 $first_y bottom 1]
+    set footer [mos F $footer_w $footer_l $footer_ng [expr {[dict get $ta right] + 0.6}] $first_y bottom 1]
+    set tb [mos Tb $tail_w $tail_l [dict get $tails b] -8.5 $second_y top 1]
+    set tc [mos Tc $tail_w $tail_l [dict get $tails c] [expr {[dict get $tb right] + 0.6}] $second_y top 1]
+    set first_source [expr {[dict get $ta low] + 0.3}]
+    set first_shared [expr {[dict get $ta high] - 0.3}]
+    set second_source [expr {[dict get $tb low] + 0.3}]
+    set second_shared [expr {[dict get $tb high] - 0.3}]
+    strip_vias $ta $first_source $first_shared
+    strip_vias $tb $second_source $second_shared
+    strip_vias $tc $second_source $second_shared
+    set tie_y [expr {max([dict get $footer high], [dict get $tb top]) + 0.75}]
+    footer_vias $footer $first_shared [expr {[dict get $footer high] - 0.2}] $tie_y
+    wire metal2 [dict get $source_x sa] $first_source [strip $ta end] $first_source 0.3
+    wire metal2 [strip $ta 1] $first_shared [strip $footer end-1] $first_shared 0.3
+    wire metal2 [dict get $source_x sb] $second_source [strip $tb end] $second_source 0.3
+    wire metal2 [strip $tc 0] $second_source [strip $tc end] $second_source 0.3
+    set last [expr {[llength [dict get $tc strips]] % 2 ? "end-1" : "end"}]
+    wire metal2 [strip $tb 1] $second_shared [strip $tc $last] $second_shared 0.3
+    set join [strip $tc 3]
+    via $join $first_shared 2 3
+    via $join $second_shared 2 3
+    wire metal3 $join $first_shared $join $second_shared
+    ptap [expr {[dict get $source_x sa] - 0.2}] [expr {[dict get $footer right] + 0.2}] $tie_y
+
+    # source columns up from the lowest row of each net
+    foreach net {sa sb sc} top [list $first_source $second_source $second_source] {
+        set x [dict get $source_x $net]
+        set ys [list $top]
+        foreach place [dict get $sources $net] {
+            lassign $place px py layer
+            lappend ys $py
+            if {$layer == 2} {
+                via $x $py 2 3 0
+            }
+        }
+        if {$net ne "sc"} {
+            via $x $top 2 3 0
+        }
+        wire metal3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.1}] $x [expr {$top + 0.1}]
+        dict set ::pins $cell $net [list metal3 $x $top]
+    }
+    wire metal3 [dict get $source_x sc] $second_source [strip $tc 0] $second_source
+    via [strip $tc 0] $second_source 2 3
+
+    dict set ::pins $cell vba [list metal1 [gate $ta 0] [dict get $ta bottom]]
+    dict set ::pins $cell en [list metal1 [gate $footer 0] [dict get $footer bottom]]
+    dict set ::pins $cell vbb [list metal1 [gate $tb 0] [dict get $tb top]]
+    dict set ::pins $cell vbc [list metal1 [gate $tc 0] [dict get $tc top]]
+    dict set ::pins $cell vss [list metal1 0 $tie_y]
+
+    # loads, A B A B from the top, level with the outputs: op, vdd, vdd and
+    # on at the right ends
+    lassign [size comb_load] load_w load_l
+    set length [expr {$load_l / 2.0 + 0.86}]
+    set x0 [expr {$loads_x + 0.15 - $length}]
+    set top $output(op)
+    set ys [list $top [expr {$top - 1.7}] [expr {1.7 - $top}] [expr {-$top}]]
+    set ends {}
+    foreach yc $ys k {0 1 2 3} {
+        lappend ends [resistor L$k $load_w [expr {$load_l / 2.0}] $x0 [expr {$yc - $load_w / 2.0}] 1]
+    }
+    lassign $ys y0 y1 y2 y3
+    set left [lindex $ends 0 0]
+    set right [lindex $ends 0 2]
+    wire metal1 [expr {$left - 0.5}] $y0 $left $y0
+    wire metal1 [expr {$left - 0.5}] $y2 $left $y2
+    wire metal1 [expr {$left - 0.5}] $y0 [expr {$left - 0.5}] $y2
+    foreach yc [list $y1 $y3 $y0 $y1 $y2 $y3] xc [list $left $left $right $right $right $right] {
+        tap $xc $yc
+    }
+    wire metal2 $left $y1 $left $y3 0.3
+    wire metal2 $right $y1 $right $y2 0.3
+    dict set ::pins $cell op [list metal2 $right $y0]
+    dict set ::pins $cell on [list metal2 $right $y3]
+    dict set ::pins $cell vdd [list metal2 $right 0]
+}
+
+# Parent joins of a placed quad: the outer drain arches join on at
+# centre + 1.7 on metal2, the inner ones op at centre - 0.3, whose line runs
+# down on metal3 past the outer arches to the op load; returns the op line
+# {x y} at the load tops and the on line {x y} 0.6 um under them.
+proc quad_drains {cell dx dy} {
+    set centre [expr {[dict get $::arches $cell centre] + $dx}]
+    set loads [expr {[dict get $::arches $cell loads] + $dy}]
+    set ys {}
+    foreach net {dxp dxn dyp dyn} {
+        lappend ys [expr {[dict get $::arches $cell $net] + $dy}]
+    }
+    lassign [lsort -real $ys] l4 l3 l2 l1
+    set on_x [expr {$centre + 1.7}]
+    set op_x [expr {$centre - 0.3}]
+    foreach y [list $l3 $l4] {
+        via $on_x $y 1 2 0.3
+    }
+    wire metal2 $on_x $l3 $on_x [expr {$loads - 0.6}]
+    lassign [pin_of $cell on $dx $dy] x y
+    wire metal2 $on_x [expr {$loads - 0.6}] $x [expr {$loads - 0.6}]
+    wire metal2 $x [expr {$loads - 0.6}] $x $y
+    foreach y [list $l1 $l2] {
+        via $op_x $y 1 2 0.3
+    }
+    wire metal2 $op_x $l1 $op_x $l2
+    via $op_x $l1 2 3 0.4
+    lassign [pin_of $cell op $dx $dy] x y
+    via $x $y 2 3 0.4
+    wire metal3 $op_x $l1 $op_x $loads
+    wire metal3 $op_x $loads $x $loads
+    return [list $op_x $loads $on_x [expr {$loads - 0.6}] $l1 $l3]
+}
+
+# gate drop on metal2 from y down onto the arch of a placed quad's gate
+# the pad grows away from the row, since the next arch in is 0.18 um off
+proc quad_gate {cell net dx dy x y} {
+    set arch [expr {[dict get $::arches $cell $net] + $dy}]
+    rect metal1 [expr {$x - 0.2}] [expr {$arch - 0.1}] [expr {$x + 0.2}] [expr {$arch + 0.16}]
+    rect via1 [expr {$x - 0.1}] [expr {$arch - 0.07}] [expr {$x + 0.1}] [expr {$arch + 0.13}]
+    wire metal2 $x [expr {$arch - 0.02}] $x $y
+}
+
+# Doubler: each half holds its squarer between the two first-rank cells that
+# feed it, x on the left and y on the right, C on the left half and S on the
+# right. Each first-rank cell lies under its pair of squarer couplings and
+# under its input couplings above them; every bias resistor stands in a row
+# under the cells and rises on metal3 to its node. The inputs run along the
+# top on metal4, the supplies along the bottom, and the squarer outputs leave
+# on top metal over the top edge.
+proc doubler {cell} {
+    load $cell
+    set pair [size doubler_pair]
+    set plate [expr {$pair + 1.2}]
+    set upper_y [expr {$plate + 2.5}]
+    set load_y [expr {$plate + 2.85}]
+    set inputs_y [expr {$upper_y + $plate + 1.6}]
+    set lines {vcm -28.0 vbn -28.8 en -29.6 vdd -30.4 vss -31.2}
+    set input_lines {cp 45.0 cn 45.8 sp 46.6 sn 47.4}
+    set out_y [expr {$inputs_y - 0.7}]
+    lassign [size doubler_bias] bias_w bias_l
+    set gain [size doubler_gain]
+    set sum [size doubler_sum]
+    set supply_drops {vss -3.0 vbn -3.8 en 3.5 vdd 0.6}
+
+    # columns: first-rank cell, centre, x or y side of its squarer, the
+    # couplings above it (name, top, node, gates), the couplings over it
+    set columns [list \
+        Xgc -45 x [list $gain {XCG1 cp agcp {xp yp}} {XCG2 cn agcn {xn yn}}] {XCQ1 c1p qcxp} {XCQ2 c1n qcxn} \
+        Xgs -11.5 y [list $gain {XCG3 sp agsp {xp yp}} {XCG4 sn agsn {xn yn}}] {XCQ3 s1p qcyp} {XCQ4 s1n qcyn} \
+        Xsum 11.5 x [list $sum {XCS1 cp asxp xp} {XCS2 cn asxn xn} {XCS3 sp asyp yp} {XCS4 sn asyn yn}] \
+            {XCQ5 a1p qsxp} {XCQ6 a1n qsxn} \
+        Xdif 45 y [list $sum {XCD1 cp adxp xp} {XCD2 cn adxn xn} {XCD3 sn adyp yp} {XCD4 sp adyn yn}] \
+            {XCQ7 d1p qsyp} {XCQ8 d1n qsyn}]
+    set squarers {Xsqc -28.25 ocp ocn Xsqs 28.25 osp osn}
+    set qs {}
+    set resistor 0
+
+    foreach {name centre role inputs upper lower} $columns {
+        set dx [expr {$centre - [dict get $::arches sch centre]}]
+        set dy [expr {$load_y - [dict get $::arches sch loads]}]
+        place sch $name $dx $dy
+        set half [expr {$plate / 2.0}]
+        device cap_cmim [lindex $upper 0] [expr {$centre - $half}] $upper_y [list w $pair l $pair]
+        device cap_cmim [lindex $lower 0] [expr {$centre - $half}] 0 [list w $pair l $pair]
+        lassign [quad_drains sch $dx $dy] op_x op_y on_x on_y
+
+        # op onto the upper top plate, on onto the lower, through the gap
+        set riser [expr {$upper_y - 0.8}]
+        wire metal3 $op_x $op_y $op_x $riser
+        via $op_x $riser 3 6
+        rect metal6 [expr {$op_x - 0.82}] [expr {$riser - 0.82}] [expr {$op_x + 0.82}] [expr {$upper_y + 1.0}]
+        set riser [expr {$plate + 0.8}]
+        set on_riser [expr {$centre + 3.2}]
+        wire metal2 $on_x $on_y $on_riser $on_y
+        wire metal2 $on_riser $on_y $on_riser $riser
+        via $on_riser $riser 2 6
+        rect metal6 [expr {$on_riser - 0.82}] [expr {$plate - 1.0}] [expr {$on_riser + 0.82}] [expr {$riser + 0.82}]
+
+        # squarer feeds from the plates' sides towards the squarer
+        set toward [expr {$role eq "x" ? 1 : -1}]
+        set edge [expr {$centre + $toward * 5.6}]
+        dict set qs [expr {$centre < 0 ? "c" : "s"}] $role up [list [lindex $upper 2] $edge]
+        dict set qs [expr {$centre < 0 ? "c" : "s"}] $role down [list [lindex $lower 2] $edge]
+
+        # input couplings, the x gates' row first, and their drops
+        set size [lindex $inputs 0]
+        set side [expr {$size + 1.2}]
+        set mirror [expr {$role eq "x" ? 1 : -1}]
+        set nodes [list [lindex $upper 2] [expr {-9.5 * $mirror}] [expr {$upper_y + 5.0}] plate \
+            [lindex $lower 2] [expr {$role eq "x" ? 8.5 : -10.0}] 5.0 plate]
+        set row 0
+        foreach {left right} [lrange $inputs 1 end] {
+            set y [expr {$inputs_y + $row * ($side + 0.6)}]
+            foreach cap [list $left $right] x [list [expr {$centre - 0.15 - $side}] [expr {$centre + 0.15}]] \
+                sign {-1 1} {
+                lassign $cap cap_name top node gates
+                device cap_cmim $cap_name $x $y [list w $size l $size]
+                foreach gate $gates {
+                    set drop [expr {$centre + [dict get {xp -3.5 yp -2.3 xn 1.2 yn 0.45} $gate]}]
+                    via $drop [expr {$y + 0.5}] 2 5
+                    quad_gate sch $gate $dx $dy $drop [expr {$y + 0.5}]
+                }
+                if {[llength $inputs] == 3} {
+                    set node_x [expr {$sign < 0 ? -5.9 : 4.9}]
+                } else {
+                    set node_x [dict get {-1 {-5.9 -2.3} 1 {1.3 4.9}} $sign]
+                    set node_x [lindex $node_x $row]
+                }
+                set mode [expr {$sign < 0 && ($role eq "y" || $node_x > -5.0) ? "lifted" : "direct"}]
+                if {$role eq "y" && $node_x == -5.9} {
+                    set node_x -6.2
+                }
+                lappend nodes $node $node_x [expr {$y + $side - 1.0}] $mode
+
+                # input top: straight up past the upper row, or out sideways
+                set top_x [expr {$x + $side / 2.0}]
+                if {$row == [llength $inputs] / 2 - 1} {
+                    set via_y [expr {$y + $side + 0.6}]
+                    set plate_top [expr {$y + $side - 0.8}]
+                    via $top_x $via_y 4 6
+                    rect metal6 [expr {$top_x - 0.82}] [expr {$plate_top - 0.2}] [expr {$top_x + 0.82}] [expr {$via_y + 0.82}]
+                } else {
+                    set top_x [expr {$centre + $sign * 8.6}]
+                    set via_y [expr {$y + $side / 2.0}]
+                    via $top_x $via_y 4 6
+                    set inner [expr {$sign < 0 ? $x + 1.0 : $x + $side - 1.0}]
+                    rect metal6 $top_x [expr {$via_y - 0.82}] $inner [expr {$via_y + 0.82}]
+                }
+                set line [dict get $input_lines $top]
+                wire metal5 $top_x $via_y $top_x $line 0.4
+                via $top_x $line 4 5
+            }
+            incr row
+        }
+
+        # Bias resistors in the row under the cells, up to their nodes. A riser
+        # that would cross the squarer feeds or the op line goes on metal4 above 8 um.
+        foreach {node offset reach mode} $nodes {
+            set x [expr {$centre + $offset}]
+            lassign [bias R$resistor $bias_w $bias_l [expr {$x - 2.65}] -27.2] vx vy nx ny
+            incr resistor
+            rect metal1 [expr {$nx - 0.15}] [expr {$ny - 0.15}] [expr {$nx + 0.15}] [expr {$ny + 0.15}]
+            via $nx $ny 1 3
+            if {$mode eq "plate"} {
+                set inside [expr {$centre + ($offset < 0 ? -5.0 : 5.0)}]
+                wire metal3 $nx $ny $nx $reach
+                via $nx $reach 3 4
+                wire metal4 $nx $reach $inside $reach 0.3
+                via $inside $reach 4 5
+            } elseif {$mode eq "lifted"} {
+                wire metal3 $nx $ny $nx 8.0
+                via $nx 8.0 3 4
+                wire metal4 $nx 8.0 $nx $reach
+                via $nx $reach 4 5
+            } else {
+                wire metal3 $nx $ny $nx $reach
+                via $nx $reach 3 5
+            }
+            rect metal1 [expr {$vx - 0.15}] [expr {$vy - 0.15}] [expr {$vx + 0.15}] [expr {$vy + 0.15}]
+            via $vx $vy 1 3
+            wire metal3 $vx $vy $vx [dict get $lines vcm]
+            via $vx [dict get $lines vcm] 3 4
+        }
+
+        # supplies down to their lines
+        supplies sch $dx $dy $centre $supply_drops $lines
+    }
+
+    # squarers, x couplings on the left and y on the right
+    foreach {name centre op_net on_net} $squarers {
+        set side [expr {$centre < 0 ? "c" : "s"}]
+        set dx [expr {$centre - [dict get $::arches sc centre]}]
+        set dy [expr {$load_y - [dict get $::arches sc loads]}]
+        place sc $name $dx $dy
+        lassign [quad_drains sc $dx $dy] op_x op_y on_x on_y l1 l3
+        set feeds [list x up xp -3.5 24.8 x down xn -1.2 24.0 y up yp 1.2 24.8 y down yn 0.45 24.0]
+        foreach {role which gate offset y} $feeds {
+            lassign [dict get $qs $side $role $which] net edge
+            set drop [expr {$centre + $offset}]
+            quad_gate sc $gate $dx $dy $drop $y
+            via $drop $y 2 3
+            if {$which eq "up"} {
+                via $edge $y 3 5
+                wire metal3 $edge $y $drop $y
+            } else {
+                set bend [expr {$centre + ($role eq "x" ? -7.0 : 6.6)}]
+                via $edge 11.0 3 5
+                wire metal3 $edge 11.0 $bend 11.0
+                wire metal3 $bend 11.0 $bend $y
+                wire metal3 $bend $y $drop $y
+            }
+        }
+
+        # outputs up on metal4, then top metal over the top edge
+        foreach x [list $op_x $on_x] y [list $l1 $l3] net [list $op_net $on_net] top_x [list [expr {$centre - 1.5}] [expr {$centre + 2.0}]] {
+            via $x $y [expr {$x == $op_x ? 3 : 2}] 4
+            wire metal4 $x $y $x $out_y 0.3
+            wire metal4 $x $out_y $top_x $out_y 0.3
+            via $top_x $out_y 4 6
+            set top [expr {[dict get $input_lines sn] + 1.5}]
+            wire metal6 $top_x $out_y $top_x $top 1.64
+            dict set ::pins $cell $net [list metal6 $top_x $top]
+        }
+        supplies sc $dx $dy $centre $supply_drops $lines
+    }
+
+    # lines and their pins
+    set left -58.0
+    set right 58.0
+    dict for {net y} [dict merge $lines $input_lines] {
+        wire metal4 $left $y $right $y 0.3
+        dict set ::pins $cell $net [list metal4 [expr {$left + 0.2}] $y]
+    }
+}
+
+# supply pins of a placed quad down to their lines on metal3
+proc supplies {cell dx dy centre drops lines} {
+    foreach {net offset} $drops {
+        set x [expr {$centre + $offset}]
+        lassign [dict get $::pins $cell $net] layer px py
+        if {$net eq "en"} {
+            set x [expr {$px + $dx}]
+        }
+        set y [expr {$py + $dy}]
+        if {$net eq "vdd"} {
+            set y [expr {[dict get $::arches $cell loads] + $dy}]
+            via $x $y 2 3
+        } else {
+            # off the gate bar and tie rail towards the outside, clear of the strips
+            set y [expr {$y + ($net eq "vss" ? -0.07 : 0.07)}]
+            via $x $y 1 3
+        }
+        wire metal3 $x $y $x [dict get $lines $net]
+        via $x [dict get $lines $net] 3 4
+    }
+}
+
+# drain line up to a topvia beside a coupling, and the top metal onto its plate
+proc riser {x y plate_x} {
+    via $x $y 2 6
+    rect metal6 $x [expr {$y - 0.82}] $plate_x [expr {$y + 0.82}]
+}
+
+# a drawn cell placed with its own point (0, 0) at (dx, dy)
+proc place {cell name dx dy} {
+    lassign $::bbox($cell) x1 y1 x2 y2
+    box values [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]] [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]]
+    getcell $cell
+    identify $name
+    select clear
+}
+
+proc pin_of {cell net dx dy} {
+    lassign [dict get $::pins $cell $net] layer x y
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+# rppd of three segments in a meander; returns its two ends {x y x y}, lower first
+proc bias {name w l x y} {
+    set segment [expr {$l / 3.0}]
+    set ends {}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend ends [resistor $name$k $w $segment [expr {$x + $k * 1.2}] $y]
+    }
+    wire metal1 [lindex $ends 0 2] [lindex $ends 0 3] [lindex $ends 1 2] [lindex $ends 1 3] 0.16
+    wire metal1 [lindex $ends 1 0] [lindex $ends 1 1] [lindex $ends 2 0] [lindex $ends 2 1] 0.16
+    return [list [lindex $ends 0 0] [lindex $ends 0 1] [lindex $ends 2 2] [lindex $ends 2 3]]
+}
+
+# top plate of a coupling from a via stack beside it: a topvia on its own
+# metal5 island and top metal onto the plate
+proc top_plate {x y plate_x plate_y} {
+    via $x $y 4 6
+    rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] $plate_x $plate_y
+}
+
+proc label_pins {cell} {
+    load $cell
+    dict for {net place} [dict get $::pins $cell] {
+        pin $net {*}$place
+    }
+}
+
+proc write_cell {cell} {
+    load $cell
+    select top cell
+    set ::bbox($cell) [box values]
+    select clear
+    label_pins $cell
+    gds write $::out_dir/$cell.gds
+}
+
+# a cell used below a level loses its labels, so only the top cell names nets
 proc unlabel {cell} {
     load $cell
     box values {*}[lmap value $::bbox($cell) {um $value}]
     erase labels
 }
 
-# a drawn cell with its origin at (x, y), flipped by "sideways" (left to
-# right) or "upsidedown"; returns its pins by port name
-proc child {cell name x y {flip {}}} {
-    lassign $::bbox($cell) x1 y1 x2 y2
-    box values [um [expr {$x + $x1}]] [um [expr {$y + $y1}]] [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
-    getcell $cell
-    identify $name
-    if {$flip ne ""} {
-        select cell $name
-        $flip
-        move to [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
-    }
-    select clear
-    set placed {}
-    dict for {port positions} [dict get $::pins $cell] {
-        foreach position $positions {
-            lassign $position px py
-            if {$flip eq "sideways"} {
-                set px [expr {$x1 + $x2 - $px}]
-            } elseif {$flip eq "upsidedown"} {
-                set py [expr {$y1 + $y2 - $py}]
-            }
-            dict lappend placed $port [list [expr {$x + $px}] [expr {$y + $py}]]
-        }
-    }
-    return $placed
-}
-
-proc size {key} {
-    return [dict get $::sizes $key]
-}
-
-# kit generators, placed by centre
-
-proc place {generator name cx cy parameters} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$parameters
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$cx - ($x2 - $x1) / 2.0}]] [um [expr {$cy - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-# offset of the diffusion from the generated cell's centre, away from its gate contact
-proc contact_offset {w nf} {
-    return [expr {$nf == 1 && $w < 0.3 ? 0.0 : 0.095}]
-}
-
-# nMOS with its gate contacts on one side, "down" or "up"
-proc nmos {name cx cy w l nf gate {strip_vias 100}} {
-    set top [expr {$gate eq "up"}]
-    set own [expr {$nf == 1 && $w < 0.3}]
-    set offset [contact_offset $w $nf]
-    place sg13_lv_nmos $name $cx $cy [list w $w l $l nf $nf guard 0 conn_gates [expr {$nf > 1}] \
-        viagate 0 topc [expr {$top && !$own}] botc [expr {!$top && !$own}] \
-        viasrc $strip_vias viadrn $strip_vias]
-    set pitch [expr {$l + 0.38}]
-    set strips {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-    }
-    if {$top} {
-        set low [expr {$cy - $offset - $w / 2.0}]
-        set high [expr {$cy - $offset + $w / 2.0}]
-        set bar [list [expr {$high + 0.14}] [expr {$high + 0.30}]]
-    } else {
-        set low [expr {$cy + $offset - $w / 2.0}]
-        set high [expr {$cy + $offset + $w / 2.0}]
-        set bar [list [expr {$low - 0.30}] [expr {$low - 0.14}]]
-    }
-
-    # Under 0.3 um the kit's gate contact comes within 0.18 um of the drain and
-    # source metal, so the gate is contacted here, 0.37 um off the diffusion.
-    if {$own} {
-        set half [expr {$l / 2.0}]
-        if {$top} {
-            set bar [list [expr {$high + 0.37}] [expr {$high + 0.53}]]
-            rect poly [expr {$cx - $half}] $high [expr {$cx + $half}] [expr {$high + 0.6}]
-        } else {
-            set bar [list [expr {$low - 0.53}] [expr {$low - 0.37}]]
-            rect poly [expr {$cx - $half}] [expr {$low - 0.6}] [expr {$cx + $half}] $low
-        }
-        set y [expr {[tcl::mathfunc::double [lindex $bar 0]] + 0.08}]
-        rect metal1 [expr {$cx - 0.15}] [expr {$y - 0.18}] [expr {$cx + 0.15}] [expr {$y + 0.18}]
-        pad pc $cx $y 0.16
-    }
-    return [dict create strips $strips diffusion [list $low $high] bar $bar side $gate w $w]
-}
-
-# The gate runs straight away from its first contact and then sideways to a
-# via1 at x, since a bar carried past the strips would come within 0.18 um of
-# a narrow device's contacts.
-proc gate_tap {device x} {
-    lassign [dict get $device bar] y1 y2
-    set strips [dict get $device strips]
-    set finger [expr {([lindex $strips 0] + [lindex $strips 1]) / 2.0}]
-    if {[dict get $device side] eq "up"} {
-        set y [expr {$y2 + 0.32}]
-    } else {
-        set y [expr {$y1 - 0.32}]
-    }
-    set middle [expr {($y1 + $y2) / 2.0}]
-    rect metal1 [expr {$finger - 0.15}] [expr {min($middle, $y)}] [expr {$finger + 0.15}] [expr {max($middle, $y)}]
-    hwire metal1 $x $finger $y 0.2
-    via via1 $x $y
-    return $y
-}
-
-# metal1 on the strips of a narrow device, away from the gate, for the minimum area
-proc strip_metal {device} {
-    lassign [dict get $device diffusion] low high
-    foreach x [dict get $device strips] {
-        if {[dict get $device side] eq "up"} {
-            rect metal1 [expr {$x - 0.1}] [expr {$low - 0.45}] [expr {$x + 0.1}] [expr {$low + 0.1}]
-        } else {
-            rect metal1 [expr {$x - 0.1}] [expr {$high - 0.1}] [expr {$x + 0.1}] [expr {$high + 0.45}]
-        }
-    }
-}
-
-# via2 onto the strips picked by parity (0 even, 1 odd), joined by a metal3 strap at y
-proc strap {device parity y {extend {}}} {
-    set xs {}
-    set k 0
-    foreach x [dict get $device strips] {
-        if {$k % 2 == $parity} {
-            via via2 $x $y
-            lappend xs $x
-        }
-        incr k
-    }
-    lappend xs {*}$extend
-    hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
-}
-
-proc ptap_band {x1 x2 y} {
-    rect ptap $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect ptapc [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
-    hwire metal1 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $y 0.4
-}
-
-# a row of {name size gate strip-nets}, gates toward the channel; returns taps and last strip
-proc device_row {devices x edge side} {
-    set taps {}
-    set last $x
-    foreach {name key gate nets} $devices {
-        lassign [dict values [size $key]] w l nf
-        set pitch [expr {$l + 0.38}]
-        set first [expr {$x + 0.6}]
-        set centre_x [expr {$first + $nf / 2.0 * $pitch}]
-        set offset [contact_offset $w $nf]
-        if {$side eq "down"} {
-            set centre_y [expr {$edge + $w / 2.0 - $offset}]
-            set middle [expr {$edge + $w / 2.0}]
-        } else {
-            set centre_y [expr {$edge - $w / 2.0 + $offset}]
-            set middle [expr {$edge - $w / 2.0}]
-        }
-        # Metal2 along every strip coupled each drain to its source strips,
-        # so a wide device takes its via1 at the strip end next to the channel.
-        # The generator reads +1 as one via at the south end and -1 as one at
-        # the north end; passed through expr, +1 loses its sign.
-        if {$w < 0.6} {
-            set device [nmos $name $centre_x $centre_y $w $l $nf $side]
-            strip_metal $device
-        } elseif {$side eq "down"} {
-            set device [nmos $name $centre_x $centre_y $w $l $nf $side +1]
-            set middle [expr {[lindex [dict get $device diffusion] 0] + 0.2}]
-        } else {
-            set device [nmos $name $centre_x $centre_y $w $l $nf $side -1]
-            set middle [expr {[lindex [dict get $device diffusion] 1] - 0.2}]
-        }
-        if {[llength $nets] != $nf + 1} {
-            error "$name: [llength $nets] strip nets for $nf fingers"
-        }
-        lappend taps $gate $x [gate_tap $device $x]
-        foreach strip [dict get $device strips] net $nets {
-            lappend taps $net $strip $middle
-            set last $strip
-        }
-        set x [expr {$last + 0.7}]
-    }
-    return [list $taps $last]
-}
-
-# Metal3 tracks from the top down; an entry may hold short nets side by side.
-# Risers are metal2 of 0.2 um, because wider parallel lines need 0.24 um of space.
-proc channel {taps tracks top reach} {
-    set y $top
-    set rows {}
-    foreach entry $tracks {
-        foreach net $entry {
-            dict set rows $net $y
-        }
-        set y [expr {$y - 0.6}]
-    }
-    set spans {}
-    foreach {net x tap_y} $taps {
-        if {![dict exists $rows $net]} {
-            error "$::cell: no track for $net"
-        }
-        set track_y [dict get $rows $net]
-        vwire metal2 $x $tap_y $track_y 0.2
-        via via2 $x $track_y
-        dict lappend spans $net $x
-    }
-    dict for {net xs} $spans {
-        if {[dict exists $reach $net]} {
-            lappend xs [dict get $reach $net]
-        }
-        set low [tcl::mathfunc::min {*}$xs]
-        set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.3)}]
-        hwire metal3 $low $high [dict get $rows $net]
-    }
-    return [dict filter $rows script {net y} {dict exists $spans $net}]
-}
-
-# Source-coupled cell. The lower channel takes its tracks in reverse, so the
-# drains of both rows lie on the tracks next to them. Each input device is split in halves on the diagonals
-# of two rows (A B C D over D C B A), so the four share one centroid, and each
-# load is two parallel rppd fingers in the order A B B A. Nets that leave the
-# cell or join the two channels run on metal4 columns, at the left or, for the
-# nets in "inner", among the devices.
-proc draw_pair_cell {cell spec} {
-    begin $cell 0
-    set columns [dict get $spec columns]
-    set ports $::ports($cell)
-    set reach {}
-    set k 0
-    foreach net $columns {
-        if {$net ne "-"} {
-            dict set reach $net [expr {0.6 * $k}]
-        }
-        incr k
-    }
-    set x0 [expr {0.6 * $k + 0.6}]
-    set top [dict get $spec top]
-    set bottom [dict get $spec bottom]
-    set upper [dict get $spec upper]
-    set lower [lreverse [dict get $spec lower]]
-
-    # rows and channels
-    set first_track -1.0
-    set lower_top [expr {$first_track - 0.6 * [llength $upper]}]
-    set last_track [expr {$lower_top - 0.6 * ([llength $lower] - 1)}]
-    set bottom_edge [expr {$last_track - 0.8}]
-    lassign [device_row $top $x0 0 down] top_taps top_right
-    lassign [device_row $bottom $x0 $bottom_edge up] bottom_taps bottom_right
-    if {[dict exists $spec inner]} {
-        set order {}
-        if {[dict exists $spec order]} {
-            set order [dict get $spec order]
-        }
-        set reach [inner_columns $reach [dict get $spec inner] [concat $top_taps $bottom_taps] $order]
-    }
-    set upper_rows [channel $top_taps $upper $first_track $reach]
-    set lower_rows [channel $bottom_taps $lower $lower_top $reach]
-
-    # tail and footer above the top row
-    set tallest 0
-    foreach {name key gate nets} $top {
-        set tallest [expr {max($tallest, [dict get [size $key] w])}]
-    }
-    set tail_size [size [dict get $spec tail]]
-    set tail_w [dict get $tail_size w]
-    set tail_edge [expr {$tallest + 2.4}]
-    set tail_y [expr {$tail_edge + $tail_w / 2.0 - [contact_offset $tail_w 2]}]
-    set low_strap [expr {$tail_edge + 0.75}]
-    set high_strap [expr {$tail_edge + $tail_w - 0.75}]
-    set tail_first [expr {$x0 + 0.6}]
-    set tail_nf [dict get $tail_size nf]
-    set tail_pitch [expr {[dict get $tail_size l] + 0.38}]
-    set tail [nmos M5 [expr {$tail_first + $tail_nf / 2.0 * $tail_pitch}] $tail_y {*}[dict values $tail_size] down]
-    set footer_size [size [dict get $spec footer]]
-    set footer_first [expr {[lindex [dict get $tail strips] end] + 1.3}]
-    set footer_nf [dict get $footer_size nf]
-    set footer_pitch [expr {[dict get $footer_size l] + 0.38}]
-    set footer_x [expr {$footer_first + $footer_nf / 2.0 * $footer_pitch}]
-    set footer_y [expr {$tail_edge + [dict get $footer_size w] / 2.0 - [contact_offset [dict get $footer_size w] 2]}]
-    set footer [nmos M6 $footer_x $footer_y {*}[dict values $footer_size] down]
-    strap $tail 1 $low_strap [dict get $reach cs]
-    strap $tail 0 $high_strap [lindex [dict get $footer strips] end-1]
-    strap $footer 1 $high_strap
-    strap $footer 0 $low_strap
-    via via3 [dict get $reach cs] $low_strap
-    set bar_y [gate_tap $tail $x0]
-    via via2 $x0 $bar_y 0.5
-    hwire metal3 [dict get $reach vbn] $x0 $bar_y
-    set footer_tap [expr {$footer_first - 0.6}]
-    gate_tap $footer $footer_tap
-    set en_y [expr {$bar_y - 0.7}]
-    vwire metal2 $footer_tap $bar_y $en_y
-    via via2 $footer_tap $en_y 0.5
-    hwire metal3 [dict get $reach en] $footer_tap $en_y
-
-    # substrate tap and ground
-    set footer_right [lindex [dict get $footer strips] end]
-    set tap_y [expr {$tail_edge + max($tail_w, [dict get $footer_size w]) + 1.0}]
-    set band_right [expr {max($top_right, $bottom_right, $footer_right) + 0.6}]
-    ptap_band [expr {[dict get $reach vss] - 0.4}] $band_right $tap_y
-    vwire metal2 $footer_right $footer_y $tap_y 0.2
-    via via1 $footer_right $tap_y
-    via via1 [dict get $reach vss] $tap_y 0.5
-    via via2 [dict get $reach vss] $tap_y 0.5
-
-    # loads, A B B A
-    set load [size [dict get $spec load]]
-    set head [expr {[dict get $load l] / 2.0 + 0.24}]
-    set right [expr {max($top_right, $bottom_right, $footer_right, [tcl::mathfunc::max {*}[dict values $reach]]) + 2.0}]
-    set centre_y [expr {($first_track + $last_track) / 2.0}]
-    set xs {}
-    foreach k {0 1 2 3} name {R1a R2a R2b R1b} {
-        set x [expr {$right + 1.5 * $k}]
-        lappend xs $x
-        place rppd $name $x $centre_y [list {*}$load bar 0 guard 0]
-        foreach y [list [expr {$centre_y + $head}] [expr {$centre_y - $head}]] {
-            rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
-        }
-        via via2 $x [expr {$centre_y + $head}]
-    }
-    set load_top [expr {$centre_y + $head}]
-    set load_low [expr {$centre_y - $head}]
-    set load_lower [expr {$load_low - 0.76}]
-    hwire metal3 [lindex $xs 0] [expr {[lindex $xs end] + 0.6}] $load_top
-    foreach x [list [lindex $xs 0] [lindex $xs 3]] {
-        via via2 $x $load_low
-    }
-    hwire metal3 [lindex $xs 0] [lindex $xs 3] $load_low
-    foreach x [list [lindex $xs 1] [lindex $xs 2]] {
-        vwire metal2 $x $load_low $load_lower
-        via via2 $x $load_lower
-    }
-    hwire metal3 [lindex $xs 1] [lindex $xs 2] $load_lower
-
-    # columns and pins
-    set deepest 0
-    foreach {name key gate nets} $bottom {
-        set deepest [expr {max($deepest, [dict get [size $key] w])}]
-    }
-    set low_tap [expr {$bottom_edge - $deepest - 1.0}]
-    ptap_band [expr {[dict get $reach vss] - 0.4}] $band_right $low_tap
-    via via1 [dict get $reach vss] $low_tap 0.5
-    via via2 [dict get $reach vss] $low_tap 0.5
-    via via3 [dict get $reach vss] $low_tap 0.5
-    set ::pin_edge [expr {min($low_tap - 1.0, $load_lower - 1.0)}]
-    set tied {}
-    if {[dict exists $spec tied]} {
-        set ::pin_edge [expr {$::pin_edge - 2.4}]
-        foreach net [dict get $spec tied] offset {0.6 1.8} {
-            dict set tied $net [expr {$::pin_edge + $offset}]
-        }
-    }
-    set starts [dict create cs $low_strap vbn $bar_y en $en_y vss $tap_y]
-    set joint [expr {$tap_y + 1.2}]
-    if {[lsearch $columns vdd] >= 0} {
-        dict set starts vdd $joint
-    }
-    foreach net [dict keys $reach] {
-        set x [dict get $reach $net]
-        set ys {}
-        foreach rows [list $upper_rows $lower_rows] {
-            if {[dict exists $rows $net]} {
-                lappend ys [dict get $rows $net]
-                via via3 $x [dict get $rows $net]
-            }
-        }
-        if {[dict exists $starts $net]} {
-            lappend ys [dict get $starts $net]
-            switch $net {
-                cs {}
-                vdd {via via4 $x $joint}
-                vss {via via3 $x $tap_y 0.5}
-                default {via via3 $x [dict get $starts $net]}
-            }
-        }
-        if {[dict exists $tied $net]} {
-            lappend ys [dict get $tied $net]
-            via via4 $x [dict get $tied $net]
-            vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-        } elseif {[lsearch $ports $net] >= 0} {
-            drop $net $x [tcl::mathfunc::max {*}$ys]
-        } else {
-            vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-        }
-    }
-    set supply [expr {[lindex $xs end] + 0.6}]
-    via via3 $supply $load_top
-    drop vdd $supply $load_top
-
-    # a second vdd column, for the trim switches, joins on metal5 over the top
-    if {[dict exists $starts vdd]} {
-        vwire metal4 $supply $load_top $joint
-        via via4 $supply $joint
-        hwire metal5 [dict get $reach vdd] $supply $joint
-    }
-    via via3 [expr {[lindex $xs 0] + 0.75}] $load_low
-    drop op [expr {[lindex $xs 0] + 0.75}] $load_low
-    via via3 [expr {[lindex $xs 1] + 0.75}] $load_lower
-    drop on [expr {[lindex $xs 1] + 0.75}] $load_lower
-
-    # drains that are the outputs meet the load drops on metal5 near the edge
-    foreach net {op on} k {0 1} {
-        if {[dict exists $tied $net]} {
-            set x [expr {[lindex $xs $k] + 0.75}]
-            set y [dict get $tied $net]
-            via via4 $x $y
-            hwire metal5 [dict get $reach $net] $x $y
-        }
-    }
-    finish
-}
-
-# Columns among the devices: each net's column stands at the lowest, mean or
-# highest x of its taps, moved right where it would come within 1.8 um of the
-# one before, since a differential pair on neighbouring columns sees their
-# coupling doubled. Nets named in "order" take their places in that order, so
-# the nets that the parent joins stand side by side, and a "-" there leaves
-# one more slot free before the next.
-proc inner_columns {reach nets taps {order {}}} {
-    set named {}
-    set apart {}
-    set wide 0
-    foreach net $order {
-        if {$net eq "-"} {
-            set wide 1
-            continue
-        }
-        lappend named $net
-        if {$wide} {
-            lappend apart $net
-        }
-        set wide 0
-    }
-    set places {}
-    dict for {net place} $nets {
-        set xs {}
-        foreach {tap x y} $taps {
-            if {$tap eq $net} {
-                lappend xs $x
-            }
-        }
-        switch $place {
-            low {set x [tcl::mathfunc::min {*}$xs]}
-            high {set x [tcl::mathfunc::max {*}$xs]}
-            mean {set x [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]}
-        }
-        lappend places [list $net [expr {round($x / 0.6) * 0.6}]]
-    }
-    set places [lsort -real -index 1 $places]
-    set next 0
-    set k 0
-    foreach place $places {
-        if {[lsearch $named [lindex $place 0]] >= 0} {
-            lset places $k 0 [lindex $named $next]
-            incr next
-        }
-        incr k
-    }
-    set last -100.0
-    foreach place $places {
-        lassign $place net x
-        set step [expr {[lsearch $apart $net] >= 0 ? 3.6 : 1.8}]
-        set x [expr {max($x, $last + $step)}]
-        dict set reach $net $x
-        set last $x
-    }
-    return $reach
-}
-
-# the four input halves of a cross-quad in one row, sized by pair
-proc quad_row {x_pair y_pair order {prefix d}} {
-    set nets [list M1 [list xp ${prefix}xp $x_pair] M2 [list xn ${prefix}xn $x_pair] \
-        M3 [list yp ${prefix}yp $y_pair] M4 [list yn ${prefix}yn $y_pair]]
-    set row {}
-    foreach name $order {
-        lassign [dict get $nets [string range $name 0 1]] gate drain key
-        set fingers [dict get [size $key] nf]
-        set strips {}
-        for {set k 0} {$k <= $fingers} {incr k} {
-            lappend strips [expr {$k % 2 ? $drain : "cs"}]
-        }
-        lappend row $name $key $gate $strips
-    }
-    return $row
-}
-
-# the two input halves of a pair in one row; each drain is an output
-proc pair_row {key order} {
-    set nets {M1 {xp on} M2 {xn op}}
-    set row {}
-    foreach name $order {
-        lassign [dict get $nets [string range $name 0 1]] gate drain
-        set strips {}
-        for {set k 0} {$k <= [dict get [size $key] nf]} {incr k} {
-            lappend strips [expr {$k % 2 ? $drain : "cs"}]
-        }
-        lappend row $name $key $gate $strips
-    }
-    return $row
-}
-
-# strips of a multi-finger switch, source and drain in turn
-proc alternate {source drain key} {
-    set strips {}
-    for {set k 0} {$k <= [dict get [size $key] nf]} {incr k} {
-        lappend strips [expr {$k % 2 ? $drain : $source}]
-    }
-    return $strips
-}
-
-# A gate node of an AC-coupled stage: its coupling cap (top plate "in", bottom
-# plate "node"), an optional shunt to ground (top "node", bottom "vss") below it,
-# and its rppd bias to vcm folded into an even number of series segments beside
-# them. Top plates leave on TopMetal1 and drop through TopVia1 beside the plates,
-# since no via may land on a plate.
-proc draw_divider {cell series shunt length segments} {
-    set bias [size bias]
-    set segment [expr {$length / double($segments)}]
-    set head [expr {$segment / 2.0 + 0.24}]
-    set widest [expr {max($series, $shunt eq "" ? 0 : $shunt)}]
-    set side [expr {$widest / 2.0 + 1.8}]
-    if {$shunt eq ""} {
-        # the meander under a lone cap must clear the input column
-        set side [expr {max($side, 0.6 * ($segments + 1))}]
-        set node_y -1.0
-        set bottom [expr {-$series / 2.0 - 1.4 - 2.0 * $head}]
-    } else {
-        set drop [expr {$series / 2.0 + $shunt / 2.0 + 2.0}]
-        set node_y [expr {-$drop - 1.0}]
-        set bottom [expr {-$drop - $shunt / 2.0 - 1.6}]
-        set bottom [expr {min($bottom, $series / 2.0 + 0.6 - 2.0 * $head - 1.0)}]
-    }
-    begin $cell [expr {$bottom - 1.0}]
-    place cap_cmim C1 0 0 [list w $series l $series]
-
-    # input, from the top plate on the left
-    hwire metal6 -$side 0 0 1.64
-    landing -$side 0 -1.0
-    drop in -$side -1.0
-
-    # node, from the bottom plate on the right
-    set plate [expr {$series / 2.0 + 0.6}]
-    hwire metal5 $plate $side 0 1.0
-    vwire metal5 $side 0 $node_y 1.0
-    via via4 $side $node_y
-    drop node $side $node_y
-    if {$shunt ne ""} {
-        place cap_cmim C2 0 -$drop [list w $shunt l $shunt]
-        hwire metal6 0 $side -$drop 1.64
-        pad via5 $side -$drop 0.62
-
-        # ground, from the shunt's bottom plate
-        set ground_y [expr {-$drop - $shunt / 2.0 - 1.1}]
-        vwire metal5 0 [expr {-$drop - $shunt / 2.0}] $ground_y 1.0
-        via via4 0 $ground_y
-        drop vss 0 $ground_y
-    }
-
-    # bias, node to vcm through the segments in a meander, beside the
-    # divider or under a lone coupling cap
-    set low [expr {$bottom + 0.2}]
-    set centre [expr {$low + $head}]
-    set high [expr {$centre + $head}]
-    set xs {}
-    for {set k 0} {$k < $segments} {incr k} {
-        if {$shunt eq ""} {
-            set x [expr {$side - 1.2 * ($k + 1)}]
-        } else {
-            set x [expr {$side + 1.6 + 1.2 * $k}]
-        }
-        lappend xs $x
-        place rppd R$k $x $centre [list w [dict get $bias w] l $segment bar 0 guard 0]
-        foreach y [list $high $low] {
-            rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
-        }
-        if {$k > 0} {
-            hwire metal2 [lindex $xs $k-1] $x [expr {$k % 2 ? $high : $low}]
-        }
-    }
-    via via2 [lindex $xs 0] $low 0.5
-    via via3 [lindex $xs 0] $low 0.5
-    hwire metal4 $side [lindex $xs 0] $low
-    via via2 [lindex $xs end] $low 0.5
-    via via3 [lindex $xs end] $low 0.5
-    drop vcm [lindex $xs end] $low
-    finish
-}
-
-# TopVia1 onto an island of metal5 that reaches down to a via4 at y
-proc landing {x y via_y} {
-    vwire metal5 $x $y $via_y 1.0
-    pad via5 $x $y 0.62
-    via via4 $x $via_y
-}
-
-# append to a list two keys down in a dict
-proc extend {name outer inner value} {
-    upvar $name table
-    set values {}
-    if {[dict exists $table $outer $inner]} {
-        set values [dict get $table $outer $inner]
-    }
-    dict set table $outer $inner [linsert $values end $value]
-}
-
-# width that one row entry takes
-proc advance {kind nets} {
-    switch $kind {
-        port {return 1.2}
-        joint {return [expr {0.6 * [llength $nets] + 0.6}]}
-        align - flush {return 0}
-        gap {return $nets}
-        default {
-            lassign $::bbox($kind) x1 y1 x2 y2
-            return [expr {$x2 - $x1 + 1.8}]
-        }
-    }
-}
-
-proc widths {row} {
-    set x 0
-    set marks {}
-    foreach {kind name nets} [dict get $row children] {
-        if {$kind eq "align"} {
-            lappend marks $x
-        }
-        set x [expr {$x + [advance $kind $nets]}]
-    }
-    return $marks
-}
-
-# width of the children from an entry up to the next align mark
-proc stretch {children from} {
-    set x 0
-    foreach {kind name nets} [lrange $children $from end] {
-        if {$kind eq "align"} {
-            return $x
-        }
-        set x [expr {$x + [advance $kind $nets]}]
-    }
-    return $x
-}
-
-# A level: rows of children 1.8 um apart (TopMetal1 spacing is 1.64 um), each
-# with a channel of metal5 tracks below it that the child pins reach on metal4.
-# Past the last child, one metal4 column a net joins its tracks and, for a port,
-# leaves through the lower edge. In a row, "port NET" and "joint {NETS}" put
-# such columns in place, at the same x in every row they pass, from the row
-# just below the net's first track down; "align" starts the next child at one
-# x in every row, "flush" moves the children up to the next mark right against
-# it, "gap - WIDTH" leaves WIDTH um free, and "-" leaves a track empty between
-# two signal tracks, or a column empty in a joint. A track entry may hold
-# several nets whose spans do not overlap. Children named in "mirrored" are
-# flipped left to right; those named in "inverted" are flipped upside down and
-# reach the channel above their row. Ports in "labelled" are named on their
-# track instead of leaving through the lower edge, at their marked column or
-# else over their first pin.
-proc draw_level {cell table} {
-    begin $cell 0
-    set pitch 0.6
-    set rows [dict get $table rows]
-    set ports $::ports($cell)
-    set mirrored {}
-    set inverted {}
-    set labelled {}
-    foreach key {mirrored inverted labelled} {
-        if {[dict exists $table $key]} {
-            set $key [dict get $table $key]
-        }
-    }
-
-    # alignment marks over all rows
-    set marks {}
-    foreach row $rows {
-        set k 0
-        foreach mark [widths $row] {
-            if {[llength $marks] <= $k} {
-                lappend marks $mark
-            } else {
-                lset marks $k [expr {max([lindex $marks $k], $mark)}]
-            }
-            incr k
-        }
-    }
-
-    # children and their channels
-    set y 0
-    set channel 0
-    set taps {}
-    set placed {}
-    set right 0
-    foreach row $rows {
-        set height 0
-        foreach {kind name nets} [dict get $row children] {
-            if {[info exists ::bbox($kind)]} {
-                set height [expr {max($height, [lindex $::bbox($kind) 3] - $::edge($kind))}]
-            }
-        }
-        if {$channel > 0} {
-            set y [expr {$bottom - 1.8 - $height}]
-        }
-        set x 0
-        set k 0
-        set index 0
-        foreach {kind name nets} [dict get $row children] {
-            incr index 3
-            switch $kind {
-                port - joint {
-                    if {$kind eq "port"} {
-                        set nets [list $name]
-                    }
-                    foreach net $nets {
-                        if {$net eq "-"} {
-                            set x [expr {$x + 0.6}]
-                            continue
-                        }
-                        if {[dict exists $placed $net] && [lindex [dict get $placed $net] 0] != $x} {
-                            error "$cell: column of $net marked at two places"
-                        }
-                        if {![dict exists $placed $net]} {
-                            dict set placed $net [list $x $channel]
-                        }
-                        set x [expr {$x + 0.6}]
-                    }
-                    set x [expr {$x + 0.6}]
-                }
-                align {
-                    set x [lindex $marks $k]
-                    incr k
-                }
-                flush {
-                    set x [expr {max($x, [lindex $marks $k] - [stretch [dict get $row children] $index])}]
-                }
-                gap {
-                    set x [expr {$x + $nets}]
-                }
-                default {
-                    lassign $::bbox($kind) x1 y1 x2 y2
-                    set flip {}
-                    set reach $channel
-                    if {[lsearch $mirrored $name] >= 0} {
-                        set flip sideways
-                    } elseif {[lsearch $inverted $name] >= 0} {
-                        set flip upsidedown
-                        set reach [expr {$channel - 1}]
-                    }
-                    set pins [child $kind $name [expr {$x - $x1}] [expr {$y - $::edge($kind)}] $flip]
-                    foreach port $::ports($kind) net $nets {
-                        foreach position [dict get $pins $port] {
-                            lappend taps $reach $net {*}$position
-                        }
-                    }
-                    set x [expr {$x + $x2 - $x1 + 1.8}]
-                    set right [expr {max($right, $x)}]
-                }
-            }
-        }
-        set k 0
-        foreach entry [dict get $row tracks] {
-            foreach net $entry {
-                if {$net ne "-"} {
-                    dict set track $channel $net [expr {$y - 0.8 - $pitch * $k}]
-                    dict set span $channel $net {}
-                }
-            }
-            incr k
-        }
-        set bottom [expr {$y - 0.8 - $pitch * ($k - 1)}]
-        incr channel
-    }
-    set ::pin_edge [expr {$bottom - 0.9}]
-
-    # child pins down to their tracks
-    foreach {channel net x tap_y} $taps {
-        if {![dict exists $track $channel $net]} {
-            error "$cell: no track for $net in channel $channel"
-        }
-        set track_y [dict get $track $channel $net]
-        vwire metal4 $x $tap_y $track_y
-        via via4 $x $track_y
-        extend span $channel $net $x
-    }
-
-    # joining and port columns past the children
-    set x $right
-    dict for {net place} $placed {
-        set x [expr {max($x, [lindex $place 0] + 1.2)}]
-    }
-    set nets {}
-    dict for {channel tracks} $track {
-        foreach net [dict keys $tracks] {
-            dict lappend nets $net $channel
-        }
-    }
-    dict for {net channels} $nets {
-        set port [expr {[lsearch $ports $net] >= 0}]
-        if {!$port && [llength $channels] < 2} {
-            continue
-        }
-        if {[dict exists $placed $net]} {
-            lassign [dict get $placed $net] column row
-            if {[tcl::mathfunc::min {*}$channels] < $row - 1} {
-                error "$cell: $net is marked from row $row but has tracks in $channels"
-            }
-        } elseif {$port && [lsearch $labelled $net] >= 0 && [llength $channels] == 1} {
-            set column [lindex [dict get $span [lindex $channels 0] $net] 0]
-        } else {
-            set column $x
-            set x [expr {$x + 2 * $pitch}]
-        }
-        set ys {}
-        foreach channel $channels {
-            set track_y [dict get $track $channel $net]
-            lappend ys $track_y
-            via via4 $column $track_y
-            extend span $channel $net $column
-        }
-        set high [tcl::mathfunc::max {*}$ys]
-        if {$port && [lsearch $labelled $net] >= 0} {
-            box values [um [expr {$column - 0.1}]] [um [expr {$high - 0.1}]] [um [expr {$column + 0.1}]] [um [expr {$high + 0.1}]]
-            via via4 $column $high 0.5
-            label $net FreeSans 0.2 0 0 0 c metal4
-            port make
-        } elseif {$port} {
-            drop $net $column $high
-        } else {
-            set low [tcl::mathfunc::min {*}$ys]
-            vwire metal4 $column $high $low
-        }
-    }
-    foreach port $ports {
-        if {![dict exists $nets $port]} {
-            error "$cell: port $port has no track"
-        }
-    }
-
-    # tracks
-    set ends {}
-    dict for {channel tracks} $span {
-        dict for {net xs} $tracks {
-            if {[llength $xs] < 2} {
-                error "$cell: $net reaches one pin only in channel $channel"
-            }
-            dict set ends [list $channel $net] [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        }
-    }
-
-    # nets that share a track must not meet on it
-    set shared {}
-    dict for {key end} $ends {
-        lassign $key channel net
-        dict lappend shared [list $channel [dict get $track $channel $net]] [list {*}$end $net]
-    }
-    dict for {key spans} $shared {
-        set spans [lsort -real -index 0 $spans]
-        for {set k 1} {$k < [llength $spans]} {incr k} {
-            lassign [lindex $spans $k-1] low high net
-            lassign [lindex $spans $k] next_low next_high next_net
-            if {$next_low - $high < 0.6} {
-                error "$cell: $net and $next_net meet on their shared track"
-            }
-        }
-    }
-    dict for {key end} $ends {
-        lassign $key channel net
-        lassign $end low high
-        if {$high - $low < 0.2} {
-            set low [expr {$low - 0.1}]
-            set high [expr {$high + 0.1}]
-        }
-        hwire metal5 $low $high [dict get $track $channel $net]
-    }
-    finish
-}
-
-# device sizes, one entry a device kind; caps as {series shunt bias segments},
-# with the series and shunt sides and the bias length in um
-set sizes {
-    sc_input         {w 2.0 l 0.2 nf 2}
-    sc_tail          {w 4.0 l 0.5 nf 8}
-    sc_footer        {w 4.0 l 0.13 nf 4}
-    sc_load          {w 0.5 l 7.4}
-    sch_tail         {w 4.0 l 0.5 nf 4}
-    sch_footer       {w 4.0 l 0.13 nf 2}
-    sch_load         {w 0.5 l 15}
-    sct_x_input      {w 8.485 l 0.35 nf 1}
-    sct_y_input      {w 8.485 l 0.35 nf 1}
-    sct_x_switch     {w 3.0 l 0.13 nf 9}
-    sct_y_switch     {w 3.0 l 0.13 nf 9}
-    sct_unit         {w 3.06 l 0.45 nf 1}
-    sct_unit_switch  {w 3.83 l 0.13 nf 1}
-    scw_x_input      {w 11.455 l 0.35 nf 1}
-    scw_y_input      {w 5.515 l 0.35 nf 1}
-    scw_x_switch     {w 2.43 l 0.13 nf 15}
-    scw_y_switch     {w 3.51 l 0.13 nf 5}
-    scw_unit         {w 0.29 l 0.45 nf 1}
-    scw_unit_switch  {w 0.36 l 0.13 nf 1}
-    dummy            {w 8.485 l 0.35 nf 1}
-    segment0         {w 0.29 l 0.45 nf 1}
-    segment1         {w 0.6 l 0.45 nf 1}
-    segment2         {w 1.15 l 0.45 nf 1}
-    segment3         {w 2.06 l 0.45 nf 1}
-    switch0          {w 0.36 l 0.13 nf 1}
-    switch1          {w 0.72 l 0.13 nf 1}
-    switch2          {w 1.44 l 0.13 nf 1}
-    switch3          {w 2.88 l 0.13 nf 1}
-    amp_input        {w 2.0 l 0.2 nf 4}
-    lim_input        {w 2.0 l 0.13 nf 6}
-    lim_load         {w 0.5 l 6}
-    bias             {w 0.5}
-    doubler_sum      {5.7 {} 76 8}
-    doubler_gain     {5.4 {} 76 8}
-    doubler_pair     {11 {} 76 8}
-    combiner_pair    {16 {} 19 2}
-    driver_pair      {10 {} 38 4}
-}
-
-# port order of the drawn cells, as in their subcircuits
-set ports(sc) {xp xn yp yn dxp dxn dyp dyn op on vbn en vdd vss}
-set ports(sch) $ports(sc)
-set ports(sct) {xp xn yp yn dxp dxn dyp dyn op on vbn en b0 b1 b2 b3 b0b b1b b2b b3b vdd vss}
-set ports(scw) $ports(sct)
-set ports(amp) {xp xn op on vbn en vdd vss}
-set ports(lim) $ports(amp)
-set ports(divider_sum) {in node vcm}
-set ports(divider_gain) {in node vcm}
-set ports(coupling_pair) {in node vcm}
-set ports(coupling_comb) {in node vcm}
-set ports(coupling_drive) {in node vcm}
-set ports(doubler) {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}
-set ports(lo_core) {cp cn sp sn l0p l0n l45p l45n l90p l90n l135p l135n vcm vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
-
-# Source-coupled cells. The drain and gate tracks stand one slot apart,
-# because a differential pair on neighbouring tracks sees their coupling
-# doubled, and the drains are grouped as the parent joins them: by input in
-# the squarer, by polarity in the first rank. The source track lies next to
-# each row, so its risers stay short and no drain or gate track runs beside
-# it. The drain columns stand at the end toward the loads in the same groups,
-# a slot apart from each other and from the gates, whose columns stand at the
-# end toward the dividers, positive pair first.
-proc sc_spec {kind} {
-    if {$kind eq "sc"} {
-        set drains {dxp - dxn - - dyp - dyn}
-        set order {xp yp xn yn - dxp dxn - dyp dyn}
-    } else {
-        set drains {dxp - dyp - - dxn - dyn}
-        set order {xp yp xn yn - dxp dyp - dxn dyn}
-    }
-    set channel [list cs - - {*}$drains - - xp - xn - yp - yn]
-    return [dict create \
-        top [quad_row sc_input sc_input {M1a M2a M3a M4a}] \
-        bottom [quad_row sc_input sc_input {M4b M3b M2b M1b}] \
-        upper $channel lower $channel \
-        tail ${kind}_tail footer ${kind}_footer load ${kind}_load \
-        columns {vss vbn en cs} \
-        inner {dxp high dxn high dyp high dyn high xp low xn low yp low yn low} \
-        order $order]
-}
-
-# driver and limiter cells: one pair, crossed over the two rows
-proc pair_spec {input tail footer load} {
-    set channel {op - on - - - cs - xp - xn}
-    return [dict create \
-        top [pair_row $input {M1a M2a}] bottom [pair_row $input {M2b M1b}] \
-        upper $channel lower $channel \
-        tail $tail footer $footer load $load \
-        columns {vss vbn en cs - op - on - xp - xn} tied {op on}]
-}
-
-# A trim segment on one input: bit k moves 2^k units between the x and y
-# pairs by steering the segment's drain to the pair or to vdd.
-proc trim_group {input drain pair} {
-    set devices {}
-    for {set k 0} {$k < 4} {incr k} {
-        set node s$input$k
-        if {$pair eq "x"} {
-            lassign [list b${k}b b$k] steer spill
-        } else {
-            lassign [list b$k b${k}b] steer spill
-        }
-        lappend devices S$input$k segment$k $input [list cs $node]
-        lappend devices Wa$input$k switch$k $steer [list $node $drain]
-        lappend devices Wb$input$k switch$k $spill [list $node vdd]
-    }
-    return $devices
-}
-
-# The combiner cells: the quad behind its always-on switches, with shorted
-# dummies at both ends of its halves in each row, so every half sees the same
-# neighbours. An x input's trim segments, fixed unit and switch stand
-# left of the quad and a y input's right of it, so each drain and gate net
-# spans about half a row. Its column stands among its devices, a gate's at
-# the quad, so the row that holds only the gate's quad half keeps a short
-# track, and a drain's at the end toward the load and the lane, which keeps
-# the routes of the level short. Each row drains
-# into both outputs (dxp with dyn, dxn with dyp), so the two output lines see
-# the same wiring.
-proc combiner_spec {kind} {
-    set bits {vdd b0 b1 b2 b3 b0b b1b b2b b3b}
-    set mains {kdxp - kdyp - kdxn - kdyn - cs - xp - xn - yp - yn -}
-    set rows {}
-    foreach {order dummies x y unit fixed drain_x drain_y x_switch y_switch} {
-        {M1a M2a M3a M4a} {DMa DMb} xp yn {MF1 KF1} fdxp dxp dyn K1 K4
-        {M4b M3b M2b M1b} {DMc DMd} xn yp {MF2 KF2} fdxn dxn dyp K2 K3
-    } {
-        set row [trim_group $x $drain_x x]
-        lappend row [lindex $unit 0] ${kind}_unit $x [list cs $fixed]
-        lappend row [lindex $unit 1] ${kind}_unit_switch vdd [list $fixed $drain_x]
-        lappend row $x_switch ${kind}_x_switch vdd [alternate k$drain_x $drain_x ${kind}_x_switch]
-        lappend row [lindex $dummies 0] dummy vss {vss vss}
-        lappend row {*}[quad_row ${kind}_x_input ${kind}_y_input $order kd]
-        lappend row [lindex $dummies 1] dummy vss {vss vss}
-        lappend row $y_switch ${kind}_y_switch vdd [alternate k$drain_y $drain_y ${kind}_y_switch]
-        lappend row {*}[trim_group $y $drain_y y]
-        lappend rows $row
-    }
-    return [dict create \
-        top [lindex $rows 0] bottom [lindex $rows 1] \
-        upper [list dxp - dyn - {*}$mains fdxp {*}$bits {sxp0 sxp1 sxp2 sxp3 syn0 syn1 syn2 syn3} vss] \
-        lower [list dxn - dyp - {*}$mains fdxn {*}$bits {sxn0 sxn1 sxn2 sxn3 syp0 syp1 syp2 syp3} vss] \
-        tail sc_tail footer sc_footer load sc_load \
-        columns {vss vbn en cs - vdd b0 b1 b2 b3 b0b b1b b2b b3b} \
-        inner {dxp high dyp high dxn high dyn high kdxp mean kdyp mean kdxn mean kdyn mean
-            xp high xn high yp low yn low}]
-}
-
-# doubler: first rank, squarers, dividers, couplings and bias, as in its
-# subcircuit; the sum and difference paths above, the gain paths below. Each
-# squarer stands between its four couplings, each first-rank cell beside its
-# two, and the outputs leave next to the squarers, with the C inputs on one
-# side and the S inputs on the other, so both pairs reach their gain cells
-# over the same length. The x and y dividers of the
-# sum and difference cells take the outer and inner places in turn, so both
-# pairs see about the same wiring.
-set doubler {
-    mirrored {Q7 Q8 Xdif D1 D2 D3 D4 Q3 Q4 Xgs G3 G4}
-    rows {
-        {
-            children {
-                divider_sum S1 {cp asxp vcm}
-                divider_sum S3 {sp asyp vcm}
-                divider_sum S4 {sn asyn vcm}
-                divider_sum S2 {cn asxn vcm}
-                sch Xsum {asxp asxn asyp asyn a1n a1p a1n a1p a1p a1n vbn en vdd vss}
-                coupling_pair Q5 {a1p qsxp vcm}
-                coupling_pair Q6 {a1n qsxn vcm}
-                align - {}
-                port cp {}
-                port cn {}
-                port ocp {}
-                port ocn {}
-                port osp {}
-                gap - 1.2
-                port osn {}
-                gap - 1.2
-                sc Xsqs {qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn en vdd vss}
-                port sp {}
-                port sn {}
-                coupling_pair Q7 {d1p qsyp vcm}
-                coupling_pair Q8 {d1n qsyn vcm}
-                sch Xdif {adxp adxn adyp adyn d1n d1p d1n d1p d1p d1n vbn en vdd vss}
-                divider_sum D1 {cp adxp vcm}
-                divider_sum D3 {sn adyp vcm}
-                divider_sum D4 {sp adyn vcm}
-                divider_sum D2 {cn adxn vcm}
-            }
-            tracks {
-                qsxp - qsxn - qsyp - qsyn - a1p - a1n - d1p - d1n - osp - osn -
-                asxp - asxn - asyp - asyn - adxp - adxn - adyp - adyn -
-                cp - - cn - - sp - - sn - - vcm vbn en vdd vss
-            }
-        }
-        {
-            children {
-                flush - {}
-                divider_gain G1 {cp agcp vcm}
-                divider_gain G2 {cn agcn vcm}
-                sch Xgc {agcp agcn agcp agcn c1n c1p c1n c1p c1p c1n vbn en vdd vss}
-                coupling_pair Q1 {c1p qcxp vcm}
-                coupling_pair Q2 {c1n qcxn vcm}
-                align - {}
-                port cp {}
-                port cn {}
-                port ocp {}
-                port ocn {}
-                port osp {}
-                gap - 1.2
-                port osn {}
-                gap - 1.2
-                sc Xsqc {qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss}
-                port sp {}
-                port sn {}
-                coupling_pair Q3 {s1p qcyp vcm}
-                coupling_pair Q4 {s1n qcyn vcm}
-                sch Xgs {agsp agsn agsp agsn s1n s1p s1n s1p s1p s1n vbn en vdd vss}
-                divider_gain G3 {sp agsp vcm}
-                divider_gain G4 {sn agsn vcm}
-            }
-            tracks {
-                qcxp - qcxn - qcyp - qcyn - c1p - c1n - s1p - s1n - ocp - ocn -
-                agcp - agcn - agsp - agsn - cp - - cn - - sp - - sn - - vcm vbn en vdd vss
-            }
-        }
-    }
-}
-
-# One lane a phase, from its combiner cell through the two driver ranks and
-# the limiter, each stage beside its coupling caps; the lane's output columns
-# stand at its far end.
-proc lane {phase input} {
-    set children {}
-    set from $input
-    foreach {pair node kind name output} {C1 k amp Xd e C2 j amp Xe d C3 g lim Xl l} {
-        foreach side {p n} {
-            lappend children coupling_drive $pair$side$phase [list $from$side $node$phase$side vcm]
-        }
-        lappend children $kind $name$phase [list $node${phase}p $node${phase}n $output${phase}p $output${phase}n vbn en vdd vss]
-        set from $output$phase
-    }
-    lappend children port l${phase}p {} port l${phase}n {}
-    return $children
-}
-
-# a lane for the left side, in reverse order; its children are mirrored
-proc reversed {children} {
-    set out {}
-    foreach {kind name nets} $children {
-        set out [linsert $out 0 $kind $name $nets]
-    }
-    return $out
-}
-
-# names of the drawn children
-proc names {children} {
-    set out {}
-    foreach {kind name nets} $children {
-        if {[info exists ::bbox($kind)]} {
-            lappend out $name
-        }
-    }
-    return $out
-}
-
-# Each stage's span ends before the next one's begins, so the p nets of a
-# lane share one track with the line from its cell, and so do the two lanes
-# of a row.
-proc lane_track {side args} {
-    set nets {}
-    foreach phase $args {
-        foreach node {k e j d g l} {
-            lappend nets $node$phase$side
-        }
-    }
-    return $nets
-}
-
-# lo core: the combiner cells in their 2 x 2 group, each cell beside the lane
-# of its phase, the left cells' lanes running left and the right cells' lanes
-# right. The coupling caps stand between the lower cells, C to the left of the
-# doubler's outputs and S to the right, each pair beside the column that joins
-# its nodes to the upper row. The doubler stands upside down below, its
-# outputs right under the caps, and its inputs are named over its pins.
-proc core_table {} {
-    set left0 [reversed [lane 0 p0]]
-    set left1 [reversed [lane 135 p135]]
-    set quiet {vbn en vss vss vss vdd vdd vdd vdd vss vdd vss}
-    set trim {vbn en ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vdd vss}
-    set feeds {port ocp {} port ocn {} port osp {} gap - 1.2 port osn {} gap - 1.2 joint - {- kcp - - - - kcn -}}
-    set joint {joint - {ksp - - - - ksn}}
-    set row0 [list {*}$left0 align - {} \
-        scw Xp0 [list kcp kcn vcm vcm p0n p0p p0n p0p p0p p0n {*}$quiet] align - {} align - {} \
-        {*}$feeds align - {} \
-        {*}$joint align - {} \
-        sct Xp45 [list kcp kcn ksp ksn p45n p45p p45n p45p p45p p45n {*}$trim] {*}[lane 45 p45]]
-    set row1 [list {*}$left1 align - {} \
-        sct Xp135 [list ksp ksn kcn kcp p135n p135p p135n p135p p135p p135n {*}$quiet] align - {} \
-        coupling_comb K2 {ocn kcn vcm} coupling_comb K1 {ocp kcp vcm} align - {} \
-        {*}$feeds coupling_comb K3 {osp ksp vcm} coupling_comb K4 {osn ksn vcm} align - {} \
-        {*}$joint align - {} \
-        scw Xp90 [list ksp ksn vcm vcm p90n p90p p90n p90p p90p p90n {*}$quiet] {*}[lane 90 p90]]
-
-    # The shared nodes run side by side across the whole group, so their
-    # tracks stand 4.2 um apart and their joining columns 3 um.
-    set tracks0 [list [list p0n p45n {*}[lane_track n 0 45]] - - [list p0p p45p {*}[lane_track p 0 45]] - \
-        kcp - - - - - - kcn - - - - - - ksp - - - - - - ksn - - ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b vcm vbn en vdd vss]
-    set tracks1 [list [list p135n p90n {*}[lane_track n 135 90]] - - [list p135p p90p {*}[lane_track p 135 90]] - \
-        kcp - - - - - - kcn - - - - - - ksp - - - - - - ksn - - vcm vbn en vdd vss - ocp - - ocn - - osp - - osn - cp - cn - sp - sn]
-
-    # the doubler's outputs under their columns
-    set feed_x [expr {max([lindex [widths [dict create children $row0]] 2], [lindex [widths [dict create children $row1]] 2])}]
-    set doubler_x [expr {$feed_x - ([lindex [dict get $::pins doubler ocp] 0 0] - [lindex $::bbox(doubler) 0])}]
-    set row2 [list gap - $doubler_x doubler Xdbl {cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss}]
-
-    return [dict create \
-        mirrored [list {*}[names $left0] {*}[names $left1] Xp0 Xp135 K1 K2] \
-        inverted {Xdbl} \
-        labelled {cp cn sp sn l0p l0n l45p l45n l90p l90n l135p l135n} \
-        rows [list [dict create children $row0 tracks $tracks0] [dict create children $row1 tracks $tracks1] \
-            [dict create children $row2 tracks {}]]]
-}
-
-proc write_cell {cell} {
-    load $cell
-    gds write $::out_dir/$cell.gds
-}
-
 if {[catch {
-    foreach kind {sc sch} {
-        draw_pair_cell $kind [sc_spec $kind]
-        write_cell $kind
-        unlabel $kind
-    }
-    foreach kind {sct scw} {
-        draw_pair_cell $kind [combiner_spec $kind]
-        write_cell $kind
-        unlabel $kind
-    }
-    draw_pair_cell amp [pair_spec amp_input sch_tail sch_footer sch_load]
-    write_cell amp
-    unlabel amp
-    draw_pair_cell lim [pair_spec lim_input sch_tail sch_footer lim_load]
-    write_cell lim
-    unlabel lim
-    draw_divider divider_sum {*}[size doubler_sum]
-    draw_divider divider_gain {*}[size doubler_gain]
-    draw_divider coupling_pair {*}[size doubler_pair]
-    draw_divider coupling_comb {*}[size combiner_pair]
-    draw_divider coupling_drive {*}[size driver_pair]
-    draw_level doubler $doubler
+    quad sc sc {M1 M2 M3 M4}
+    write_cell sc
+    unlabel sc
+    quad sch sch {M1 M3 M2 M4}
+    write_cell sch
+    unlabel sch
+    lane lane
+    write_cell lane
+    comb comb
+    write_cell comb
+    doubler doubler
     write_cell doubler
-    unlabel doubler
-    draw_level lo_core [core_table]
-    write_cell lo_core
 } message]} {
-    puts stderr "lo_core.tcl: $message"
+    puts stderr "lo_core.tcl: $::errorInfo"
     exit 1
 }
 quit -noprompt

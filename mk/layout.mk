@@ -1,6 +1,6 @@
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR = build/layout
-LAYOUT_CELLS = sc sch sct scw amp lim doubler lo_core
+LAYOUT_CELLS = sc sch comb lane doubler lo_core
 LAYOUT_SCHEMATICS = $(patsubst %,$(LAYOUT_DIR)/schematic/%.sp,$(LAYOUT_CELLS))
 
 # GDS of the lo core and its cells, and the schematics that LVS reads

@@ -1156,17 +1156,176 @@ proc bias {name w l x y} {
     return [list [lindex $ends 0 0] [lindex $ends 0 1] [lindex $ends 2 2] [lindex $ends 2 3]]
 }
 
-# top plate of a coupling from a via stack beside it: a topvia on its own
-# metal5 island and top metal onto the plate
-proc top_plate {x y plate_x plate_y} {
-    via $x $y 4 6
-    rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] $plate_x $plate_y
+# a drawn cell placed with its own point (0, 0) at (dx, dy), mirrored in x
+# where fx is -1 and in y where fy is -1
+proc place_turned {cell name dx dy fx fy} {
+    lassign $::bbox($cell) x1 y1 x2 y2
+    box values 0 0 0 0
+    getcell $cell
+    identify $name
+    if {$fx < 0} {
+        sideways
+    }
+    if {$fy < 0} {
+        upsidedown
+    }
+    set left [expr {$fx > 0 ? $x1 + $dx : $dx - $x2}]
+    set low [expr {$fy > 0 ? $y1 + $dy : $dy - $y2}]
+    move to [um $left] [um $low]
+    select clear
+}
+
+# a point of a placed cell {dx dy fx fy}
+proc at {placement x y} {
+    lassign $placement dx dy fx fy
+    return [list [expr {$dx + $fx * $x}] [expr {$dy + $fy * $y}]]
+}
+
+proc pin_at {cell placement net} {
+    lassign [dict get $::pins $cell $net] layer x y
+    return [at $placement $x $y]
+}
+
+# a labelled piece of a port whose pieces the level above joins
+proc piece {net layer x y} {
+    dict lappend ::pieces $net [list $layer $x $y]
+}
+
+# Lo core. The combiner cells stand in a 2 x 2 group, P0 and P90 on one
+# diagonal and P45 and P135 on the other, each turned so that its gate
+# columns face the channel across the middle and its outputs face its lane.
+# The shared nodes come up the gap between the columns from their couplings
+# under the group, and the lanes lie two on each side, so the four phase
+# routes are mirror images of one another.
+proc lo_core {cell} {
+    load $cell
+    set ::pieces {}
+    # the lower row stands 0.6 um further out, so that its gate columns pass
+    # between those of the upper row
+    set upper 16.1
+    set lower 16.7
+    set row 10.95
+    set cells [list \
+        Xp0 [list -$upper $row 1 1] {kcp kcn kcp kcn vcm vcm} ab {vbk vbk vbk} Xl0 l0 \
+        Xp45 [list $upper $row -1 1] {kcp kcn ksp ksn ksp ksn} bc {vb45c vb45s vb45s} Xl45 l45 \
+        Xp135 [list -$lower -$row 1 -1] {kcn kcp ksp ksn ksp ksn} bc {vbk vbk vbk} Xl135 l135 \
+        Xp90 [list $lower -$row -1 -1] {ksp ksn ksp ksn vcm vcm} ab {vbk vbk vbk} Xl90 l90]
+    set lines {kcp 1.2 ksp 0.6 vcm 0 ksn -0.6 kcn -1.2}
+    set risers {kcp -0.9 kcn -0.3 ksp 0.3 ksn 0.9}
+    set reach {}
+
+    # combiner group, gate columns down or up to their channel lines
+    foreach {name placement gates join biases lane_name lane_out} $cells {
+        place_turned comb $name {*}$placement
+        lassign $placement dx dy fx fy
+        foreach class {ap an bp bn cp cn} net $gates {
+            lassign [pin_at comb $placement $class] x y
+            set y [expr {$y - $fy * 0.1}]
+            set line [dict get $lines $net]
+            wire metal4 $x $y $x $line
+            via $x $line 3 4 0.3
+            dict lappend reach $net $x
+        }
+
+        # group sources joined as the parent wants them
+        if {$join eq "ab"} {
+            lassign [pin_at comb $placement sa] x1 y1
+            lassign [pin_at comb $placement sb] x2
+        } else {
+            lassign [pin_at comb $placement sb] x1 y1
+            lassign [pin_at comb $placement sc] x2
+        }
+        wire metal3 $x1 $y1 $x2 $y1
+
+        foreach class {vba vbb vbc} net $biases {
+            piece $net metal1 {*}[pin_at comb $placement $class]
+        }
+        piece en metal1 {*}[pin_at comb $placement en]
+        piece vss metal1 {*}[pin_at comb $placement vss]
+        piece vdd metal2 {*}[pin_at comb $placement vdd]
+
+        # lane beside the cell, level with its row, input end towards the group
+        set edge [expr {$dx - $fx * 12.51}]
+        set lane [list [expr {$edge - $fx * 2.15}] [expr {$fy * 18.1}] [expr {-$fx}] $fy]
+        place_turned lane $lane_name {*}$lane
+
+        # phase route: p out, along and up onto the lane input, n straight out and up
+        lassign [pin_at comb $placement op] px py
+        lassign [pin_at comb $placement on] nx ny
+        lassign [pin_at lane $lane ip] ix iy
+        lassign [pin_at lane $lane in] jx jy
+        set bend [expr {$edge - $fx * 1.0}]
+        via $px $py 2 3
+        via $nx $ny 2 3
+        wire metal3 $px $py $bend $py
+        wire metal3 $bend $py $bend $iy
+        wire metal3 $bend $iy $ix $iy
+        wire metal3 $nx $ny $jx $ny
+        wire metal3 $jx $ny $jx $jy
+
+        piece ${lane_out}p metal2 {*}[pin_at lane $lane op]
+        piece ${lane_out}n metal2 {*}[pin_at lane $lane on]
+        foreach net {vdd vbn vcm en vss} {
+            piece $net metal4 {*}[pin_at lane $lane $net]
+        }
+    }
+
+    # doubler under the couplings, its outputs straight up onto their plates
+    set doubler [list 0 -99.72 1 1]
+    place_turned doubler Xdbl {*}$doubler
+    foreach net {cp cn sp sn vcm vbn en vdd vss} {
+        piece $net metal4 {*}[pin_at doubler $doubler $net]
+    }
+    set plate_y -49.0
+    set top [expr {$plate_y + 12.5}]
+    foreach net {ocp ocn osp osn} node {kcp kcn ksp ksn} name {XCK1 XCK2 XCK3 XCK4} \
+        left {11.25 1.25 11.25 1.25} tap {12.2 0.3 12.2 0.3} {
+        lassign [pin_at doubler $doubler $net] x y
+        set x0 [expr {$x - $left}]
+        device cap_cmim $name $x0 $plate_y {w 11.3 l 11.3}
+        wire metal6 $x $y $x [expr {$plate_y + 3.0}] 1.64
+
+        # bottom plate from its corner up to the level of its riser
+        set corner [expr {$x0 + $tap}]
+        set level [expr {$node in {kcp ksn} ? -28.42 : -29.02}]
+        set riser [dict get $risers $node]
+        via $corner [expr {$top - 0.3}] 4 5
+        wire metal4 $corner [expr {$top - 0.3}] $corner $level
+        wire metal4 $corner $level $riser $level
+        wire metal4 $riser $level $riser [dict get $lines $node]
+        via $riser [dict get $lines $node] 3 4
+        dict lappend reach $node $riser
+    }
+
+    # channel lines over the columns that reach them
+    dict for {net xs} $reach {
+        set y [dict get $lines $net]
+        wire metal3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+    }
+    piece vcm metal3 0 0
+
+    # gate bias of the shared nodes, lying under their lines
+    foreach node {kcp kcn ksp ksn} name {XRB1 XRB2 XRB3 XRB4} x {-26.0 -25.0 5.14 6.14} \
+        y {-30.6 -32.2 -32.2 -30.6} {
+        lassign [resistor $name 0.5 19 $x $y 1] x1 y1 x2 y2
+        set near [expr {$x < 0 ? $x1 : $x2}]
+        set far [expr {$x < 0 ? $x2 : $x1}]
+        set level [expr {$node in {kcp ksn} ? -28.42 : -29.02}]
+        rect metal1 [expr {$near - 0.15}] [expr {$y1 - 0.15}] [expr {$near + 0.15}] [expr {$y1 + 0.15}]
+        rect metal1 [expr {$far - 0.15}] [expr {$y1 - 0.15}] [expr {$far + 0.15}] [expr {$y1 + 0.15}]
+        via $near $y1 1 3
+        wire metal3 $near $y1 $near $level
+        via $near $level 3 4
+        piece vcm metal1 $far $y1
+    }
 }
 
 proc label_pins {cell} {
     load $cell
-    dict for {net place} [dict get $::pins $cell] {
-        pin $net {*}$place
+    if {[dict exists $::pins $cell]} {
+        dict for {net place} [dict get $::pins $cell] {
+            pin $net {*}$place
+        }
     }
 }
 
@@ -1199,6 +1358,17 @@ if {[catch {
     write_cell comb
     doubler doubler
     write_cell doubler
+    foreach cell {comb lane doubler} {
+        unlabel $cell
+    }
+    lo_core lo_core
+    write_cell lo_core
+    dict for {net places} $::pieces {
+        foreach place $places {
+            pin $net {*}$place
+        }
+    }
+    gds write $::out_dir/lo_core.gds
 } message]} {
     puts stderr "lo_core.tcl: $::errorInfo"
     exit 1

@@ -1211,7 +1211,7 @@ proc lo_core {cell} {
         Xp135 [list -$lower -$row 1 -1] {kcn kcp ksp ksn ksp ksn} bc {vbk vbk vbk} Xl135 l135 \
         Xp90 [list $lower -$row -1 -1] {ksp ksn ksp ksn vcm vcm} ab {vbk vbk vbk} Xl90 l90]
     set lines {kcp 1.2 ksp 0.6 vcm 0 ksn -0.6 kcn -1.2}
-    set risers {kcp -0.9 kcn -0.3 ksp 0.3 ksn 0.9}
+    set risers {kcp -1.5 kcn -0.5 ksp 0.5 ksn 1.5}
     set reach {}
 
     # combiner group, gate columns down or up to their channel lines
@@ -1287,7 +1287,7 @@ proc lo_core {cell} {
 
         # bottom plate from its corner up to the level of its riser
         set corner [expr {$x0 + $tap}]
-        set level [expr {$node in {kcp ksn} ? -28.42 : -29.02}]
+        set level [expr {$node in {kcp ksn} ? -28.3 : -29.5}]
         set riser [dict get $risers $node]
         via $corner [expr {$top - 0.3}] 4 5
         wire metal4 $corner [expr {$top - 0.3}] $corner $level
@@ -1310,13 +1310,19 @@ proc lo_core {cell} {
         lassign [resistor $name 0.5 19 $x $y 1] x1 y1 x2 y2
         set near [expr {$x < 0 ? $x1 : $x2}]
         set far [expr {$x < 0 ? $x2 : $x1}]
-        set level [expr {$node in {kcp ksn} ? -28.42 : -29.02}]
+        set level [expr {$node in {kcp ksn} ? -28.3 : -29.5}]
         rect metal1 [expr {$near - 0.15}] [expr {$y1 - 0.15}] [expr {$near + 0.15}] [expr {$y1 + 0.15}]
         rect metal1 [expr {$far - 0.15}] [expr {$y1 - 0.15}] [expr {$far + 0.15}] [expr {$y1 + 0.15}]
         via $near $y1 1 3
         wire metal3 $near $y1 $near $level
         via $near $level 3 4
         piece vcm metal1 $far $y1
+    }
+
+    dict for {net places} $::pieces {
+        foreach place $places {
+            pin $net {*}$place
+        }
     }
 }
 
@@ -1363,12 +1369,6 @@ if {[catch {
     }
     lo_core lo_core
     write_cell lo_core
-    dict for {net places} $::pieces {
-        foreach place $places {
-            pin $net {*}$place
-        }
-    }
-    gds write $::out_dir/lo_core.gds
 } message]} {
     puts stderr "lo_core.tcl: $::errorInfo"
     exit 1

@@ -11,7 +11,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-width = 1600
+width = 1200
 view.save_image(png, width, max(200, int(width * box.height() / box.width()) + 40))
 size = os.path.getsize(png)
 if size > 200 * 1024:

@@ -22,7 +22,7 @@ signoff: rtl layout
 
 # the whole macro at typical: conversion, phase and gain at code 8, supply current,
 # then the production trim on the model characterised at typical
-typical: rtl
+typical: rtl layout
 	signoff sim signoff/ondquad.toml mixdown --corner typical --out build/typical/mixdown
 	signoff sim signoff/ondquad.toml supply --corner typical --out build/typical/supply
 	signoff sim signoff/ondquad.toml model_trim --corner typical --samples 0 -j 1 --out build/typical/model_trim

@@ -58,27 +58,4 @@ XRQ8 vcm qsyn vss rppd w=0.5u l=76u
 * squarers: x drains to the negative output, y drains to the positive
 Xsqc qcxp qcxn qcyp qcyn ocn ocn ocp ocp ocp ocn vbn en vdd vss sc
 Xsqs qsxp qsxn qsyp qsyn osn osn osp osp osp osn vbn en vdd vss sc
-
-* wire loads
-* the input dividers take their shunt from the wiring; 40 and 45 fF give the squarers the drive that the extracted core gives them
-XW9 asxp vss cparasitic c=40f
-XW10 asxn vss cparasitic c=40f
-XW11 asyp vss cparasitic c=40f
-XW12 asyn vss cparasitic c=40f
-XW13 adxp vss cparasitic c=40f
-XW14 adxn vss cparasitic c=40f
-XW15 adyp vss cparasitic c=40f
-XW16 adyn vss cparasitic c=40f
-XW17 agcp vss cparasitic c=45f
-XW18 agcn vss cparasitic c=45f
-XW19 agsp vss cparasitic c=45f
-XW20 agsn vss cparasitic c=45f
-XW1 c1p vss cparasitic c=4f
-XW2 c1n vss cparasitic c=4f
-XW3 s1p vss cparasitic c=4f
-XW4 s1n vss cparasitic c=4f
-XW5 a1p vss cparasitic c=4f
-XW6 a1n vss cparasitic c=4f
-XW7 d1p vss cparasitic c=4f
-XW8 d1n vss cparasitic c=4f
 .ends doubler

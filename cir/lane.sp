@@ -46,20 +46,4 @@ XT4 s4 vbn f4 vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=
 XF4 f4 en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XL4p vdd op vss rppd w=1u l=5.88u ; 1.6 kohm: 0.2 mA gives about 0.3 V of lo at the mixer tail gates
 XL4n vdd on vss rppd w=1u l=5.88u
-
-* wire loads
-XW1 g1p vss cparasitic c=10f
-XW2 g1n vss cparasitic c=10f
-XW3 d1p vss cparasitic c=10f
-XW4 d1n vss cparasitic c=10f
-XW5 g2p vss cparasitic c=10f
-XW6 g2n vss cparasitic c=10f
-XW7 d2p vss cparasitic c=10f
-XW8 d2n vss cparasitic c=10f
-XW9 g3p vss cparasitic c=10f
-XW10 g3n vss cparasitic c=10f
-XW11 d3p vss cparasitic c=10f
-XW12 d3n vss cparasitic c=10f
-XW13 glp vss cparasitic c=10f
-XW14 gln vss cparasitic c=10f
 .ends lane

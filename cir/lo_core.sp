@@ -29,22 +29,4 @@ Xl0 p0p p0n l0p l0n vcm vbn en vdd vss lane
 Xl45 p45p p45n l45p l45n vcm vbn en vdd vss lane
 Xl90 p90p p90n l90p l90n vcm vbn en vdd vss lane
 Xl135 p135p p135n l135p l135n vcm vbn en vdd vss lane
-
-* wire loads on the 1.2 GHz lines, at their drawn budgets
-XW1 ocp vss cparasitic c=10f
-XW2 ocn vss cparasitic c=10f
-XW3 osp vss cparasitic c=10f
-XW4 osn vss cparasitic c=10f
-XW5 kcp vss cparasitic c=15f
-XW6 kcn vss cparasitic c=15f
-XW7 ksp vss cparasitic c=15f
-XW8 ksn vss cparasitic c=15f
-XW9 p0p vss cparasitic c=10f
-XW10 p0n vss cparasitic c=10f
-XW11 p45p vss cparasitic c=10f
-XW12 p45n vss cparasitic c=10f
-XW13 p90p vss cparasitic c=10f
-XW14 p90n vss cparasitic c=10f
-XW15 p135p vss cparasitic c=10f
-XW16 p135n vss cparasitic c=10f
 .ends lo_core

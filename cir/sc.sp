@@ -16,9 +16,4 @@ XM6 cf en vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=
 * loads, 2 kohm sets the squarer swing (0.4 V full scale)
 XR1 vdd op vss rppd w=1u l=7.4u
 XR2 vdd on vss rppd w=1u l=7.4u
-
-* wire loads
-XC1 op vss cparasitic c=4f
-XC2 on vss cparasitic c=4f
-XC3 cs vss cparasitic c=3f
 .ends sc

@@ -15,9 +15,4 @@ XM6 cf en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 * loads, 4 kohm
 XR1 vdd op vss rppd w=1u l=15u
 XR2 vdd on vss rppd w=1u l=15u
-
-* wire loads
-XC1 op vss cparasitic c=4f
-XC2 on vss cparasitic c=4f
-XC3 cs vss cparasitic c=3f
 .ends sch

@@ -218,3 +218,13 @@ Wake-up held by the coupling caps' charge
 -----------------------------------------
 
 With three lane ranks behind 300 fF couplings, wake-up read 220 ns at slow. In power-down vcm was grounded while the drains sat at vdd, so about 13 pF of couplings had to be charged through the 200 uA vcm replica after pd fell, and the bias lines took 80 ns before the baseband appeared. vcm and vrf are now held at vdd in power-down and their replicas sit on footer switches, so both plates of every coupling cap start near vdd. The dac's pMOS devices outside the trim bits are 0.5/1 um units, which took about 15 pF off the vbd line. Wake-up now reads 95 ns at slow and power-down 1.32 uA at fast.
+
+Extracted fingers simulated as separate transistors
+---------------------------------------------------
+
+Magic writes every finger of a kit transistor as a device of its own, with ng=1 and its share of the junction areas. With the combiner and lane cells extracted, the typical mixdown took 228 s of CPU against 70 s for the schematic and read -18.27 dB of conversion gain. The kit model gives twelve fingers of 1.41/0.35 um the same drain current as one device of ng=12 (848 uA at 0.65 V and 0.8 V), but 13% more gate current at 1.2 GHz, because each single-finger device carries the edge capacitance of an isolated transistor. tools/reduce.tcl now writes the fingers on the same four nets, model and length back as one device with their widths, areas and perimeters summed and ng counted, and leaves every capacitor and resistor as extracted. The same run then took 127 s and read -17.37 dB. The kit's generator draws these devices, and its model describes them, as one transistor of ng fingers, so the reduced netlist is the one simulated (the extracted key of each drawn cell). LVS still compares Magic's own extraction.
+
+Trim benches on the schematic core
+----------------------------------
+
+The command benches (model_trim, trim_confirm, trim_transistors, model_check) receive only the cells in their own cell lists, and lo_core was not in them, so their decks took cir/lo_core.sp from the harness while the deck benches simulated the extraction. A typical characterisation then ran in 82 s and gave an untrimmed phase of 0.80 degree. lo_core is now in every list, and the decks leave out any schematic file whose subcircuits the netlist already defines, with a comment line in the deck.

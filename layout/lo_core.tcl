@@ -31,6 +31,8 @@ set sizes {
     comb_tails     {a 12 b 5 c 7}
     comb_footer    {16 0.13 4}
     comb_load      {1 3.6}
+    core_coupling  11.3
+    core_bias      {0.5 19}
 }
 
 # combiner input rows, source and drain strips left to right; the upper and
@@ -885,7 +887,7 @@ proc quad_drains {cell dx dy} {
         via $on_x $y 1 2 0.3
     }
     wire metal2 $on_x $l3 $on_x [expr {$loads - 0.6}]
-    lassign [pin_of $cell on $dx $dy] x y
+    lassign [pin_at $cell [list $dx $dy 1 1] on] x y
     wire metal2 $on_x [expr {$loads - 0.6}] $x [expr {$loads - 0.6}]
     wire metal2 $x [expr {$loads - 0.6}] $x $y
     foreach y [list $l1 $l2] {
@@ -893,7 +895,7 @@ proc quad_drains {cell dx dy} {
     }
     wire metal2 $op_x $l1 $op_x $l2
     via $op_x $l1 2 3 0.4
-    lassign [pin_of $cell op $dx $dy] x y
+    lassign [pin_at $cell [list $dx $dy 1 1] op] x y
     via $x $y 2 3 0.4
     wire metal3 $op_x $l1 $op_x $loads
     wire metal3 $op_x $loads $x $loads
@@ -1130,20 +1132,6 @@ proc riser {x y plate_x} {
     rect metal6 $x [expr {$y - 0.82}] $plate_x [expr {$y + 0.82}]
 }
 
-# a drawn cell placed with its own point (0, 0) at (dx, dy)
-proc place {cell name dx dy} {
-    lassign $::bbox($cell) x1 y1 x2 y2
-    box values [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]] [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]]
-    getcell $cell
-    identify $name
-    select clear
-}
-
-proc pin_of {cell net dx dy} {
-    lassign [dict get $::pins $cell $net] layer x y
-    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
-}
-
 # rppd of three segments in a meander; returns its two ends {x y x y}, lower first
 proc bias {name w l x y} {
     set segment [expr {$l / 3.0}]
@@ -1158,7 +1146,7 @@ proc bias {name w l x y} {
 
 # a drawn cell placed with its own point (0, 0) at (dx, dy), mirrored in x
 # where fx is -1 and in y where fy is -1
-proc place_turned {cell name dx dy fx fy} {
+proc place {cell name dx dy {fx 1} {fy 1}} {
     lassign $::bbox($cell) x1 y1 x2 y2
     box values 0 0 0 0
     getcell $cell
@@ -1186,17 +1174,15 @@ proc pin_at {cell placement net} {
     return [at $placement $x $y]
 }
 
-# a labelled piece of a port whose pieces the level above joins
+# The supplies and biases stay in labelled pieces at the cells' own pins;
+# the level above joins them.
 proc piece {net layer x y} {
     dict lappend ::pieces $net [list $layer $x $y]
 }
 
-# Lo core. The combiner cells stand in a 2 x 2 group, P0 and P90 on one
-# diagonal and P45 and P135 on the other, each turned so that its gate
-# columns face the channel across the middle and its outputs face its lane.
-# The shared nodes come up the gap between the columns from their couplings
-# under the group, and the lanes lie two on each side, so the four phase
-# routes are mirror images of one another.
+# Lo core: the combiner cells in a 2 x 2 group, P0 and P90 on one diagonal,
+# each turned so that its gate columns face the channel across the middle and
+# its outputs face its own lane, so the four phase routes are mirror images.
 proc lo_core {cell} {
     load $cell
     set ::pieces {}
@@ -1212,11 +1198,12 @@ proc lo_core {cell} {
         Xp90 [list $lower -$row -1 -1] {ksp ksn ksp ksn vcm vcm} ab {vbk vbk vbk} Xl90 l90]
     set lines {kcp 1.2 ksp 0.6 vcm 0 ksn -0.6 kcn -1.2}
     set risers {kcp -1.5 kcn -0.5 ksp 0.5 ksn 1.5}
+    set levels {kcp -28.3 kcn -29.5 ksp -29.5 ksn -28.3}
     set reach {}
 
     # combiner group, gate columns down or up to their channel lines
     foreach {name placement gates join biases lane_name lane_out} $cells {
-        place_turned comb $name {*}$placement
+        place comb $name {*}$placement
         lassign $placement dx dy fx fy
         foreach class {ap an bp bn cp cn} net $gates {
             lassign [pin_at comb $placement $class] x y
@@ -1245,9 +1232,9 @@ proc lo_core {cell} {
         piece vdd metal2 {*}[pin_at comb $placement vdd]
 
         # lane beside the cell, level with its row, input end towards the group
-        set edge [expr {$dx - $fx * 12.51}]
+        set edge [expr {$dx + $fx * [lindex $::bbox(comb) 0]}]
         set lane [list [expr {$edge - $fx * 2.15}] [expr {$fy * 18.1}] [expr {-$fx}] $fy]
-        place_turned lane $lane_name {*}$lane
+        place lane $lane_name {*}$lane
 
         # phase route: p out, along and up onto the lane input, n straight out and up
         lassign [pin_at comb $placement op] px py
@@ -1272,7 +1259,7 @@ proc lo_core {cell} {
 
     # doubler under the couplings, its outputs straight up onto their plates
     set doubler [list 0 -99.72 1 1]
-    place_turned doubler Xdbl {*}$doubler
+    place doubler Xdbl {*}$doubler
     foreach net {cp cn sp sn vcm vbn en vdd vss} {
         piece $net metal4 {*}[pin_at doubler $doubler $net]
     }
@@ -1282,12 +1269,12 @@ proc lo_core {cell} {
         left {11.25 1.25 11.25 1.25} tap {12.2 0.3 12.2 0.3} {
         lassign [pin_at doubler $doubler $net] x y
         set x0 [expr {$x - $left}]
-        device cap_cmim $name $x0 $plate_y {w 11.3 l 11.3}
+        device cap_cmim $name $x0 $plate_y [list w [size core_coupling] l [size core_coupling]]
         wire metal6 $x $y $x [expr {$plate_y + 3.0}] 1.64
 
         # bottom plate from its corner up to the level of its riser
         set corner [expr {$x0 + $tap}]
-        set level [expr {$node in {kcp ksn} ? -28.3 : -29.5}]
+        set level [dict get $levels $node]
         set riser [dict get $risers $node]
         via $corner [expr {$top - 0.3}] 4 5
         wire metal4 $corner [expr {$top - 0.3}] $corner $level
@@ -1307,10 +1294,10 @@ proc lo_core {cell} {
     # gate bias of the shared nodes, lying under their lines
     foreach node {kcp kcn ksp ksn} name {XRB1 XRB2 XRB3 XRB4} x {-26.0 -25.0 5.14 6.14} \
         y {-30.6 -32.2 -32.2 -30.6} {
-        lassign [resistor $name 0.5 19 $x $y 1] x1 y1 x2 y2
+        lassign [resistor $name {*}[size core_bias] $x $y 1] x1 y1 x2 y2
         set near [expr {$x < 0 ? $x1 : $x2}]
         set far [expr {$x < 0 ? $x2 : $x1}]
-        set level [expr {$node in {kcp ksn} ? -28.3 : -29.5}]
+        set level [dict get $levels $node]
         rect metal1 [expr {$near - 0.15}] [expr {$y1 - 0.15}] [expr {$near + 0.15}] [expr {$y1 + 0.15}]
         rect metal1 [expr {$far - 0.15}] [expr {$y1 - 0.15}] [expr {$far + 0.15}] [expr {$y1 + 0.15}]
         via $near $y1 1 3

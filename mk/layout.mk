@@ -2,10 +2,12 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR = build/layout
 LAYOUT_CELLS = sc sch comb lane doubler lo_core
 LAYOUT_SCHEMATICS = $(patsubst %,$(LAYOUT_DIR)/schematic/%.sp,$(LAYOUT_CELLS))
+REDUCED_DIR = build/reduced
+REDUCED_NETLISTS = $(patsubst %,$(REDUCED_DIR)/%.spice,$(LAYOUT_CELLS))
 
 # GDS of the lo core and its cells, and the schematics that LVS reads
 .PHONY: layout layout-image
-layout: $(LAYOUT_DIR)/gds.stamp $(LAYOUT_SCHEMATICS) $(LAYOUT_DIR)/schematic/whole/lo_core.sp
+layout: $(LAYOUT_DIR)/gds.stamp $(LAYOUT_SCHEMATICS) $(LAYOUT_DIR)/schematic/whole/lo_core.sp $(REDUCED_NETLISTS)
 
 $(LAYOUT_DIR)/gds.stamp: layout/lo_core.tcl layout/extblock.py
 	@mkdir -p $(LAYOUT_DIR)
@@ -25,6 +27,12 @@ $(LAYOUT_DIR)/schematic/%.sp: cir/%.sp
 $(LAYOUT_DIR)/schematic/whole/lo_core.sp: $(LAYOUT_SCHEMATICS)
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# the simulated netlists: Magic's extraction with each transistor's fingers as one device
+$(REDUCED_DIR)/%.spice: $(LAYOUT_DIR)/gds.stamp $(LAYOUT_SCHEMATICS) tools/reduce.tcl
+	@mkdir -p $(@D)
+	signoff extract layout/extract.toml $*
+	tclsh tools/reduce.tcl build/extracted/$*.spice $@
 
 layout-image: doc/img/lo_core_layout.png
 

@@ -97,7 +97,7 @@ $(EXTRACTED_DIR)/%.log:
 .PHONY: wiring
 wiring: layout
 	@mkdir -p $(RECORDS)
-	signoff extract signoff/lo_core.toml lo_core
+	signoff extract layout/extract.toml lo_core
 	tclsh tcl/wiring.tcl build/extracted/lo_core.spice > $(RECORDS)/wiring.md.tmp \
 	  || { rm -f $(RECORDS)/wiring.md.tmp; exit 1; }
 	mv $(RECORDS)/wiring.md.tmp $(RECORDS)/wiring.md

@@ -7,18 +7,22 @@ XMN0 iref iref fr0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u 
 XMF0 fr0 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMF1 fr1 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* pmos mirror for the replica lines, 200 uA on vcm and vrf and 100 uA on vbt to charge their coupling caps within the wake-up time
+* pmos mirror for the replica lines, 100 uA each on vcm, vrf and vbt: enough to charge their
+* coupling caps within the wake-up time (95 to 110 ns on the extracted core at 200 uA), and
+* 0.2 mA less than 200 uA on vcm and vrf, which the 8.5 mA supply budget needs
 XMN1 vbp iref fr1 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMP0 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMP1 ncm vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+XMP1 ncm vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XMP2 nbt vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-XMP3 nrf vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+XMP3 nrf vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 
-* gate common mode: an sc input at its own density over 0.19 V of rppd
+* gate common mode: an sc input at its own density over 0.19 V of rppd, at half the width
+* and twice the resistance (two resistors in series) for half the current
 * At the slow corner the tails keep 0.27 V of vds and the combiner inputs 0.17 V under their
 * cascode switches. Over 0.35 V the inputs had 0.08 V, in triode, and the phase followed the supply.
-XMR1 ncm ncm scm vss sg13_lv_nmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-XRR1 scm fcm vss rppd w=1u l=3.6u
+XMR1 ncm ncm scm vss sg13_lv_nmos w=8u l=0.2u ng=4 as=1.82p ad=1.52p ps=11.8u pd=9.5u
+XRR1 scm mcm vss rppd w=1u l=3.6u
+XRR1b mcm fcm vss rppd w=1u l=3.6u
 XMF3 fcm pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; opened in power-down, when vcm is held at vdd
 XRF1 ncm vcm vss rppd w=1u l=1.65u
 
@@ -27,9 +31,10 @@ XMR2 nbt nbt sbt vss sg13_lv_nmos w=78u l=0.25u ng=98 as=15.1p ad=14.8p ps=117u 
 XRR2 sbt vss vss rppd w=1u l=3.2u
 XRF2 nbt vbt vss rppd w=1u l=1.65u
 
-* quad gate common mode: one quad finger at its density over 0.32 V of rppd
-XMR3 nrf nrf srf vss sg13_lv_nmos w=25u l=0.13u ng=8 as=5.69p ad=4.75p ps=34.9u pd=28u
-XRR3 srf frf vss rppd w=1u l=5.9u
+* quad gate common mode: one quad finger at its density over 0.32 V of rppd, halved as vcm's
+XMR3 nrf nrf srf vss sg13_lv_nmos w=12.5u l=0.13u ng=4 as=2.85p ad=2.38p ps=17.5u pd=14u
+XRR3 srf mrf vss rppd w=1u l=5.9u
+XRR3b mrf frf vss rppd w=1u l=5.9u
 XMF4 frf pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRF3 nrf vrf vss rppd w=1u l=1.65u
 
@@ -51,9 +56,10 @@ XMRK vbk vbk frk vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 XMFK frk pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vb45c and vb45s, the P45 tails: a code moves one unit of 140 between them, 0.6 degree
-* the bases differ by a quarter unit, which the bits' switches take from the S side at code 8
-XMDC vb45c vbd vdd vdd sg13_lv_pmos w=62.5u l=2u ng=63 as=12.02p ad=12.02p ps=87.73u pd=87.73u
-XMDS vb45s vbd vdd vdd sg13_lv_pmos w=62.75u l=2u ng=63 as=12.07p ad=12.07p ps=87.99u pd=87.99u
+* the C base is 3.15 units above the S base, 1.7 codes, which centres the drawn core at code 8:
+* its sum cells lag its single-phase cells by about 0.5 degree at 1.2 GHz
+XMDC vb45c vbd vdd vdd sg13_lv_pmos w=64.2u l=2u ng=63 as=12.35p ad=12.35p ps=90.0u pd=90.0u
+XMDS vb45s vbd vdd vdd sg13_lv_pmos w=61.05u l=2u ng=63 as=11.74p ad=11.74p ps=85.6u pd=85.6u
 XMRC vb45c vb45c frc vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMRS vb45s vb45s frs vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMFC frc pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -5,8 +5,9 @@ Xdbl cp cn sp sn ocp ocn osp osn vcm vbn en vdd vss doubler
 * one coupled node each for C and S, shared by the four cells, 200 fF against about 250 fF of gates, a level the combiner takes without compressing
 XCK1 ocp kcp cap_cmim w=11.3u l=11.3u
 XCK2 ocn kcn cap_cmim w=11.3u l=11.3u
-XCK3 osp ksp cap_cmim w=11.3u l=11.3u
-XCK4 osn ksn cap_cmim w=11.3u l=11.3u
+* the drawn S nodes carry about 10 fF more wiring than the C nodes, so their couplings are 10% larger
+XCK3 osp ksp cap_cmim w=11.85u l=11.85u
+XCK4 osn ksn cap_cmim w=11.85u l=11.85u
 
 * gate bias, 10k: the 0.7 pF nodes must settle within the wake-up time
 XRB1 vcm kcp vss rppd w=0.5u l=19u

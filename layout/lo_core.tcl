@@ -31,7 +31,7 @@ set sizes {
     comb_tails     {a 12 b 5 c 7}
     comb_footer    {16 0.13 4}
     comb_load      {1 3.6}
-    core_coupling  11.3
+    core_coupling  {c 11.3 s 11.85}
     core_bias      {0.5 19}
 }
 
@@ -1263,13 +1263,17 @@ proc lo_core {cell} {
     foreach net {cp cn sp sn vcm vbn en vdd vss} {
         piece $net metal4 {*}[pin_at doubler $doubler $net]
     }
+    # a p plate lies left of its doubler pin and an n plate right of it
     set plate_y -49.0
-    set top [expr {$plate_y + 12.5}]
     foreach net {ocp ocn osp osn} node {kcp kcn ksp ksn} name {XCK1 XCK2 XCK3 XCK4} \
-        left {11.25 1.25 11.25 1.25} tap {12.2 0.3 12.2 0.3} {
+        side {p n p n} signal {c c s s} {
         lassign [pin_at doubler $doubler $net] x y
+        set w [dict get [size core_coupling] $signal]
+        set left [expr {$side eq "p" ? $w - 0.05 : 1.25}]
+        set tap [expr {$side eq "p" ? $w + 0.9 : 0.3}]
+        set top [expr {$plate_y + $w + 1.2}]
         set x0 [expr {$x - $left}]
-        device cap_cmim $name $x0 $plate_y [list w [size core_coupling] l [size core_coupling]]
+        device cap_cmim $name $x0 $plate_y [list w $w l $w]
         wire metal6 $x $y $x [expr {$plate_y + 3.0}] 1.64
 
         # bottom plate from its corner up to the level of its riser

@@ -229,6 +229,25 @@ proc trimbench::schematic {folder netlist cells} {
     return $path
 }
 
+# What makes two headers give the same nominal run: every line but the
+# comments, with the seed taken out of the .option lines
+proc trimbench::headerKey {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\*} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.options?\M} $line]} {
+            set line [string trim [regsub -all -nocase {\s+seed\s*=\s*\S+} $line {}]]
+            if {[regexp -nocase {^\.options?$} $line]} {
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
 # A nominal characterisation that every sample and bench of the run shares:
 # the first caller runs it under a lock file, the others wait for its
 # parameters, polling a fixed number of times.
@@ -236,7 +255,7 @@ proc trimbench::shared {key headerText command} {
     variable polls
     set folder [file join [file dirname [file dirname [Env SIGNOFF_DIR]]] nominal $key]
     file mkdir [file dirname $folder]
-    set seedless [regsub -all -line {^\s*\.option\s+seed=.*$} $headerText {}]
+    set seedless [headerKey $headerText]
     if {![catch {open $folder.lock {WRONLY CREAT EXCL}} chan]} {
         close $chan
         file mkdir $folder

@@ -576,10 +576,19 @@ test phasors-7.5 {a shared run made with another header fails} -setup {
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) [file join [scratchfile shared_spec] model_trim typical_sample_2]
 } -body {
-    trimbench::shared typical_1.2_27_drawn "* other\n" {fakeRun 3}
+    trimbench::shared typical_1.2_27_drawn "* h\n.temp 85\n" {fakeRun 3}
 } -cleanup {
     array set ::env $saved
 } -returnCodes error -match glob -result {*was run with another header}
+
+test phasors-7.5a {headers that differ in their comments and seeds alone are one header} -body {
+    list [expr {[trimbench::headerKey "* typical sample 1\n.temp 27\n.option seed=1 rshunt=1e12\n"] \
+            eq [trimbench::headerKey "* typical\n.temp 27\n.option rshunt=1e12\n"]}] \
+        [expr {[trimbench::headerKey "* a\n.option seed=3\n.temp 27\n"] \
+            eq [trimbench::headerKey "* b\n.temp 27\n"]}] \
+        [expr {[trimbench::headerKey ".option seed=1 rshunt=1e12\n"] \
+            eq [trimbench::headerKey ".option seed=1\n"]}]
+} -result {1 1 0}
 
 test phasors-7.6 {a shared run that failed fails its waiting callers too} -setup {
     set saved [array get ::env SIGNOFF_DIR]

@@ -228,3 +228,23 @@ Trim benches on the schematic core
 ----------------------------------
 
 The command benches (model_trim, trim_confirm, trim_transistors, model_check) receive only the cells in their own cell lists, and lo_core was not in them, so their decks took cir/lo_core.sp from the harness while the deck benches simulated the extraction. A typical characterisation then ran in 82 s and gave an untrimmed phase of 0.80 degree. lo_core is now in every list, and the decks leave out any schematic file whose subcircuits the netlist already defines, with a comment line in the deck.
+
+Planted layout fault stopped in its own build
+---------------------------------------------
+
+With the extracted core in the simulations, ``make layout`` also extracts and reduces every drawn cell, and ``signoff extract`` refuses a layout that does not match its schematic. The planted phase swap therefore failed in its build, which is no catch, before the LVS check could see it. The fault now builds the GDS alone (``make build/layout/gds.stamp``), and LVS of lo_core catches it (signoff run of signoff/lo_core.toml).
+
+Shared nominal characterisations refused by every sample
+--------------------------------------------------------
+
+The first signoff run with the hybrid model laws stopped 27 of the 30 model_trim samples and all three trim_confirm runs with "nominal characterisation was run with another header". The key that decides whether two headers give the same nominal run kept the title comment, which names the sample, and the rule that took out the seed removed the whole ``.option`` line, with the rshunt option beside the seed, so a sample's header never matched the one of a run without mismatch. The key (trimbench::headerKey) now drops comment lines and only the seed token, and a test holds both cases.
+
+Core row missed on the extracted core
+-------------------------------------
+
+The core bench on the extracted core read 0.99, 1.29 and 0.80 degrees at typical, slow and fast against 0.5, with 0.22 degree on the schematic at typical (signoff run of signoff/lo_core.toml, and the core bench with --schematic). Two causes showed in the four outputs' excess lags. P90 led P0 by 1.93 degrees beyond 90 on the extraction against 1.03 on the schematic: the drawn S nodes carry 52 to 53 fF of wiring against 42 to 43 fF on the C nodes (make wiring), so the S couplings gave less amplitude and the P90 lane turned it into phase. With the S couplings 11.85 um square instead of 11.3 um (10% more area), P90 read 1.09 degrees, as on the schematic, and the core row 0.93, 1.29 and 0.68 degrees (trial on a copy of the netlist). The rest is a lag of the sum cells against the single-phase cells of 0.37 to 0.65 degree at 1.2 GHz on the extraction, against 0.11 degree on the schematic. Its cause in the drawing is not found; the trials that would find it (the dummies' source diffusion, the gate routes of group c, which only the sum cells drive) are not run. The phase dac's C base is now 3.15 units above its S base, which moves code 8 by 1.7 codes and centres the drawn core there. The core row then reads 0.25, 0.07 and 0.37 degree, and the whole macro at code 8 and typical -0.38 degree and -17.38 dB (mixdown, extracted core). Like the fixed weight before it, the offset is right at one point; the drift over supply and temperature stays in the crossing record.
+
+Supply current over budget with the dac
+---------------------------------------
+
+On the extracted core the supply bench read 8.63 mA at typical against the 8.5 mA budget. The vcm and vrf replicas took 200 uA each to charge their coupling caps within the wake-up time, and wake-up read 95, 110 and 85 ns on the extracted core, well inside 160 ns. Each replica now runs at 100 uA with half its width and twice its resistance (two resistors in series), so the voltages it sets stay at the same density and i r, and the supply bench reads 8.40 mA.

@@ -89,13 +89,17 @@ proc phasors::exponential {a} {
     list [expr {exp($re) * cos($im)}] [expr {exp($re) * sin($im)}]
 }
 
-# The rf tone times the 2.4 GHz tail current and its harmonics lands on the
+# The rf tone times each harmonic of f_lo in the tail currents lands on the
 # baseband outputs at these frequencies, which a 10 ns window does not hold
-# whole; each is fitted beside the baseband tone.
+# whole; each is fitted beside the baseband tone. Besides the 2.4 GHz tail
+# current and its harmonics, the 600 MHz that leaks past the doubler puts
+# the odd harmonics in the tails: on the extracted core the rf tone times
+# 3 f_lo and 5 f_lo gives 94 and 70 uV at 640 and 560 MHz against 3.7 mV of
+# baseband, which turned a 10 ns fit by up to 0.8 degree.
 proc phasors::products {fLo fRf fIf} {
     set result {}
-    foreach harmonic {0 1 2 3} {
-        foreach frequency [list [expr {$fRf + 4 * $harmonic * $fLo}] [expr {abs(4 * $harmonic * $fLo - $fRf)}]] {
+    for {set harmonic 0} {$harmonic <= 12} {incr harmonic} {
+        foreach frequency [list [expr {$fRf + $harmonic * $fLo}] [expr {abs($harmonic * $fLo - $fRf)}]] {
             if {abs($frequency - $fIf) > 1e-6 * $fIf && $frequency ni $result} {
                 lappend result $frequency
             }

@@ -106,7 +106,8 @@ proc half {values sign} {
 
 # A characterisation raw file of the plant, each differential pair split
 # about zero. The baseband also carries the rf tone times the 2.4 GHz tail
-# current, 4.84 GHz at 8% of the wanted tone, as the macro's outputs do.
+# current, 4.84 GHz at 8% of the wanted tone, and the rf tone times 3 f_lo
+# and 5 f_lo, 640 and 560 MHz at 2.5% and 1.9%, as the macro's outputs do.
 proc plantFile {name {sideband lower} {drop ""}} {
     set times [rawgen::times 87e-9 4e-12]
     set names {time}
@@ -133,7 +134,9 @@ proc plantFile {name {sideband lower} {drop ""}} {
     foreach which {i q} leak {17.0 -61.0} {
         set bb [wave $times $::fIf [list basebandOf $which $sideband]]
         set product [rawgen::tone $times 2.6e-4 [expr {$fRf + 4 * $::fLo}] $leak]
-        set bb [lmap x $bb y $product {expr {$x + $y}}]
+        set third [rawgen::tone $times 8e-5 [expr {$fRf - 3 * $::fLo}] [expr {$leak + 40}]]
+        set fifth [rawgen::tone $times 6e-5 [expr {5 * $::fLo - $fRf}] [expr {$leak - 70}]]
+        set bb [lmap x $bb y $product z $third w $fifth {expr {$x + $y + $z + $w}}]
         foreach node [list bb_${which}p bb_${which}n] sign {1 -1} {
             lappend names v($node)
             lappend columns [half $bb $sign]
@@ -229,6 +232,32 @@ test phasors-1.6 {the 4.84 GHz product moves a plain fit of the baseband tone} -
     set expected [polarOf {*}[lindex [plantBaseband {*}[lindex $states 0]] 0]]
     samePolar [list [dict get $plain amplitude] [dict get $plain phase]] $expected 1e-3 0.02
 } -match glob -result {* is not *}
+
+# the products of the 2.4 GHz tail current alone, as the fit took them before
+test phasors-1.7 {a fit that leaves out the odd harmonics of f_lo misses the baseband tone} -body {
+    set raw [rawfile::read $plantRaw]
+    lassign [iq::baseband $raw] inphase
+    set fRf [expr {4 * $fLo + $fIf}]
+    set even {}
+    foreach k {0 1 2 3} {
+        foreach f [list [expr {$fRf + 4 * $k * $fLo}] [expr {abs(4 * $k * $fLo - $fRf)}]] {
+            if {abs($f - $fIf) > 1 && $f ni $even} {
+                lappend even $f
+            }
+        }
+    }
+    set t0 [lindex $starts 2]
+    set fit [phasors::partial [rawfile::vector $raw time] $inphase $fIf $even $t0 [expr {$t0 + $window}]]
+    set expected [polarOf {*}[lindex [plantBaseband {*}[lindex $states 2]] 0]]
+    samePolar [polarOf {*}$fit] $expected 1e-3 0.02
+} -match glob -result {* is not *}
+
+test phasors-1.8 {the products hold each harmonic of f_lo once on either side of the rf tone, never the baseband tone} -body {
+    set products [phasors::products 600e6 2.44e9 40e6]
+    lmap f {640e6 560e6 4.84e9 40e6} {
+        llength [lmap p $products {if {abs($p - $f) < 1} {set p} else continue}]
+    }
+} -result {1 1 1 0}
 
 test phasors-2.1 {a missing tail gate fails} -body {
     phasors::parameters [rawfile::read [plantFile drop.raw lower xdut.xmq.tbn]] $fLo $fIf $states $starts $window

@@ -248,3 +248,8 @@ Supply current over budget with the dac
 ---------------------------------------
 
 On the extracted core the supply bench read 8.63 mA at typical against the 8.5 mA budget. The vcm and vrf replicas took 200 uA each to charge their coupling caps within the wake-up time, and wake-up read 95, 110 and 85 ns on the extracted core, well inside 160 ns. Each replica now runs at 100 uA with half its width and twice its resistance (two resistors in series), so the voltages it sets stay at the same density and i r, and the supply bench reads 8.40 mA.
+
+Model windows misread by the 600 MHz products
+---------------------------------------------
+
+The first signoff run with every bench on the extracted core failed model_agreement at typical: the model gave -1.03 degree at code 8 where the transistors gave -0.38 (trim_confirm), and 0.47 degree apart at fast, while slow agreed within 0.02. The model check at six code pairs read -1.15 to +0.30 degree of difference (make model-check). Whole-macro runs held at (4, 4) and (4, 9), two of the characterised pairs, read 0.42 and 0.75 degree away from the model, so the characterisation misread its own windows. A 150 ns run at code 8 read -0.38 to -0.42 degree over every 25 ns window from 10 ns on, but 10 ns windows fitted as the characterisation fits them swung between 88.6 and 90.7 degrees of I/Q phase with the window's place in the 40 MHz period. The residual of a 50 ns fit held 94 and 70 uV at 640 and 560 MHz, the rf tone times 3 f_lo and 5 f_lo, against 3.7 mV of baseband: the 600 MHz that leaks past the doubler reaches the mixer tails, and the fit took only the products of the even harmonics. With every harmonic of f_lo up to the 12th fitted beside the baseband tone, the same windows read 89.58 to 89.63 degrees, and the model refitted from the same characterisation gives -0.29 degree at code 8, -2.89 and -2.79 degrees at (4, 4) and (4, 9) against -2.85 and -2.82 on the transistors. The test plant now carries both products, and a fit without them fails its test.

@@ -151,12 +151,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The gate-drain feedforward of a pair lags its output by w Cgd / gm, which differs between sum and single-phase cells and drifts with temperature.
      - high
      - The equal density of DR15. A second lag was found that goes as the square of the output swing (the sum cells' pairs see their drain 45 degrees away from their gate), so the loads are 1 kohm and the shared nodes take 200 fF couplings (design notes).
-     - phase error at code 8 on mixdown; the core row on the extracted core; the drift column of the crossing record.
+     - phase error at code 8 on mixdown (-0.38 degree at typical, extracted core); the core row of signoff/lo_core.toml on the extracted core, 0.26, 0.05 and 0.38 degree at typical, slow and fast against 0.5; the drift column of the crossing record (phase_drift stays pending).
    * - DR17
      - A dac step of 2.1% of the cell current moves P45 by 1.2 degrees.
      - medium
      - The unit is 1/140 of the P45 tail current (0.71%), because the combiner pairs sit in moderate inversion, where the weight goes nearer to linearly with the current than square law gives. A 1/96 unit read 0.93 degree a code (design notes).
-     - make steps; trimmed_phase_model and trimmed_phase.
+     - make steps on the extracted core: 0.664 degree a code (0.662 below code 8, 0.666 above) against 0.6 within 0.1, and 0.161 dB a code against 0.15 within 0.03; trimmed_phase_model and trimmed_phase.
    * - DR18
      - CI on the extracted core breaks its 150 CPU-minute budget.
      - medium
@@ -195,12 +195,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - LD5
      - The lane couplings do not rest at their operating voltage in power-down, so wake-up leans on the vcm replica's feed.
      - low
-     - Not changed. The vcm replica sources 200 uA.
+     - Not changed in kind. The vcm and vrf replicas source 100 uA each since the supply current came over budget with the dac (design notes); wake-up reads 95, 110 and 85 ns at typical, slow and fast on the extracted core.
      - wakeup at every corner, on the extracted core.
    * - LD6
      - The dac's currents balance a little away from code 8, and ten samples do not show the tails of the trim reach.
      - low
-     - The bases of the two P45 lines differ by a quarter unit, which puts the balance at code 8 (design notes). The reach is judged against systematic plus 4 sigma of the mismatch record.
+     - The C base of the two P45 lines is 3.15 units above the S base, which puts the balance of the drawn core at code 8 (design notes: core row missed on the extracted core). The reach is judged against systematic plus 4 sigma of the mismatch record.
      - make mismatch and make steps (range against systematic plus 4 sigma).
    * - LD7
      - The dac's pMOS units have about 0.1 V above saturation at slow, and a switch that drops too much shrinks the mid-scale step.

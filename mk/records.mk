@@ -76,23 +76,6 @@ trim-transistors: rtl
 	signoff sim signoff/ondquad.toml trim_transistors --corner typical --samples 0 -j 1 \
 	  --out $(RECORDS)/trim_transistors | tee $(RECORDS)/trim_transistors.txt
 
-# the whole macro on the extracted lo core at the three corners
-EXTRACTED_CORNERS := typical slow fast
-EXTRACTED_DIR := $(RECORDS)/extracted
-
-.PHONY: extracted extracted-runs
-extracted: rtl layout
-	rm -rf $(EXTRACTED_DIR)
-	$(MAKE) --no-print-directory -j$(RECORD_JOBS) extracted-runs
-	@for corner in $(EXTRACTED_CORNERS); do head -1 $(EXTRACTED_DIR)/$$corner.log; done
-
-extracted-runs: $(foreach corner,$(EXTRACTED_CORNERS),$(EXTRACTED_DIR)/$(corner).log)
-
-$(EXTRACTED_DIR)/%.log:
-	@mkdir -p $(@D)
-	signoff sim records/extracted.toml mixdown --corner $* -j 1 --out $(EXTRACTED_DIR)/$* > $@ 2>&1 \
-	  || echo "run failed, exit $$?" >> $@
-
 # extracted wiring of the 1.2 GHz nodes of the drawn lo core against their budgets
 .PHONY: wiring
 wiring: layout

@@ -16,7 +16,7 @@ def baseband(waves_csv, out_png):
     plt.plot(t, [float(r["q_mv"]) for r in rows], label="Q")
     plt.xlabel("time (ns)")
     plt.ylabel("differential baseband (mV)")
-    plt.title("RF at 4 f_LO + 40 MHz, -30 dBm, typical, code 8 (schematic)")
+    plt.title("RF at 4 f_LO + 40 MHz, -30 dBm, typical, code 8 (extracted lo core)", fontsize=9)
     plt.legend(loc="upper right")
     plt.grid(alpha=0.3)
     plt.tight_layout()

@@ -136,7 +136,7 @@ Phase error before trim (code 8) and after the production trim for each of 10 mi
      - 0.132 deg
      - trim_confirm
 
-Each corner's nominal model comes from the extracted core. A mismatch sample's model is the nominal one moved by what the sample moves on the schematic core: ratios for the base phasors and the I conversion, differences for the code terms and the Q conversion terms (phasors::shift). Characterising all 60 samples on the extracted core would take CI past its 150 CPU-minute budget (README).
+Each corner's nominal model comes from the extracted core. A mismatch sample's model is the nominal one moved by what the sample moves on the schematic core: ratios for the base phasors and the I conversion, differences for the code terms and the Q conversion terms (phasors::shift). Running the 50 sample characterisations on the extracted core would take CI past its 150 CPU-minute budget (README).
 
 The procedure (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits the differential I and Q outputs over one 200 ns common period of tone and LO, and searches the phase code at gain code 8, then the gain code, then the phase code again, because the gain code moves the phase. It estimates each slope from its own measurements, so the sign and size of a step are not assumed, measures no code pair twice and stops after at most 12 measurements. A trim that ends on a range end with more than half a step left is reported as out of range. One command prefix performs a measurement, so the same search runs on the model, on ngspice and on a tester. Run on the whole macro at typical without mismatch (make trim-transistors), it made five measurements and ended at (9, 8) with 0.289 degree and 0.013 dB, where the model's search stays at (8, 8): the transistors read -0.376 degree at (8, 8), within 0.05 degree of half a step, and the model -0.287 degree.
 

@@ -253,3 +253,8 @@ Model windows misread by the 600 MHz products
 ---------------------------------------------
 
 The first signoff run with every bench on the extracted core failed model_agreement at typical: the model gave -1.03 degree at code 8 where the transistors gave -0.38 (trim_confirm), and 0.47 degree apart at fast, while slow agreed within 0.02. The model check at six code pairs read -1.15 to +0.30 degree of difference (make model-check). Whole-macro runs held at (4, 4) and (4, 9), two of the characterised pairs, read 0.42 and 0.75 degree away from the model, so the characterisation misread its own windows. A 150 ns run at code 8 read -0.38 to -0.42 degree over every 25 ns window from 10 ns on, but 10 ns windows fitted as the characterisation fits them swung between 88.6 and 90.7 degrees of I/Q phase with the window's place in the 40 MHz period. The residual of a 50 ns fit held 94 and 70 uV at 640 and 560 MHz, the rf tone times 3 f_lo and 5 f_lo, against 3.7 mV of baseband: the 600 MHz that leaks past the doubler reaches the mixer tails, and the fit took only the products of the even harmonics. With every harmonic of f_lo up to the 12th fitted beside the baseband tone, the same windows read 89.58 to 89.63 degrees, and the model refitted from the same characterisation gives -0.29 degree at code 8, -2.89 and -2.79 degrees at (4, 4) and (4, 9) against -2.85 and -2.82 on the transistors. The test plant now carries both products, and a fit without them fails its test.
+
+Limiter short of margin at the fast crossing
+--------------------------------------------
+
+With the LO sources at 0.63 of their amplitude at ff, 1.08 V, 85 C, the limiter gates of the extracted core fell by 3.2 to 3.9 dB and the lane outputs by 1.9 to 2.4 dB (make limiter), so the limiter passes most of a drop at its gates instead of holding its output. Three changes of the lane were tried on copies, each by the limiter bench at that crossing on the schematic core, where the unchanged lane reads 0.80 to 0.91 dB at the outputs for 1.87 to 2.05 dB at the gates. Half the limiter tail current into twice the load length lowered its switching point: 0.60 to 0.68 dB, but the swing fell from 249 to 206 mV (1.6 dB). Inputs twice as wide loaded their own coupling caps and took the gates from 219 to 123 mV: 1.10 to 1.23 dB, worse. Third-rank loads 30% longer raised the gates by 3%: 0.77 to 0.88 dB. None is adopted. Holding the output with 6 dB in hand needs about 6 dB more drive at the limiter gates, which a fourth rank would give for about 0.6 mA more, past the 8.5 mA supply budget; limiter_margin stays in signoff/pending.

@@ -42,7 +42,7 @@ The status column is signoff's own wording: it reads "met on the schematic" beca
 
 Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors and caps) and fast (ff, 1.32 V, 85 C, bcs). The model rows take 10 fixed-seed mismatch samples at each corner. For each sample the trim search runs on the model characterised at 1.20 V and 27 C, and the codes it picks are held while the model characterised at the corner judges them (model_trim). trim_confirm runs the same search without mismatch, then the whole macro at code 8 and at the picked codes. The LO leakage without mismatch sits at the simulator's floor and says nothing of a real part; the mismatch record gives the figure to use.
 
-In the last signoff run the nominal characterisations took 70 to 140 s of wall time each on the extracted core against 51 to 111 s on the schematic core (file times under build/signoff/ondquad/spec/nominal), and the whole run took 123 CPU-minutes with its 60 sample characterisations on the schematic core. Those 60 on the extracted core would add about a third of their time, which would take CI past 150 CPU-minutes. So each corner's nominal laws come from the extracted core, and each mismatch sample adds what the sample moves on the schematic core (phasors::shift in tcl/phasors.tcl; model_trim and trim_confirm with --schematic-deltas lo_core). The nominal characterisations are run once per corner and shared by every sample and bench of the run.
+In the last signoff run the nominal characterisations took 70 to 140 s of wall time each on the extracted core against 51 to 111 s on the schematic core (file times under build/signoff/ondquad/spec/nominal), and the whole run took 123 CPU-minutes with its 50 sample characterisations (one at typical, two at slow and fast for each sample) on the schematic core. Those 50 on the extracted core would add about a third of their time, which would take CI past 150 CPU-minutes. So each corner's nominal laws come from the extracted core, and each mismatch sample adds what the sample moves on the schematic core (phasors::shift in tcl/phasors.tcl; model_trim and trim_confirm with --schematic-deltas lo_core). The nominal characterisations are run once per corner and shared by every sample and bench of the run.
 
 The drawn lo core has its own configuration (signoff/lo_core.toml, kind analog): DRC, LVS and extraction of its cells, the planted layout fault (two phase routes swapped in the script, caught by LVS), and the core row, the I/Q phase error of its four 1.2 GHz outputs on the extracted netlist against 0.5 degree: 0.26, 0.05 and 0.38 degree at typical, slow and fast (signoff run of signoff/lo_core.toml, SIGNOFF PASS). It is 254.8 by 166.4 um (42404 um2).
 
@@ -168,6 +168,6 @@ It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and
 | `make layout-image` | doc/img/lo_core_layout.png, drawn by KLayout from the core's GDS |
 | `make readme-table` | the results table of this file, from the spec table of the last signoff run |
 
-CI_TIME
+A CI run in a fresh clone with an empty HOME, on an 8-core machine, took 2412 s of wall time by its own count (40 min 12 s under `/usr/bin/time -v bash .ci/run`) and 142.4 CPU-minutes of user time (1.3 of system time), with every whole-macro bench on the extracted lo core. It ended SIGNOFF PASS for lo_core and for ondquad, and its spec table is the one above. That is 95% of the 150 CPU-minute budget; on 2 cores it would take at least 71 minutes of wall time. Most of the time goes to model_trim (the nominal characterisations of the extracted and the schematic core at each corner and test condition, and one or two characterisations for each of 30 samples) and to trim_confirm with its planted fault. The run before the extracted core took 1640 s and 130 CPU-minutes, and the run before the model and the flow 562 s and 29.3 CPU-minutes.
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. The open items of signoff/pending have keys without a colon, so they are the project's own figures, which signoff does not judge; a check of signoff that fails and is listed there ends the run SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, KLU and the Icarus co-simulation library, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk), and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow, platform ihp-sg13g2). `.ci/run` stops with a message when OpenROAD or the flow scripts are missing.

@@ -8,8 +8,8 @@ XMF0 fr0 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMF1 fr1 pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos mirror for the replica lines, 100 uA each on vcm, vrf and vbt: enough to charge their
-* coupling caps within the wake-up time (95 to 110 ns on the extracted core at 200 uA), and
-* 0.2 mA less than 200 uA on vcm and vrf, which the 8.5 mA supply budget needs
+* coupling caps within the wake-up time (95 to 110 ns on the extracted core, as at 200 uA),
+* and 0.2 mA less in all than the 200 uA each that vcm and vrf took before: the 8.5 mA supply budget needs it
 XMN1 vbp iref fr1 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMP0 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XMP1 ncm vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u

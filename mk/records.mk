@@ -78,9 +78,9 @@ trim-transistors: rtl
 
 # extracted wiring of the 1.2 GHz nodes of the drawn lo core against their budgets
 .PHONY: wiring
+# (make layout extracts it on the way to build/reduced/lo_core.spice)
 wiring: layout
 	@mkdir -p $(RECORDS)
-	signoff extract layout/extract.toml lo_core
 	tclsh tcl/wiring.tcl build/extracted/lo_core.spice > $(RECORDS)/wiring.md.tmp \
 	  || { rm -f $(RECORDS)/wiring.md.tmp; exit 1; }
 	mv $(RECORDS)/wiring.md.tmp $(RECORDS)/wiring.md

@@ -15,7 +15,7 @@ The lo core (doubler, coupling caps, combiner cells and lanes) is drawn by one M
 
 ## Results
 
-The table below is the spec table of the last `signoff run signoff/ondquad.toml` (build/signoff/ondquad/spec/table.md), written into this file by `make readme-table`. Every transistor row runs the whole macro with the extracted lo core; the model rows use the model characterised on it (see Trim and model).
+The table below is the spec table of the last `signoff run signoff/ondquad.toml` (build/signoff/ondquad/spec/table.md), written into this file by `make readme-table`. Every transistor row runs the whole macro with the extracted lo core; the model rows use the model characterised on it (see Trim and model). The rows come from these benches of that run: both sideband-rejection rows, conversion gain and LO leakage from mixdown; the phase and gain after trim and the phase before trim from model_trim (model); the phase at the picked code and the model against the transistors from trim_confirm (extracted lo core); wake-up from wakeup, the supply currents from supply and powerdown (extracted lo core); the register's checks from logic_bench (Icarus) and its slacks and violations from logic_flow (routed register).
 
 <!-- spec table: written by tools/readme_table.tcl from build/signoff/ondquad/spec/table.md -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -46,7 +46,7 @@ In the last signoff run the nominal characterisations took 70 to 140 s of wall t
 
 The drawn lo core has its own configuration (signoff/lo_core.toml, kind analog): DRC, LVS and extraction of its cells, the planted layout fault (two phase routes swapped in the script, caught by LVS), and the core row, the I/Q phase error of its four 1.2 GHz outputs on the extracted netlist against 0.5 degree: 0.26, 0.05 and 0.38 degree at typical, slow and fast (signoff run of signoff/lo_core.toml, SIGNOFF PASS). It is 254.8 by 166.4 um (42404 um2).
 
-Open items, each with its best figure and the attempts made, are in signoff/pending, which CI prints: the untrimmed phase drift over supply and temperature (0.32 degree against 0.2), the conversion-gain spread (4.99 dB against 4), the 2.4 GHz tail-current spread (7.2 dB against 1.5), the limiter's margin at ff, 1.08 V, 85 C, and the extracted wiring of the 1.2 GHz nodes against its budgets. None of them is a locked row.
+Open items, each with its best figure and the attempts made, are in signoff/pending, which CI prints: the untrimmed phase drift over supply and temperature (0.32 degree against 0.2), the conversion-gain spread (4.99 dB against 4), the 2.4 GHz tail-current spread (7.2 dB against 1.5), the limiter's margin at ff, 1.08 V, 85 C, and the extracted wiring of the 1.2 GHz nodes against its budgets. None of them is a locked row. The list also names the core row of signoff/lo_core.toml, which is met but is the project's own and awaits locking (core_phase_lock).
 
 ## Trim and model
 

@@ -20,7 +20,7 @@ Operating conditions
    * - RF
      - 2.4 GHz band from 2 x 50 ohm
    * - Reference current
-     - 50 uA into iref, from a source that stays on in power-down
+     - 50 uA into iref, from a source that stays on in power-down. In power-down the pin is held near vss, and the 50 uA flows to vss.
    * - Baseband load
      - 1 pF in parallel with 10 kohm on each output pin
 
@@ -87,7 +87,7 @@ Main figures
      -
      -
      - supply
-   * - Power-down current
+   * - Power-down current (vdd)
      -
      -
      - 1.35 uA

@@ -114,7 +114,7 @@ The register holds the phase and gain codes, captured on the rising edge of load
 | lo_p, lo_n | in | 600 MHz, 0 dBm available from 2 x 50 ohm, AC-coupled on chip |
 | rf_p, rf_n | in | 2.4 GHz from 2 x 50 ohm, AC-coupled on chip |
 | bb_ip, bb_in, bb_qp, bb_qn | out | each pin drives 1 pF in parallel with 10 kohm |
-| iref | in | 50 uA into the pin from a source that stays on in power-down |
+| iref | in | 50 uA into the pin from a source that stays on in power-down. In power-down the pin is held near vss, and the 50 uA flows to vss. |
 | pd | in | high powers the macro down |
 | ph[3:0], gn[3:0] | in | phase and gain codes, captured on the rising edge of load |
 | load, rst_n | in | capture strobe, and reset of both codes to 8 |

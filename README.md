@@ -168,6 +168,6 @@ It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and
 | `make layout-image` | doc/img/lo_core_layout.png, drawn by KLayout from the core's GDS |
 | `make readme-table` | the results table of this file, from the spec table of the last signoff run |
 
-A CI run in a fresh clone beside the shared project folder, with an empty HOME, on an 8-core machine, took 2150 s of wall time by its own count (35 min 50 s under `/usr/bin/time -v bash .ci/run`) and 124.0 CPU-minutes of user time (1.1 of system time), with every whole-macro bench on the extracted lo core. It ended SIGNOFF PASS for lo_core and for ondquad, the lock check passed in both, and its spec table is the one above. An earlier run of the same benches in a clone elsewhere, where the lock check could not read the locked limits, took 2412 s and 142.4 CPU-minutes while other runs loaded the machine; that is 95% of the 150 CPU-minute budget, so the budget has little room. On 2 cores CI would take at least 62 minutes of wall time. Most of the time goes to model_trim (the nominal characterisations of the extracted and the schematic core at each corner and test condition, and one or two characterisations for each of 30 samples) and to trim_confirm with its planted fault. The run before the extracted core took 1640 s and 130 CPU-minutes, and the run before the model and the flow 562 s and 29.3 CPU-minutes.
+The last CI run, in a fresh clone beside the shared project folder with an empty HOME on an 8-core machine with 2.0 GHz Xeon cores, took 4278 s of wall time by its own count (1 h 11 min 18 s under `/usr/bin/time -v .ci/run`) and 240.1 CPU-minutes of user time (1.8 of system time), with every whole-macro bench on the extracted lo core. It ended SIGNOFF PASS for lo_core and for ondquad, the lock check passed in both, and its spec table is the one above. The ondquad spec check took 2900 s and its faults check 1075 s. The same benches took 2150 s and 124.0 CPU-minutes on an earlier 8-core machine, so the CPU time follows the machine, and on this one it is past the 150 CPU-minute budget (ci_time in signoff/pending). On 2 such cores CI would take at least 121 minutes of wall time. Most of the time goes to model_trim (the nominal characterisations of the extracted and the schematic core at each corner and test condition, and one or two characterisations for each of 30 samples) and to trim_confirm with its planted fault. The run before the extracted core took 1640 s and 130 CPU-minutes, and the run before the model and the flow 562 s and 29.3 CPU-minutes.
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. The open items of signoff/pending have keys without a colon, so they are the project's own figures, which signoff does not judge; a check of signoff that fails and is listed there ends the run SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, KLU and the Icarus co-simulation library, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk), and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow, platform ihp-sg13g2). `.ci/run` stops with a message when OpenROAD or the flow scripts are missing.

@@ -42,7 +42,7 @@ The status column is signoff's own wording: it reads "met on the schematic" beca
 
 Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors and caps) and fast (ff, 1.32 V, 85 C, bcs). The model rows take 10 fixed-seed mismatch samples at each corner. For each sample the trim search runs on the model characterised at 1.20 V and 27 C, and the codes it picks are held while the model characterised at the corner judges them (model_trim). trim_confirm runs the same search without mismatch, then the whole macro at code 8 and at the picked codes. The LO leakage without mismatch sits at the simulator's floor and says nothing of a real part; the mismatch record gives the figure to use.
 
-In the last signoff run the nominal characterisations took 70 to 140 s of wall time each on the extracted core against 51 to 111 s on the schematic core (file times under build/signoff/ondquad/spec/nominal), and the whole run took 123 CPU-minutes with its 50 sample characterisations (one at typical, two at slow and fast for each sample) on the schematic core. Those 50 on the extracted core would add about a third of their time, which would take CI past 150 CPU-minutes. So each corner's nominal laws come from the extracted core, and each mismatch sample adds what the sample moves on the schematic core (phasors::shift in tcl/phasors.tcl; model_trim and trim_confirm with --schematic-deltas lo_core). The nominal characterisations are run once per corner and shared by every sample and bench of the run.
+In a signoff run on the earlier machine the nominal characterisations took 70 to 140 s of wall time each on the extracted core against 51 to 111 s on the schematic core (file times under build/signoff/ondquad/spec/nominal), and the whole run took 123 CPU-minutes with its 50 sample characterisations (one at typical, two at slow and fast for each sample) on the schematic core. Those 50 on the extracted core would add about a third of their time, which would take CI past 150 CPU-minutes. So each corner's nominal laws come from the extracted core, and each mismatch sample adds what the sample moves on the schematic core (phasors::shift in tcl/phasors.tcl; model_trim and trim_confirm with --schematic-deltas lo_core). The nominal characterisations are run once per corner and shared by every sample and bench of the run.
 
 The drawn lo core has its own configuration (signoff/lo_core.toml, kind analog): DRC, LVS and extraction of its cells, the planted layout fault (two phase routes swapped in the script, caught by LVS), and the core row, the I/Q phase error of its four 1.2 GHz outputs on the extracted netlist against 0.5 degree: 0.26, 0.05 and 0.38 degree at typical, slow and fast (signoff run of signoff/lo_core.toml, SIGNOFF PASS). It is 254.8 by 166.4 um (42404 um2).
 
@@ -50,7 +50,7 @@ Open items, each with its best figure and the attempts made, are in signoff/pend
 
 ## Trim and model
 
-The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one 87 ns whole-macro transient at the corner and sample (benches/characterise.sp) that holds five code pairs with the RF tone 40 MHz above 4 f_LO. The phase code turns the LO phasors by a fixed angle and log amplitude a code, and the Q conversion follows a law with a term for each of gain bits 0 and 1, one per unit of bits 2 and 3 and the square of the gain code, because the gain bits do not add. The fit of each 10 ns window takes the baseband tone together with the products of the RF tone with every harmonic of f_LO up to the 12th, because the 600 MHz that leaks past the doubler puts odd harmonics in the tail currents of the drawn core (design notes). In the last signoff run each nominal characterisation took 51 to 140 s of wall time on one thread, with other runs loading the machine, against a budget of 2 CPU-minutes; the two on the extracted core at the slow process took 109 and 140 s, over the budget. The equations, the search and the trim results are in doc/datasheet.rst.
+The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one 87 ns whole-macro transient at the corner and sample (benches/characterise.sp) that holds five code pairs with the RF tone 40 MHz above 4 f_LO. The phase code turns the LO phasors by a fixed angle and log amplitude a code, and the Q conversion follows a law with a term for each of gain bits 0 and 1, one per unit of bits 2 and 3 and the square of the gain code, because the gain bits do not add. The fit of each 10 ns window takes the baseband tone together with the products of the RF tone with every harmonic of f_LO up to the 12th, because the 600 MHz that leaks past the doubler puts odd harmonics in the tail currents of the drawn core (design notes). In a signoff run on the earlier machine each nominal characterisation took 51 to 140 s of wall time on one thread, with other runs loading the machine, against a budget of 2 CPU-minutes; the two on the extracted core at the slow process took 109 and 140 s, over the budget. The equations, the search and the trim results are in doc/datasheet.rst.
 
 ## Records outside CI
 

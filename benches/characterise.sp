@@ -1,5 +1,5 @@
 characterise: lo phasors at the mixer tail gates and mixer conversion at five code pairs
-.include $ROOT/cir/trim_reg_cosim.sp
+.include $ROOT/cir/trim_reg_xspice.sp
 .include $ROOT/benches/harness.inc
 .param f_rf=2.44g
 .options num_threads=1 method=gear reltol=1e-4 klu
@@ -26,8 +26,10 @@ Vgn2 gn2 0 pwl(0 0 42.7n 0 42.8n {vdd})
 Vgn3 gn3 0 pwl(0 0 29.8n 0 29.9n {vdd} 42.7n {vdd} 42.8n 0 55.6n 0 55.7n {vdd} 73.5n {vdd} 73.6n 0)
 
 .control
+* the xspice devices would cut trtol to 1 for the whole circuit
+set xtrtol=7
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) v(xdut.xmi.tap) v(xdut.xmi.tan) v(xdut.xmi.tbp) v(xdut.xmi.tbn) v(xdut.xmq.tap) v(xdut.xmq.tan) v(xdut.xmq.tbp) v(xdut.xmq.tbn)
-tran 10p 87n
+tran 20p 87n
 write characterise.raw
 .endc
 .end

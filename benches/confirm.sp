@@ -1,5 +1,5 @@
 confirm: whole macro at one pair of codes, rf at 4 f_lo + 40 MHz unless the command sets f_rf and the run's length
-.include $ROOT/cir/trim_reg_cosim.sp
+.include $ROOT/cir/trim_reg_xspice.sp
 .include $ROOT/benches/harness.inc
 .param f_rf=2.44g
 .options num_threads=1 method=gear reltol=1e-4 klu
@@ -21,8 +21,10 @@ Vgn2 gn2 0 {gn_2*vdd}
 Vgn3 gn3 0 {gn_3*vdd}
 
 .control
+* the xspice devices would cut trtol to 1 for the whole circuit
+set xtrtol=7
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n)
-tran 10p 50n
+tran 20p 50n
 write confirm.raw
 .endc
 .end

@@ -1,5 +1,5 @@
 margins: q mixer quad and tail vds - vdsat with the lo on, gain codes 0 and 15
-.include $ROOT/cir/trim_reg_cosim.sp
+.include $ROOT/cir/trim_reg_xspice.sp
 .include $ROOT/benches/harness.inc
 .param f_rf=2.44g
 .options num_threads=1 method=gear reltol=1e-4 klu
@@ -18,8 +18,10 @@ Vph2 ph2 0 0
 Vph3 ph3 0 0
 
 .control
+* the xspice devices would cut trtol to 1 for the whole circuit
+set xtrtol=7
 save @n.xdut.xmq.xq1.nsg13_lv_nmos[vds] @n.xdut.xmq.xq1.nsg13_lv_nmos[vdss] @n.xdut.xmq.xq3.nsg13_lv_nmos[vds] @n.xdut.xmq.xq3.nsg13_lv_nmos[vdss] @n.xdut.xmq.xmap.nsg13_lv_nmos[vds] @n.xdut.xmq.xmap.nsg13_lv_nmos[vdss] @n.xdut.xmq.xmbp.nsg13_lv_nmos[vds] @n.xdut.xmq.xmbp.nsg13_lv_nmos[vdss]
-tran 10p 45n
+tran 20p 45n
 let quad_a = @n.xdut.xmq.xq1.nsg13_lv_nmos[vds] - @n.xdut.xmq.xq1.nsg13_lv_nmos[vdss]
 let quad_b = @n.xdut.xmq.xq3.nsg13_lv_nmos[vds] - @n.xdut.xmq.xq3.nsg13_lv_nmos[vdss]
 let tail_a = @n.xdut.xmq.xmap.nsg13_lv_nmos[vds] - @n.xdut.xmq.xmap.nsg13_lv_nmos[vdss]

@@ -1,5 +1,5 @@
 steps: i/q phase and gain at trim codes 0, 8 and 15, loaded through the register
-.include $ROOT/cir/trim_reg_cosim.sp
+.include $ROOT/cir/trim_reg_xspice.sp
 .include $ROOT/benches/harness.inc
 .param f_rf=2.44g
 .options num_threads=1 method=gear reltol=1e-4 klu
@@ -23,8 +23,10 @@ Vgn1 gn1 0 pwl(0 0 295n 0 295.1n {vdd})
 Vgn0 gn0 0 pwl(0 0 295n 0 295.1n {vdd})
 
 .control
+* the xspice devices would cut trtol to 1 for the whole circuit
+set xtrtol=7
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n)
-tran 10p 375n
+tran 20p 375n
 write steps.raw
 .endc
 .end

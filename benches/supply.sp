@@ -1,5 +1,5 @@
 supply: vdd current of the whole macro with the lo on, code 8
-.include $ROOT/cir/trim_reg_cosim.sp
+.include $ROOT/cir/trim_reg_xspice.sp
 .include $ROOT/benches/harness.inc
 .param f_rf=2.44g
 .include $ROOT/benches/codes_idle.inc
@@ -10,8 +10,10 @@ Vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2n 0 2.1n {vdd})
 Vpd pd 0 0
 
 .control
+* the xspice devices would cut trtol to 1 for the whole circuit
+set xtrtol=7
 save i(Vdd)
-tran 10p 50n
+tran 20p 50n
 meas tran idd avg i(Vdd) from=25n to=50n
 if idd = 0
   echo supply current measure failed

@@ -164,9 +164,9 @@ The phase code sets the ratio of the DC currents in the two P45 tail lines, so P
 
 The gain trim does not add its bits. At typical and 40 MHz on the schematic, each bit alone moves the I/Q phase by +0.12, +0.05, -0.16 and -0.31 degree from gain code 0, while bits 2 and 3 together move it by +0.01 degree. The law of H_Q therefore takes a term for each of bits 0 and 1, one per unit of bits 2 and 3, and the square of the code. Solved from the five characterised gain codes, it leaves 0.16 degree and 0.02 dB at most against the 16 gain codes at phase code 8 (the transistor check's bench at each code).
 
-The I/Q balance also depends on the baseband frequency at gain codes away from 8, because the baseband response of the Q mixer changes with its gain code while that of the I mixer stays at code 8. From 5 to 40 MHz the phase error moves by -0.17 degree at gain code 0 and +0.14 degree at gain code 15, and from 40 to 100 MHz by up to 0.3 degree more. The characterisation therefore applies its RF tone 40 MHz above 4 f_LO, as the transistor check does, and fits the baseband over windows of 0.4 period together with the products of the RF tone with every harmonic of f_LO up to the 12th, on both sides of the RF tone (phasors::products, fitted by tcl/sinefit.tcl). Besides the 2.4 GHz tail current and its harmonics, the 600 MHz that leaks past the doubler puts odd harmonics of f_LO in the tail currents: on the extracted core the RF tone times 3 f_LO and 5 f_LO gives 94 and 70 uV at 640 and 560 MHz against 3.7 mV of baseband, which turned a 10 ns fit of the even products alone by up to 0.8 degree (design notes). The model gives the I/Q figures at 40 MHz for any tone it is run with, so a trim searched on the model nulls the error at 40 MHz, while a tester trimming at 5 MHz would settle up to about 0.2 degree away at the extreme gain codes.
+The I/Q balance also depends on the baseband frequency at gain codes away from 8, because the baseband response of the Q mixer changes with its gain code while that of the I mixer stays at code 8. From 5 to 40 MHz the phase error moves by -0.17 degree at gain code 0 and +0.14 degree at gain code 15, and from 40 to 100 MHz by up to 0.3 degree more. The characterisation therefore applies its RF tone 40 MHz above 4 f_LO, as the transistor check does, and fits the baseband over windows of 0.4 period together with the products of the RF tone with every harmonic of f_LO up to the 12th, on both sides of the RF tone and below 6 GHz (phasors::products, fitted by tcl/sinefit.tcl). Besides the 2.4 GHz tail current and its harmonics, the 600 MHz that leaks past the doubler puts odd harmonics of f_LO in the tail currents: on the extracted core the RF tone times 3 f_LO and 5 f_LO gives 94 and 70 uV at 640 and 560 MHz against 3.7 mV of baseband, which turned a 10 ns fit of the even products alone by up to 0.8 degree (design notes). The model gives the I/Q figures at 40 MHz for any tone it is run with, so a trim searched on the model nulls the error at 40 MHz, while a tester trimming at 5 MHz would settle up to about 0.2 degree away at the extreme gain codes.
 
-The phase-trim dac settles with a time constant of about 1.4 ns, so the one phase step of the characterisation is given 7.5 ns and each gain step 2.5 ns. The first window starts at 20.4 ns, while the mixers are still settling from the start of the run, and reads about 0.1 degree high on a 40 MHz fit. A characterisation took 87 s of wall time on one thread at typical on the schematic core and 111 s on the extracted core in the last signoff run, with other runs loading the machine.
+The phase-trim dac settles with a time constant of about 1.4 ns, so the one phase step of the characterisation is given 7.5 ns and each gain step 2.5 ns. The first window starts at 20.4 ns, while the mixers are still settling from the start of the run, and reads about 0.1 degree high on a 40 MHz fit. A characterisation took 87 s of wall time on one thread at typical on the schematic core and 111 s on the extracted core in a signoff run on the earlier machine with 10 ps steps, with other runs loading the machine. The whole-macro decks now step at 20 ps with trtol 7 (design notes: CI past its time on two cores).
 
 The model check (make model-check) compares the model characterised on the extracted core at typical without mismatch with the whole macro at six code pairs that the characterisation does not hold, against 0.2 degree and 0.05 dB:
 

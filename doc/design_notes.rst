@@ -258,3 +258,12 @@ Limiter short of margin at the fast crossing
 --------------------------------------------
 
 With the LO sources at 0.63 of their amplitude at ff, 1.08 V, 85 C, the limiter gates of the extracted core fell by 3.2 to 3.9 dB and the lane outputs by 1.9 to 2.4 dB (make limiter), so the limiter passes most of a drop at its gates instead of holding its output. Three changes of the lane were tried on copies, each by the limiter bench at that crossing on the schematic core, where the unchanged lane reads 0.80 to 0.91 dB at the outputs for 1.87 to 2.05 dB at the gates. Half the limiter tail current into twice the load length lowered its switching point: 0.60 to 0.68 dB, but the swing fell from 249 to 206 mV (1.6 dB). Inputs twice as wide loaded their own coupling caps and took the gates from 219 to 123 mV: 1.10 to 1.23 dB, worse. Third-rank loads 30% longer raised the gates by 3%: 0.77 to 0.88 dB. None is adopted. Holding the output with 6 dB in hand needs about 6 dB more drive at the limiter gates, which a fourth rank would give for about 0.6 mA more, past the 8.5 mA supply budget; limiter_margin stays in signoff/pending.
+
+CI past its time on two cores
+-----------------------------
+
+A CI run on a 2-core machine failed after 6015 s: at the slow corner the model_trim runs passed their 20 minute time-out. Each sample run waited for the corner's shared nominal characterisations, which the first run took one after the other, and then ran its own, so one run held up to six characterisations of about 3 minutes. On an 8-core machine with 2.0 GHz cores the same CI took 240 CPU-minutes against the 150 budget. Three causes were found, each by one bench at one corner. ngspice cuts trtol from 7 to 1 for the whole circuit when it holds any XSPICE device, so every whole-macro run stepped at about 9.4 ps (8,700 points for 87 ns); at trtol 7 and 20 ps steps the d_cosim register desynchronised ("XSPICE time is behind vtime", once a fatal time reversal in Icarus), since d_cosim cannot go back when a step is rejected. The characterisation fit took every product up to 9.64 GHz, whose 8 samples a period asked for 13 ps steps, and it spent 24 s a run in Tcl. A waiting run kept its job idle.
+
+The register now runs in the whole-macro decks as XSPICE flip-flops (cir/trim_reg_xspice.sp), which the event-driven solver backs up with the analog steps, and tests/trim_reg.test holds it to the RTL in Icarus on one input sequence, with 85 ps from a load edge to the dac output's midpoint. Every whole-macro deck sets xtrtol=7 and 20 ps steps. The fit leaves out products above 6 GHz and builds its normal equations by columns. A sample run characterises its own sample first and then runs every shared characterisation still free before it waits for one, and a waiter fails at once when the run that holds a characterisation has ended without it.
+
+The steps cost accuracy, which was measured at one corner each against 10 ps steps at trtol 1. The mixdown bench at slow read -0.328 degree and -15.05 dB at code 8 against -0.218 degree and -14.92 dB; trim_confirm at typical read -0.429 degree on the transistors and -0.308 on the model against -0.384 and -0.287, and 0.122 degree of model agreement against 0.097; one characterisation on the schematic core at typical moved by at most 0.054 degree and 0.014 dB at five code pairs; the core bench at fast read 0.399 degree against 0.38. The XSPICE register alone, at 10 ps and trtol 1, moved that characterisation by 0.005 degree. Trapezoidal integration at 20 ps read -0.227 degree on the same mixdown run, closer to 10 ps, but it is not adopted, because gear was chosen for the runs that stopped with "timestep too small" and trap has not been run at every corner. Leaving out the products above 6 GHz moved the characterised phases by 0.0008 degree on the schematic core and 0.0055 degree on the extracted core (10 ps raw files). A characterisation on the schematic core took 72 to 106 s of CPU against 178 s, and the mixdown run at slow 130 s against 203 s.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names the failing case, its severity, the fix taken and the test or run that covers it. Findings R1 to R3 came from a second review of the plan and were checked against the built circuit where a simulation could show them. DR10 to DR14 came from the review of the plan's revision after the first cut. The lo chain as built after that revision (limiting, two driver ranks, cascoded combiner cells) departs from the reviewed plan, so it was given with the requirements alone to one more reviewer, whose findings are LC1 to LC8. DR15 to DR19 came from the review of the drawn core. The lo chain built after it (one three-group combiner cell, the phase trim as a current dac, three driver ranks in each lane, vcm and vrf held at vdd in power-down) again departs from the reviewed plan, so it was given with the requirements alone to another reviewer, whose findings are LD1 to LD7. Figures are from schematic runs unless the row says extracted.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below names the failing case, its severity, the fix taken and the test or run that covers it. Findings R1 to R3 came from a second review of the plan and were checked against the built circuit where a simulation could show them. DR10 to DR14 came from the review of the plan's revision after the first cut. The lo chain as built after that revision (limiting, two driver ranks, cascoded combiner cells) departs from the reviewed plan, so it was given with the requirements alone to one more reviewer, whose findings are LC1 to LC8. DR15 to DR19 came from the review of the drawn core. The lo chain built after it (one three-group combiner cell, the phase trim as a current dac, three driver ranks in each lane, vcm and vrf held at vdd in power-down) again departs from the reviewed plan, so it was given with the requirements alone to another reviewer, whose findings are LD1 to LD7. The register's XSPICE view, the 20 ps steps at trtol 7, the fit's 6 GHz limit and the new order of the shared characterisations, made to bring CI within its time, were given with the requirements alone to one more reviewer, whose findings are CT1 to CT7. Figures are from schematic runs unless the row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,38 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - low
      - The steering switches are 4/0.13 um pMOS on every bit, both sides switched, so each bit's units always see one switch.
      - make steps at typical; trimmed_phase_model at slow.
+   * - CT1
+     - A run stopped by its time-out while it holds a shared characterisation leaves a lock and no failure, so the other runs of the corner wait out their own time-outs, about 80 minutes on 2 jobs.
+     - medium
+     - The lock holds the holder's process id, and a waiter fails at once when that process has ended and left no parameters.
+     - tests/phasors.test (a lock whose holder has ended fails its caller within 5 s).
+   * - CT2
+     - The CPU budget is not shown to close: with the characterisations at 0.60 of their time and other transients at 0.58, the rest of CI decides whether 150 CPU-minutes hold.
+     - medium
+     - Measured, not estimated.
+     - the CI time recorded in the README, with ci_time in signoff/pending until a run holds the budget.
+   * - CT3
+     - At 143 CPU-minutes, 2 cores take at least 72 minutes, far from the 30 minute aim.
+     - low
+     - Stated in the README's CI paragraph.
+     - the CI time recorded in the README.
+   * - CT4
+     - Every XSPICE delay defaults to 1 ns, and one left out delays each code change by 1 ns, which the logic compare would not see.
+     - low
+     - Every delay of the inverter and the flip-flops is set to 10 ps.
+     - tests/trim_reg.test (load edge to the dac output's midpoint within 200 ps; it reads 85 ps).
+   * - CT5
+     - A swap of the phase and gain buses shows only when a load carries two different codes.
+     - low
+     - The sequence loads (5, 10), (3, 12) and (14, 1), which differ in every bit.
+     - tests/trim_reg.test (a view with phase and gain swapped reads (10, 5) and fails).
+   * - CT6
+     - With the 6 GHz limit the fit accepts steps up to 23 ps instead of 13 ps, and no test shows where it now refuses.
+     - low
+     - Tests at both sides of the new bound.
+     - tests/phasors.test (a plant at 20 ps steps gives the 4 ps laws, one at 25 ps is refused).
+   * - CT7
+     - Trapezoidal or gear integration at 20 ps warps frequency by up to about 8e-3 at 2.44 GHz, and an error common to the model and the transistors escapes the model_agreement row.
+     - low
+     - Measured at one corner per bench against 10 ps steps (design notes: CI past its time on two cores). A comparison on the extracted core at slow and fast against 5 ps steps is not run and stands in signoff/pending (step_accuracy).
+     - mixdown at slow, trim_confirm at typical, the core bench at fast; step_accuracy in signoff/pending.

@@ -2,13 +2,7 @@ TRIM_REG_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_std
 TRIM_REG_CELLS_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .PHONY: rtl
-rtl: build/trim_reg.vvp build/trim_reg.v build/trim_reg_cells.sp
-
-# compiled model for d_cosim
-build/trim_reg.vvp: rtl/trim_reg.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@.tmp rtl/trim_reg.sv
-	mv $@.tmp $@
+rtl: build/trim_reg.v build/trim_reg_cells.sp
 
 build/trim_reg.v: rtl/trim_reg.sv tools/synth_trim_reg.tcl $(TRIM_REG_LIBERTY)
 	@mkdir -p $(@D)

@@ -10,6 +10,9 @@ package provide ondquad::phasors 1.0
 namespace eval phasors {
     variable pi [expr {acos(-1)}]
 
+    # highest product of the rf tone and f_lo that the fit takes
+    variable highest 6e9
+
     # differential gate pair of each mixer tail, in the order of the model's phases
     variable tails {
         p0 {xdut.xmi.tap xdut.xmi.tan}
@@ -95,12 +98,15 @@ proc phasors::exponential {a} {
 # current and its harmonics, the 600 MHz that leaks past the doubler puts
 # the odd harmonics in the tails: on the extracted core the rf tone times
 # 3 f_lo and 5 f_lo gives 94 and 70 uV at 640 and 560 MHz against 3.7 mV of
-# baseband, which turned a 10 ns fit by up to 0.8 degree.
+# baseband, which turned a 10 ns fit by up to 0.8 degree. Products above
+# 6 GHz are left out, so that a run with 20 ps steps resolves every fitted
+# tone; with them the characterised phases moved by less than 0.006 degree.
 proc phasors::products {fLo fRf fIf} {
+    variable highest
     set result {}
     for {set harmonic 0} {$harmonic <= 12} {incr harmonic} {
         foreach frequency [list [expr {$fRf + $harmonic * $fLo}] [expr {abs($harmonic * $fLo - $fRf)}]] {
-            if {abs($frequency - $fIf) > 1e-6 * $fIf && $frequency ni $result} {
+            if {abs($frequency - $fIf) > 1e-6 * $fIf && $frequency <= $highest && $frequency ni $result} {
                 lappend result $frequency
             }
         }

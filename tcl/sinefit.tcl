@@ -201,32 +201,34 @@ proc sinefit::tones {times values frequencies t0 t1} {
         lappend weights [expr {($after - $before) / 2.0}]
     }
 
-    # weighted normal equations; times from t0 keep the sums well scaled
+    # weighted normal equations, column by column
     set omegas [lmap frequency $frequencies {expr {2 * $pi * $frequency}}]
-    set size [expr {1 + 2 * [llength $frequencies]}]
+    set columns [list [lrepeat [llength $ts] 1.0]]
+    foreach omega $omegas {
+        lappend columns [lmap t $ts {expr {cos($omega * $t)}}] [lmap t $ts {expr {sin($omega * $t)}}]
+    }
+    set size [llength $columns]
     set normal [lrepeat $size [lrepeat $size 0.0]]
-    set right [lrepeat $size 0.0]
+    set right {}
     if {[catch {
-        foreach t $ts x $xs w $weights {
-            set row [list 1.0]
-            foreach omega $omegas {
-                lappend row [expr {cos($omega * $t)}] [expr {sin($omega * $t)}]
+        for {set i 0} {$i < $size} {incr i} {
+            set weighted [lmap value [lindex $columns $i] w $weights {expr {$w * $value}}]
+            set sum 0.0
+            foreach a $weighted x $xs {
+                set sum [expr {$sum + $a * $x}]
             }
-            for {set i 0} {$i < $size} {incr i} {
-                set wi [expr {$w * [lindex $row $i]}]
-                lset right $i [expr {[lindex $right $i] + $wi * $x}]
-                for {set j $i} {$j < $size} {incr j} {
-                    lset normal $i $j [expr {[lindex $normal $i $j] + $wi * [lindex $row $j]}]
+            lappend right $sum
+            for {set j $i} {$j < $size} {incr j} {
+                set sum 0.0
+                foreach a $weighted b [lindex $columns $j] {
+                    set sum [expr {$sum + $a * $b}]
                 }
+                lset normal $i $j $sum
+                lset normal $j $i $sum
             }
         }
     }]} {
         error "sinefit: non-numeric sample in window \[$t0, $t1\]"
-    }
-    for {set i 0} {$i < $size} {incr i} {
-        for {set j 0} {$j < $i} {incr j} {
-            lset normal $i $j [lindex $normal $j $i]
-        }
     }
     set solution [Solve $normal $right]
 

@@ -251,66 +251,164 @@ proc trimbench::headerKey {text} {
 # A nominal characterisation that every sample and bench of the run shares:
 # the first caller runs it under a lock file, the others wait for its
 # parameters, polling a fixed number of times.
-proc trimbench::shared {key headerText command} {
-    variable polls
-    set folder [file join [file dirname [file dirname [Env SIGNOFF_DIR]]] nominal $key]
+proc trimbench::SharedFolder {key} {
+    file join [file dirname [file dirname [Env SIGNOFF_DIR]]] nominal $key
+}
+
+# the lock names the process that holds it
+proc trimbench::Claim {key} {
+    set folder [SharedFolder $key]
     file mkdir [file dirname $folder]
-    set seedless [headerKey $headerText]
-    if {![catch {open $folder.lock {WRONLY CREAT EXCL}} chan]} {
-        close $chan
-        file mkdir $folder
-        fileutil::writeFile [file join $folder header.spice] $seedless
-        if {[catch {{*}$command $folder} path]} {
-            fileutil::writeFile [file join $folder failed] $path
-            error "trimbench: nominal characterisation $key failed: $path"
-        }
-        return $path
+    if {[catch {open $folder.lock {WRONLY CREAT EXCL}} chan]} {
+        return 0
     }
+    puts -nonewline $chan [pid]
+    close $chan
+    return 1
+}
+
+# A holder stopped by its time-out leaves no failure behind, so its waiters
+# check that it still runs rather than wait out their own time-outs.
+proc trimbench::Gone {key} {
+    set holder [string trim [fileutil::cat [SharedFolder $key].lock]]
+    expr {[string is integer -strict $holder] && ![file exists /proc/$holder]}
+}
+
+proc trimbench::RunShared {key headerText command} {
+    set folder [SharedFolder $key]
+    file mkdir $folder
+    fileutil::writeFile [file join $folder header.spice] [headerKey $headerText]
+    if {[catch {{*}$command $folder} path]} {
+        fileutil::writeFile [file join $folder failed] $path
+        error "trimbench: nominal characterisation $key failed: $path"
+    }
+    return $path
+}
+
+proc trimbench::Await {key headerText} {
+    variable polls
+    set folder [SharedFolder $key]
+    set seedless [headerKey $headerText]
     for {set poll 0} {$poll < $polls} {incr poll} {
         if {[file exists [file join $folder failed]]} {
             error "trimbench: nominal characterisation $key failed in another run"
         }
+        set gone [Gone $key]
         if {[file isfile [file join $folder parameters.txt]]} {
             if {[fileutil::cat [file join $folder header.spice]] ne $seedless} {
                 error "trimbench: nominal characterisation $key was run with another header"
             }
             return [file join $folder parameters.txt]
         }
+        if {$gone} {
+            error "trimbench: nominal characterisation $key: the run that held it ended without parameters"
+        }
         after 5000
     }
     error "trimbench: nominal characterisation $key not ready after $polls polls"
+}
+
+proc trimbench::shared {key headerText command} {
+    if {[Claim $key]} {
+        return [RunShared $key $headerText $command]
+    }
+    Await $key $headerText
+}
+
+# Several shared runs, each {key header command}: every one still free is
+# run here before any is waited for, so that a run never idles while a
+# shared characterisation is left to start.
+proc trimbench::sharedEach {jobs} {
+    set paths [dict create]
+    foreach job $jobs {
+        lassign $job key headerText command
+        if {[Claim $key]} {
+            dict set paths $key [RunShared $key $headerText $command]
+        }
+    }
+    foreach job $jobs {
+        lassign $job key headerText
+        if {![dict exists $paths $key]} {
+            dict set paths $key [Await $key $headerText]
+        }
+    }
+    return $paths
 }
 
 proc trimbench::nominalRun {vdd temp netlist headerText folder} {
     characterise $folder $vdd $temp $netlist $headerText
 }
 
-# The model's parameters at one supply and temperature. With drawn cells
-# named, the nominal laws come from their extraction and a mismatch sample
-# adds what it moves on their schematic, so the samples run on the schematic.
-proc trimbench::parameters {folder vdd temp} {
+# The model's parameters at each condition {name vdd temp}, in folder/name.
+# With drawn cells named, the nominal laws come from their extraction and a
+# mismatch sample adds what it moves on their schematic, so the samples run
+# on the schematic. A sample's own characterisations run first and the shared
+# nominal ones after them, to keep every job of the run busy.
+proc trimbench::laws {folder conditions} {
     variable drawn
     set cornerHeader [fileutil::cat [Env SIGNOFF_HEADER]]
+    set paths [dict create]
     if {[llength $drawn] == 0} {
-        return [characterise $folder $vdd $temp]
+        foreach condition $conditions {
+            lassign $condition name vdd temp
+            dict set paths $name [characterise [file join $folder $name] $vdd $temp]
+        }
+        return $paths
     }
     lassign [nominal $cornerHeader] nominalHeader sample
-    set key [Env SIGNOFF_CORNER]_${vdd}_$temp
-    set extracted [shared ${key}_drawn $nominalHeader [list [namespace current]::nominalRun \
-        $vdd $temp [Env SIGNOFF_NETLIST] $nominalHeader]]
-    if {!$sample} {
-        file mkdir $folder
-        file copy -force $extracted [file join $folder parameters.txt]
-        return [file join $folder parameters.txt]
+
+    # the sample on the schematic
+    if {$sample} {
+        set netlist [schematic $folder [Env SIGNOFF_NETLIST] $drawn]
+        foreach condition $conditions {
+            lassign $condition name vdd temp
+            set moved($name) [characterise [file join $folder $name sample] $vdd $temp $netlist $cornerHeader]
+        }
     }
-    set netlist [schematic $folder [Env SIGNOFF_NETLIST] $drawn]
-    set reference [shared ${key}_schematic $nominalHeader [list [namespace current]::nominalRun \
-        $vdd $temp $netlist $nominalHeader]]
-    set moved [characterise [file join $folder sample] $vdd $temp $netlist $cornerHeader]
-    set law [phasors::shift [phasors::read $extracted] [phasors::read $reference] [phasors::read $moved]]
-    set path [file join $folder parameters.txt]
-    phasors::write $path $law
-    return $path
+
+    # nominal laws, shared by the run
+    set jobs {}
+    foreach condition $conditions {
+        lassign $condition name vdd temp
+        set key [Env SIGNOFF_CORNER]_${vdd}_$temp
+        lappend jobs [list ${key}_drawn $nominalHeader [list [namespace current]::nominalRun \
+            $vdd $temp [Env SIGNOFF_NETLIST] $nominalHeader]]
+        if {$sample} {
+            lappend jobs [list ${key}_schematic $nominalHeader [list [namespace current]::nominalRun \
+                $vdd $temp $netlist $nominalHeader]]
+        }
+    }
+    set shared [sharedEach $jobs]
+
+    foreach condition $conditions {
+        lassign $condition name vdd temp
+        set key [Env SIGNOFF_CORNER]_${vdd}_$temp
+        set path [file join $folder $name parameters.txt]
+        file mkdir [file dirname $path]
+        if {$sample} {
+            phasors::write $path [phasors::shift [phasors::read [dict get $shared ${key}_drawn]] \
+                [phasors::read [dict get $shared ${key}_schematic]] [phasors::read $moved($name)]]
+        } else {
+            file copy -force [dict get $shared ${key}_drawn] $path
+        }
+        dict set paths $name $path
+    }
+    return $paths
+}
+
+# the laws at the tester's conditions (test) and at the corner's own
+# (corner), one run serving both where the corner is the test condition
+proc trimbench::conditionLaws {folder} {
+    variable testVdd
+    variable testTemp
+    set vdd [Env SIGNOFF_VDD]
+    set temp [Env SIGNOFF_TEMP]
+    if {$vdd == $testVdd && $temp == $testTemp} {
+        set paths [laws $folder [list [list test $testVdd $testTemp]]]
+        dict set paths corner [dict get $paths test]
+        return $paths
+    }
+    laws $folder [list [list test $testVdd $testTemp] [list corner $vdd $temp]]
 }
 
 proc trimbench::compile {folder} {
@@ -350,7 +448,7 @@ proc trimbench::codes {folder phase gain fIf stop} {
     set deckText [deck [file join $root benches confirm.sp] $headerText [Env SIGNOFF_NETLIST] [list \
         {^\.param ph_0=.*$} ".param [join $bits]" \
         {^\.param f_rf=.*$} ".param f_rf=[expr {4 * $fLo + $fIf}]" \
-        {^tran .*$} "tran 10p $stop"]]
+        {^tran .*$} "tran 20p $stop"]]
     ngspice $folder $deckText confirm.raw
 }
 
@@ -383,34 +481,20 @@ proc trimbench::Limits {result} {
 }
 
 # codes from the search on the model characterised at the tester's conditions
-proc trimbench::search {folder vvp} {
-    variable testVdd
-    variable testTemp
-    set parameters [parameters [file join $folder test] $testVdd $testTemp]
+proc trimbench::search {folder vvp parameters} {
     set result [trim::search [list [namespace current]::model $vvp $parameters \
         [file join $folder search]]]
     Limits $result
     return $result
 }
 
-# the corner's own parameters, reusing the test run where the corner is the test condition
-proc trimbench::cornerParameters {folder} {
-    variable testVdd
-    variable testTemp
-    set vdd [Env SIGNOFF_VDD]
-    set temp [Env SIGNOFF_TEMP]
-    if {$vdd == $testVdd && $temp == $testTemp} {
-        return [file join $folder test parameters.txt]
-    }
-    parameters [file join $folder corner] $vdd $temp
-}
-
 proc trimbench::modelTrim {folder} {
     set vvp [compile [file join $folder model]]
-    set result [search $folder $vvp]
+    set laws [conditionLaws $folder]
+    set result [search $folder $vvp [dict get $laws test]]
     set phase [dict get $result phase_code]
     set gain [dict get $result gain_code]
-    set parameters [cornerParameters $folder]
+    set parameters [dict get $laws corner]
     set trimmed [model $vvp $parameters [file join $folder held] $phase $gain]
     set untrimmed [model $vvp $parameters [file join $folder held] 8 8]
     dict create \
@@ -423,13 +507,15 @@ proc trimbench::modelTrim {folder} {
         limits [llength [dict get $result limits]]
 }
 
+# the run at code 8 goes first, since it needs no characterisation
 proc trimbench::trimConfirm {folder} {
     set vvp [compile [file join $folder model]]
-    set result [search $folder $vvp]
+    set untrimmed [transistors [file join $folder code8] 8 8]
+    set laws [conditionLaws $folder]
+    set result [search $folder $vvp [dict get $laws test]]
     set phase [dict get $result phase_code]
     set gain [dict get $result gain_code]
-    set untrimmedModel [model $vvp [cornerParameters $folder] [file join $folder held] 8 8]
-    set untrimmed [transistors [file join $folder code8] 8 8]
+    set untrimmedModel [model $vvp [dict get $laws corner] [file join $folder held] 8 8]
     set trimmed [transistors [file join $folder picked] $phase $gain]
     set delta [expr {[dict get $untrimmedModel phase_error_signed_deg] \
         - [dict get $untrimmed phase_error_signed_deg]}]

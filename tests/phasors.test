@@ -108,8 +108,8 @@ proc half {values sign} {
 # about zero. The baseband also carries the rf tone times the 2.4 GHz tail
 # current, 4.84 GHz at 8% of the wanted tone, and the rf tone times 3 f_lo
 # and 5 f_lo, 640 and 560 MHz at 2.5% and 1.9%, as the macro's outputs do.
-proc plantFile {name {sideband lower} {drop ""}} {
-    set times [rawgen::times 87e-9 4e-12]
+proc plantFile {name {sideband lower} {drop ""} {step 4e-12}} {
+    set times [rawgen::times 87e-9 $step]
     set names {time}
     set columns [list $times]
     set pairs {
@@ -258,6 +258,25 @@ test phasors-1.8 {the products hold each harmonic of f_lo once on either side of
         llength [lmap p $products {if {abs($p - $f) < 1} {set p} else continue}]
     }
 } -result {1 1 1 0}
+
+test phasors-1.9 {the products stop at the highest fitted frequency} -body {
+    set products [phasors::products 600e6 2.44e9 40e6]
+    list [lmap f {5.44e9 6.04e9 9.64e9} {
+        llength [lmap p $products {if {abs($p - $f) < 1} {set p} else continue}]
+    }] [expr {[tcl::mathfunc::max {*}$products] <= $phasors::highest}]
+} -result {{1 0 0} 1}
+
+test phasors-1.10 {a characterisation at 20 ps steps gives the laws of one at 4 ps} -body {
+    set coarse [phasors::law [phasors::parameters [rawfile::read [plantFile step20.raw lower "" 20e-12]] \
+        $fLo $fIf $states $starts $window]]
+    list [sameComplex [dict get $coarse lo p45 base] [dict get $law lo p45 base] 1e-3] \
+        [sameComplex [dict get $coarse lo p45 phase] [dict get $law lo p45 phase] 1e-4] \
+        [sameComplex [dict get $coarse mixer_q base] [dict get $law mixer_q base] 1e-3]
+} -result {ok ok ok}
+
+test phasors-1.11 {a characterisation at 25 ps steps is refused} -body {
+    phasors::parameters [rawfile::read [plantFile step25.raw lower "" 25e-12]] $fLo $fIf $states $starts $window
+} -returnCodes error -match glob -result {*too few points*}
 
 test phasors-2.1 {a missing tail gate fails} -body {
     phasors::parameters [rawfile::read [plantFile drop.raw lower xdut.xmq.tbn]] $fLo $fIf $states $starts $window
@@ -645,5 +664,41 @@ test phasors-7.7 {a shared run that never ends stops its callers after the polls
     array set ::env $saved
     set trimbench::polls $polls
 } -returnCodes error -match glob -result {*not ready after 1 polls}
+
+test phasors-7.8 {a shared run whose holder has ended fails its callers at once} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [scratchfile shared_gone] model_trim slow_sample_2]
+    set nominal [file join [scratchfile shared_gone] nominal]
+    file mkdir $nominal
+    set ended [exec sh -c {echo $$}]
+    fileutil::writeFile [file join $nominal slow_1.20_27_drawn.lock] $ended
+} -body {
+    set start [clock seconds]
+    set code [catch {trimbench::shared slow_1.20_27_drawn "* h\n" {fakeRun 6}} message]
+    list $code [string match {*ended without parameters} $message] [expr {[clock seconds] - $start < 5}]
+} -cleanup {
+    array set ::env $saved
+} -result {1 1 1}
+
+test phasors-7.9 {several shared runs: the free ones run here, a held one is read when done} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [scratchfile shared_each] model_trim fast_sample_3]
+    set nominal [file join [scratchfile shared_each] nominal]
+    file mkdir [file join $nominal fast_1.20_27_schematic]
+    fileutil::writeFile [file join $nominal fast_1.20_27_schematic.lock] [pid]
+    fileutil::writeFile [file join $nominal fast_1.20_27_schematic header.spice] [trimbench::headerKey "* h\n"]
+    fileutil::writeFile [file join $nominal fast_1.20_27_schematic parameters.txt] "run held\n"
+    set ::fakeRuns 0
+} -body {
+    set paths [trimbench::sharedEach [list \
+        [list fast_1.20_27_drawn "* h\n" {fakeRun 7}] \
+        [list fast_1.20_27_schematic "* h\n" {fakeRun 8}] \
+        [list fast_1.32_85_drawn "* h\n" {fakeRun 9}]]]
+    list $::fakeRuns [lmap key {fast_1.20_27_drawn fast_1.20_27_schematic fast_1.32_85_drawn} {
+        string trim [fileutil::cat [dict get $paths $key]]
+    }]
+} -cleanup {
+    array set ::env $saved
+} -result {2 {{run 7} {run held} {run 9}}}
 
 cleanupTests

@@ -50,7 +50,7 @@ Open items, each with its best figure and the attempts made, are in signoff/pend
 
 ## Trim and model
 
-The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one 87 ns whole-macro transient at the corner and sample (benches/characterise.sp) that holds five code pairs with the RF tone 40 MHz above 4 f_LO. The phase code turns the LO phasors by a fixed angle and log amplitude a code, and the Q conversion follows a law with a term for each of gain bits 0 and 1, one per unit of bits 2 and 3 and the square of the gain code, because the gain bits do not add. The fit of each 10 ns window takes the baseband tone together with the products of the RF tone with every harmonic of f_LO up to the 12th, because the 600 MHz that leaks past the doubler puts odd harmonics in the tail currents of the drawn core (design notes). In a signoff run on the earlier machine each nominal characterisation took 51 to 140 s of wall time on one thread, with other runs loading the machine, against a budget of 2 CPU-minutes; the two on the extracted core at the slow process took 109 and 140 s, over the budget. The equations, the search and the trim results are in doc/datasheet.rst.
+The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I and Q over one 200 ns common period, and searches the phase code, the gain code and the phase code again in at most 12 measurements. A measurement is one command prefix, so the same search runs on the model, on ngspice and on a tester. The real-number model (model/ondquad_model.sv, Icarus) squares the LO phasors at the mixer tail gates into 2.4 GHz tail currents, takes their difference per mixer and applies each mixer's conversion. Its parameters come from one 87 ns whole-macro transient at the corner and sample (benches/characterise.sp) that holds five code pairs with the RF tone 40 MHz above 4 f_LO. The phase code turns the LO phasors by a fixed angle and log amplitude a code, and the Q conversion follows a law with a term for each of gain bits 0 and 1, one per unit of bits 2 and 3 and the square of the gain code, because the gain bits do not add. The fit of each 10 ns window takes the baseband tone together with the products of the RF tone with every harmonic of f_LO up to the 12th that lies below 6 GHz, because the 600 MHz that leaks past the doubler puts odd harmonics in the tail currents of the drawn core (design notes). In a signoff run on the earlier machine each nominal characterisation took 51 to 140 s of wall time on one thread, with other runs loading the machine, against a budget of 2 CPU-minutes; the two on the extracted core at the slow process took 109 and 140 s, over the budget. The equations, the search and the trim results are in doc/datasheet.rst.
 
 ## Records outside CI
 
@@ -98,7 +98,7 @@ The limiter bench runs the whole macro twice at code 8, first with the normal LO
 
 ## Trim register
 
-The register holds the phase and gain codes, captured on the rising edge of load and set to 8 while rst_n is low. The benches run its RTL through d_cosim, except powerdown, which takes the Yosys netlist of kit cells written as SPICE by `write_spice` (build/trim_reg_cells.sp, 8 sg13g2_dfrbpq_1 and 4 sg13g2_inv_1). The logic_flow bench takes the register through the stock OpenROAD flow for ihp-sg13g2 with load as a 20 ns clock, 5% early and late derates, and the slow and fast libraries timed together.
+The register holds the phase and gain codes, captured on the rising edge of load and set to 8 while rst_n is low. The whole-macro benches run it as XSPICE flip-flops (cir/trim_reg_xspice.sp), which a unit test holds to the RTL in Icarus on one input sequence, except powerdown, which takes the Yosys netlist of kit cells written as SPICE by `write_spice` (build/trim_reg_cells.sp, 8 sg13g2_dfrbpq_1 and 4 sg13g2_inv_1). The logic_flow bench takes the register through the stock OpenROAD flow for ihp-sg13g2 with load as a 20 ns clock, 5% early and late derates, and the slow and fast libraries timed together.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
@@ -127,7 +127,7 @@ The phase error is (phi_Q - phi_I) - 90 degrees, wrapped to +-180, and the gain 
 
 | Path | Contents |
 |---|---|
-| cir/ | one subcircuit a file: ppf, sc (the matched source-coupled cell of the doubler) and sch (its half-current twin), comb (the combiner cell of three unit groups), lane (three driver ranks and a limiter), doubler, lo_core (the doubler, the coupled nodes, the four combiner cells and the four lanes), mixer, bias (mirrors, vcm and vrf replicas, the phase dac), ondquad, and the d_cosim wrapper of the register |
+| cir/ | one subcircuit a file: ppf, sc (the matched source-coupled cell of the doubler) and sch (its half-current twin), comb (the combiner cell of three unit groups), lane (three driver ranks and a limiter), doubler, lo_core (the doubler, the coupled nodes, the four combiner cells and the four lanes), mixer, bias (mirrors, vcm and vrf replicas, the phase dac), ondquad, and the register as XSPICE flip-flops |
 | rtl/ | trim_reg.sv |
 | benches/ | ngspice decks (mixdown, supply, powerdown, wakeup, core with the lo core between the filter and the mixers, characterise and confirm for the model and trim benches, and the margins, tails, steps and limiter records) and the Icarus testbench of the trim register |
 | model/ | the real-number model of the macro and its one-tone top |
@@ -150,7 +150,7 @@ The test command is
 
     make check
 
-It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and its SPICE view) and the lo core's layout, runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what is missing and calls it.
+It builds the register (Yosys netlist of kit cells and its SPICE view) and the lo core's layout, runs the tcltest suite, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what is missing and calls it.
 
 | Target | Runs |
 |---|---|
@@ -170,4 +170,4 @@ It builds the register (Icarus model for d_cosim, Yosys netlist of kit cells and
 
 The last CI run, in a fresh clone beside the shared project folder with an empty HOME on an 8-core machine with 2.0 GHz Xeon cores, took 4278 s of wall time by its own count (1 h 11 min 18 s under `/usr/bin/time -v .ci/run`) and 240.1 CPU-minutes of user time (1.8 of system time), with every whole-macro bench on the extracted lo core. It ended SIGNOFF PASS for lo_core and for ondquad, the lock check passed in both, and its spec table is the one above. The ondquad spec check took 2900 s and its faults check 1075 s. The same benches took 2150 s and 124.0 CPU-minutes on an earlier 8-core machine, so the CPU time follows the machine, and on this one it is past the 150 CPU-minute budget (ci_time in signoff/pending). On 2 such cores CI would take at least 121 minutes of wall time. Most of the time goes to model_trim (the nominal characterisations of the extracted and the schematic core at each corner and test condition, and one or two characterisations for each of 30 samples) and to trim_confirm with its planted fault. The run before the extracted core took 1640 s and 130 CPU-minutes, and the run before the model and the flow 562 s and 29.3 CPU-minutes.
 
-The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. The open items of signoff/pending have keys without a colon, so they are the project's own figures, which signoff does not judge; a check of signoff that fails and is listed there ends the run SIGNOFF OPEN. It also needs ngspice 45 with XSPICE, KLU and the Icarus co-simulation library, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk), and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow, platform ihp-sg13g2). `.ci/run` stops with a message when OpenROAD or the flow scripts are missing.
+The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. The open items of signoff/pending have keys without a colon, so they are the project's own figures, which signoff does not judge; a check of signoff that fails and is listed there ends the run SIGNOFF OPEN. It also needs ngspice 45 with XSPICE and KLU, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk), and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow, platform ihp-sg13g2). `.ci/run` stops with a message when OpenROAD or the flow scripts are missing.

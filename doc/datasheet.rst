@@ -100,7 +100,7 @@ Trim
 
 .. image:: img/trim_samples.png
 
-Phase error before trim (code 8) and after the production trim for each of 10 mismatch samples at each corner (model_trim of the last signoff run). The codes are searched on the model characterised at 1.20 V and 27 C for the sample's process and mismatch, and held while the model characterised at the corner's own supply and temperature judges them, as a tester would trim at room temperature and leave the codes. The red line is the specification's 1 degree.
+Phase error before trim (code 8) and after the production trim for each of 10 mismatch samples at each corner (model_trim of the last signoff run with 10 ps steps, before the decks moved to 20 ps). The codes are searched on the model characterised at 1.20 V and 27 C for the sample's process and mismatch, and held while the model characterised at the corner's own supply and temperature judges them, as a tester would trim at room temperature and leave the codes. The red line is the specification's 1 degree.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ Corners
 
 .. image:: img/corners.png
 
-Conversion gain and sideband rejection at code 8 over the three corners of the last signoff run (mixdown bench). The red lines are the specification's limits. Over the wider crossings of process, supply and temperature, conversion gain spans -13.61 to -22.37 dB, and the untrimmed phase error at code 8 moves from its 1.20 V, 27 C value by up to 0.32 degree at ss and 0.22 degree at tt (make crossings; README). The limiter holds the LO amplitude at the mixer tails, but a square-law tail turns it into a 2.4 GHz current that falls with mobility, so the hot corners convert less.
+Conversion gain and sideband rejection at code 8 over the three corners of the last signoff run with 10 ps steps (mixdown bench). The red lines are the specification's limits. Over the wider crossings of process, supply and temperature, conversion gain spans -13.61 to -22.37 dB, and the untrimmed phase error at code 8 moves from its 1.20 V, 27 C value by up to 0.32 degree at ss and 0.22 degree at tt (make crossings; README). The limiter holds the LO amplitude at the mixer tails, but a square-law tail turns it into a 2.4 GHz current that falls with mobility, so the hot corners convert less.
 
 Trim codes
 ----------

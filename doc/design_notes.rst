@@ -266,4 +266,4 @@ A CI run on a 2-core machine failed after 6015 s: at the slow corner the model_t
 
 The register now runs in the whole-macro decks as XSPICE flip-flops (cir/trim_reg_xspice.sp), which the event-driven solver backs up with the analog steps, and tests/trim_reg.test holds it to the RTL in Icarus on one input sequence, with 85 ps from a load edge to the dac output's midpoint. Every whole-macro deck sets xtrtol=7 and 20 ps steps. The fit leaves out products above 6 GHz and builds its normal equations by columns. A sample run characterises its own sample first and then runs every shared characterisation still free before it waits for one, and a waiter fails at once when the run that holds a characterisation has ended without it.
 
-The steps cost accuracy, which was measured at one corner each against 10 ps steps at trtol 1. The mixdown bench at slow read -0.328 degree and -15.05 dB at code 8 against -0.218 degree and -14.92 dB; trim_confirm at typical read -0.429 degree on the transistors and -0.308 on the model against -0.384 and -0.287, and 0.122 degree of model agreement against 0.097; one characterisation on the schematic core at typical moved by at most 0.054 degree and 0.014 dB at five code pairs; the core bench at fast read 0.399 degree against 0.38. The XSPICE register alone, at 10 ps and trtol 1, moved that characterisation by 0.005 degree. Trapezoidal integration at 20 ps read -0.227 degree on the same mixdown run, closer to 10 ps, but it is not adopted, because gear was chosen for the runs that stopped with "timestep too small" and trap has not been run at every corner. Leaving out the products above 6 GHz moved the characterised phases by 0.0008 degree on the schematic core and 0.0055 degree on the extracted core (10 ps raw files). A characterisation on the schematic core took 72 to 106 s of CPU against 178 s, and the mixdown run at slow 130 s against 203 s.
+The steps cost accuracy, which was measured at one corner each against 10 ps steps at trtol 1. The mixdown bench at slow read -0.328 degree and -15.05 dB at code 8 against -0.218 degree and -14.92 dB; trim_confirm at typical read -0.429 degree on the transistors and -0.308 on the model against -0.384 and -0.287, and 0.122 degree of model agreement against 0.097; one characterisation on the schematic core at typical moved by at most 0.054 degree and 0.014 dB at five code pairs; the core bench at fast read 0.399 degree against 0.38. The XSPICE register alone, at 10 ps and trtol 1, moved that characterisation by 0.005 degree. Trapezoidal integration at 20 ps read -0.227 degree on the same mixdown run, closer to 10 ps, but it is not adopted, because gear was chosen for the runs that stopped with "timestep too small" and trap has not been run at every corner. Leaving out the products above 6 GHz moved the characterised phases by 0.0008 degree on the schematic core and 0.0055 degree on the extracted core (10 ps raw files). A characterisation on the schematic core took 72 to 106 s of CPU against 178 s, and the mixdown run at slow 130 s against 203 s. With these changes a CI run pinned to 2 cores still characterised at slow in about 150 s a run and headed for about 100 minutes, so a sample and its schematic reference now run at reltol 1e-3, since a sample's shift is their difference: both took 68 s at slow. The shift of slow sample 1 then read 0.832 degree at code 8 against 0.913 at 1e-4, 1.090 against 1.205 degrees at (8, 0), and its Q gain 0.015 dB less, so the model's mismatch carries about a tenth of its own size in error.

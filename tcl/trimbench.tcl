@@ -31,6 +31,11 @@ namespace eval trimbench {
     # transistor runs settle for 25 ns after the codes load
     variable settle 25e-9
 
+    # A sample's shift is the difference of two runs on the schematic core, so
+    # both run at reltol 1e-3, which halves their time; at slow the shift of
+    # one sample read 0.08 degree less at code 8 than at 1e-4.
+    variable deltaOptions [list {^\.options .*$} {.options num_threads=1 method=gear reltol=1e-3 klu}]
+
     # drawn cells whose samples run on the schematic (--schematic-deltas), and
     # the polls of 5 s that a run waits for a shared nominal characterisation
     variable drawn {}
@@ -160,7 +165,7 @@ proc trimbench::ngspice {folder deckText raw} {
 }
 
 # characterise the macro at one supply and temperature, write the model's parameters
-proc trimbench::characterise {folder vdd temp {netlist ""} {cornerHeader ""}} {
+proc trimbench::characterise {folder vdd temp {netlist ""} {cornerHeader ""} {replace {}}} {
     variable root
     variable fLo
     variable characterisation
@@ -171,7 +176,7 @@ proc trimbench::characterise {folder vdd temp {netlist ""} {cornerHeader ""}} {
         set cornerHeader [fileutil::cat [Env SIGNOFF_HEADER]]
     }
     set headerText [header $cornerHeader $vdd $temp]
-    set deckText [deck [file join $root benches characterise.sp] $headerText $netlist]
+    set deckText [deck [file join $root benches characterise.sp] $headerText $netlist $replace]
     set path [ngspice $folder $deckText characterise.raw]
     set raw [rawfile::read $path]
     set measured [phasors::parameters $raw $fLo [dict get $characterisation fIf] \
@@ -335,8 +340,8 @@ proc trimbench::sharedEach {jobs} {
     return $paths
 }
 
-proc trimbench::nominalRun {vdd temp netlist headerText folder} {
-    characterise $folder $vdd $temp $netlist $headerText
+proc trimbench::nominalRun {vdd temp netlist headerText replace folder} {
+    characterise $folder $vdd $temp $netlist $headerText $replace
 }
 
 # The model's parameters at each condition {name vdd temp}, in folder/name.
@@ -346,6 +351,7 @@ proc trimbench::nominalRun {vdd temp netlist headerText folder} {
 # nominal ones after them, to keep every job of the run busy.
 proc trimbench::laws {folder conditions} {
     variable drawn
+    variable deltaOptions
     set cornerHeader [fileutil::cat [Env SIGNOFF_HEADER]]
     set paths [dict create]
     if {[llength $drawn] == 0} {
@@ -362,7 +368,8 @@ proc trimbench::laws {folder conditions} {
         set netlist [schematic $folder [Env SIGNOFF_NETLIST] $drawn]
         foreach condition $conditions {
             lassign $condition name vdd temp
-            set moved($name) [characterise [file join $folder $name sample] $vdd $temp $netlist $cornerHeader]
+            set moved($name) [characterise [file join $folder $name sample] $vdd $temp $netlist \
+                $cornerHeader $deltaOptions]
         }
     }
 
@@ -372,10 +379,10 @@ proc trimbench::laws {folder conditions} {
         lassign $condition name vdd temp
         set key [Env SIGNOFF_CORNER]_${vdd}_$temp
         lappend jobs [list ${key}_drawn $nominalHeader [list [namespace current]::nominalRun \
-            $vdd $temp [Env SIGNOFF_NETLIST] $nominalHeader]]
+            $vdd $temp [Env SIGNOFF_NETLIST] $nominalHeader {}]]
         if {$sample} {
             lappend jobs [list ${key}_schematic $nominalHeader [list [namespace current]::nominalRun \
-                $vdd $temp $netlist $nominalHeader]]
+                $vdd $temp $netlist $nominalHeader $deltaOptions]]
         }
     }
     set shared [sharedEach $jobs]

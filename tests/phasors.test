@@ -429,6 +429,14 @@ test phasors-3.7 {a line to replace that the template lacks fails} -body {
         [list {^\.param f_rf=.*$} ".param f_rf=2405000000"]
 } -returnCodes error -match glob -result {*has 0 lines matching*}
 
+test phasors-3.7a {a sample's characterisation deck runs at the looser tolerance, a nominal one at its own} -body {
+    set template [file join $root benches characterise.sp]
+    set sample [trimbench::deck $template "* header" $cells $trimbench::deltaOptions]
+    set nominal [trimbench::deck $template "* header" $cells]
+    list [regexp -all -line {^\.options .*reltol=1e-3} $sample] [regexp -all -line {^\.options .*reltol=1e-4} $sample] \
+        [regexp -all -line {^\.options .*reltol=1e-4} $nominal] [regexp -all -line {^\.options .*reltol=1e-3} $nominal]
+} -result {1 0 1 0}
+
 # a drawn cell's extracted netlist stands in for its schematic
 set extracted [templateFile extracted.spice [list "* drawn" ".include \"$cells\"" \
     ".SUBCKT lo_core cp cn" ".ends"]]

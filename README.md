@@ -54,7 +54,7 @@ The production trim (tcl/trim.tcl) applies an RF tone 5 MHz above 4 f_LO, fits I
 
 ## Records outside CI
 
-Every record below runs the whole macro with the extracted lo core at code 8 unless it says otherwise, and none of them runs in CI.
+Every record below runs the whole macro with the extracted lo core at code 8 unless it says otherwise, and none of them runs in CI. They were made with 10 ps steps and the RTL of the register through d_cosim, before the decks moved to 20 ps steps at trtol 7 with the register as XSPICE flip-flops (design notes: CI past its time on two cores), and have not been run since.
 
 | Record | Result | Run |
 |---|---|---|

@@ -209,7 +209,7 @@ The model check (make model-check) compares the model characterised on the extra
      - -1.400 dB
      - -1.415 dB
 
-The largest differences are 0.155 degree at (15, 0) and 0.022 dB at (12, 3). The trim_confirm runs of the last signoff run give the model against the transistors at code 8 at each corner: 0.097, 0.088 and 0.132 degree at typical, slow and fast.
+The largest differences are 0.155 degree at (15, 0) and 0.022 dB at (12, 3). The trim_confirm runs of the last signoff run (20 ps steps) give the model against the transistors at code 8 at each corner: 0.122, 0.077 and 0.132 degree at typical, slow and fast, against 0.097, 0.088 and 0.132 degree with 10 ps steps.
 
 Corners
 -------

@@ -161,7 +161,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - CI on the extracted core breaks its 150 CPU-minute budget.
      - medium
      - Each corner's nominal laws come from the extracted core and each mismatch sample's deltas from the schematic core, because the sample characterisations on the extracted core would add about a third of their time (nominal characterisations of 70 to 140 s on the extracted core against 51 to 111 s on the schematic core in one signoff run).
-     - the CI time recorded in the README, within the budget on the earlier machine and past it on one with 2.0 GHz cores (ci_time in signoff/pending), SIGNOFF PASS for both configurations on each.
+     - the CI time recorded in the README: 127.4 CPU-minutes and 4465 s on 2 cores with 2.0 GHz Xeon cores after the changes of CT1 to CT7, SIGNOFF PASS for both configurations.
    * - DR19
      - The conversion-gain spread cannot close while the limited lo's tail current follows mobility.
      - medium

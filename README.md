@@ -20,22 +20,22 @@ The table below is the spec table of the last `signoff run signoff/ondquad.toml`
 <!-- spec table: written by tools/readme_table.tcl from build/signoff/ondquad/spec/table.md -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sideband rejection at the default trim code, typical corner (transistors) | at least 20 | 48.272 | dB | typical | 48.272 | 48.272 | met on the schematic |
-| Sideband rejection at the default trim code, every corner (transistors) | at least 20 | 46.36 | dB | fast | 46.36 | 54.029 | met on the schematic |
-| Voltage conversion gain, lower of I and Q (transistors) | at least -24 | -20.281 | dB | fast | -20.281 | -14.925 | met on the schematic |
-| I/Q phase error after trim, worst mismatch sample (model) | at most 1 | 0.47669 | deg | slow sample 6 | 0.010396 | 0.47669 | met on the schematic |
-| I/Q gain imbalance after trim, worst mismatch sample (model) | at most 0.2 | 0.12361 | dB | fast sample 8 | 0.00024442 | 0.12361 | met on the schematic |
-| I/Q phase error at the code picked from the model (extracted transistors) | at most 1 | 0.38432 | deg | typical | 0.13778 | 0.38432 | met on the schematic |
-| Untrimmed phase error, model against transistors | at most 0.5 | 0.13172 | deg | fast | 0.088354 | 0.13172 | met on the schematic |
+| Sideband rejection at the default trim code, typical corner (transistors) | at least 20 | 47.634 | dB | typical | 47.634 | 47.634 | met on the schematic |
+| Sideband rejection at the default trim code, every corner (transistors) | at least 20 | 46.291 | dB | fast | 46.291 | 50.775 | met on the schematic |
+| Voltage conversion gain, lower of I and Q (transistors) | at least -24 | -20.413 | dB | fast | -20.413 | -15.045 | met on the schematic |
+| I/Q phase error after trim, worst mismatch sample (model) | at most 1 | 0.42879 | deg | slow sample 6 | 0.0021142 | 0.42879 | met on the schematic |
+| I/Q gain imbalance after trim, worst mismatch sample (model) | at most 0.2 | 0.12824 | dB | slow sample 6 | 0.0022899 | 0.12824 | met on the schematic |
+| I/Q phase error at the code picked from the model (extracted transistors) | at most 1 | 0.42909 | deg | typical | 0.12813 | 0.42909 | met on the schematic |
+| Untrimmed phase error, model against transistors | at most 0.5 | 0.13234 | deg | fast | 0.077189 | 0.13234 | met on the schematic |
 | Wake-up until the phase error stays within 1 degree of its final value (extracted transistors) | at most 200 | 110 | ns | slow | 85 | 110 | met on the schematic |
-| Supply current, operating (transistors) | at most 9 | 8.3966 | mA | typical | 8.3966 | 8.3966 | met on the schematic |
+| Supply current, operating (transistors) | at most 9 | 8.3946 | mA | typical | 8.3946 | 8.3946 | met on the schematic |
 | Supply current in power-down (transistors) | at most 2 | 1.3512 | uA | fast | 1.3512 | 1.3512 | met on the schematic |
 | Failed checks of the trim register bench, reset test included (Icarus) | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate (routed) | at least 0 | 0.5432 | ns | typical | 0.5432 | 0.5432 | met |
 | Worst setup or hold slack at the fast corner, 5% derate (routed) | at least 0 | 0.166 | ns | typical | 0.166 | 0.166 | met |
 | Routing and DRC violations of the routed register | at most 0 | 0 |  | typical | 0 | 0 | met |
-| LO leakage at 2.4 GHz at the RF port (transistors) | at most -60 | -129.1 | dBm | slow | -133.19 | -129.1 | met on the schematic (stretch) |
-| I/Q phase error before trim, worst mismatch sample (model) | at most 2 | 1.3457 | deg | slow sample 5 | 0.012537 | 1.3457 | met on the schematic (stretch) |
+| LO leakage at 2.4 GHz at the RF port (transistors) | at most -60 | -118.08 | dBm | typical | -119.33 | -118.08 | met on the schematic (stretch) |
+| I/Q phase error before trim, worst mismatch sample (model) | at most 2 | 1.2425 | deg | slow sample 5 | 0.039692 | 1.2425 | met on the schematic (stretch) |
 <!-- end of spec table -->
 
 The status column is signoff's own wording: it reads "met on the schematic" because the polyphase filter, the mixers and the bias block have no drawn layout. In the same runs the lo core is its extraction: the cells.spice of every analog bench under build/signoff/ondquad/spec (41 of them) opens with "lo_core, extracted by the project", the netlist that tools/reduce.tcl makes from Magic's extraction with each transistor's fingers merged into one device.
@@ -168,6 +168,6 @@ It builds the register (Yosys netlist of kit cells and its SPICE view) and the l
 | `make layout-image` | doc/img/lo_core_layout.png, drawn by KLayout from the core's GDS |
 | `make readme-table` | the results table of this file, from the spec table of the last signoff run |
 
-The last CI run, in a fresh clone beside the shared project folder with an empty HOME on an 8-core machine with 2.0 GHz Xeon cores, took 4278 s of wall time by its own count (1 h 11 min 18 s under `/usr/bin/time -v .ci/run`) and 240.1 CPU-minutes of user time (1.8 of system time), with every whole-macro bench on the extracted lo core. It ended SIGNOFF PASS for lo_core and for ondquad, the lock check passed in both, and its spec table is the one above. The ondquad spec check took 2900 s and its faults check 1075 s. The same benches took 2150 s and 124.0 CPU-minutes on an earlier 8-core machine, so the CPU time follows the machine, and on this one it is past the 150 CPU-minute budget (ci_time in signoff/pending). On 2 such cores CI would take at least 121 minutes of wall time. Most of the time goes to model_trim (the nominal characterisations of the extracted and the schematic core at each corner and test condition, and one or two characterisations for each of 30 samples) and to trim_confirm with its planted fault. The run before the extracted core took 1640 s and 130 CPU-minutes, and the run before the model and the flow 562 s and 29.3 CPU-minutes.
+The last CI run, in a fresh clone beside the shared project folder with an empty HOME, ran on 2 cores of a machine with 2.0 GHz Xeon cores (`taskset -c 0,1`, so signoff took 2 jobs) and took 4465 s of wall time (1 h 14 min 25 s under `/usr/bin/time -v .ci/run`) and 127.4 CPU-minutes of user time (1.0 of system time), with every whole-macro bench on the extracted lo core. It ended SIGNOFF PASS for lo_core and for ondquad, the lock check passed in both, and its spec table is the one above. The ondquad spec check took 3194 s, of which model_trim took about 38 minutes (typical 8, slow 15 and fast 15), and its faults check 891 s. That is within the 150 CPU-minute budget and the 120 minute limit on 2 cores, but well past the 30 minute aim, which would need 5 cores or more (ci_time in signoff/pending). The run is this short because the whole-macro decks step at 20 ps with trtol 7 and the register as XSPICE flip-flops, and a mismatch sample's shift is characterised at reltol 1e-3 (design notes: CI past its time on two cores). Before that, the same benches took 240.1 CPU-minutes and 4278 s on all 8 cores of the same machine, and a run on 2 cores was stopped after 47 minutes with the slow samples just done and the fast ones to come. The run before the extracted core took 1640 s and 130 CPU-minutes on an earlier machine, and the run before the model and the flow 562 s and 29.3 CPU-minutes.
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line SIGNOFF PASS means signed off. The open items of signoff/pending have keys without a colon, so they are the project's own figures, which signoff does not judge; a check of signoff that fails and is listed there ends the run SIGNOFF OPEN. It also needs ngspice 45 with XSPICE and KLU, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcllib, the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk), and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow, platform ihp-sg13g2). `.ci/run` stops with a message when OpenROAD or the flow scripts are missing.

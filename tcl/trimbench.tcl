@@ -34,7 +34,7 @@ namespace eval trimbench {
     # A sample's shift is the difference of two runs on the schematic core, so
     # both run at reltol 1e-3, which halves their time; at slow the shift of
     # one sample read 0.08 degree less at code 8 than at 1e-4.
-    variable deltaOptions [list {^\.options .*$} {.options num_threads=1 method=gear reltol=1e-3 klu}]
+    variable deltaOptions [list {^(\.options .*)reltol=\S+} {\1reltol=1e-3}]
 
     # drawn cells whose samples run on the schematic (--schematic-deltas), and
     # the polls of 5 s that a run waits for a shared nominal characterisation
@@ -314,10 +314,7 @@ proc trimbench::Await {key headerText} {
 }
 
 proc trimbench::shared {key headerText command} {
-    if {[Claim $key]} {
-        return [RunShared $key $headerText $command]
-    }
-    Await $key $headerText
+    dict get [sharedEach [list [list $key $headerText $command]]] $key
 }
 
 # Several shared runs, each {key header command}: every one still free is
@@ -377,26 +374,25 @@ proc trimbench::laws {folder conditions} {
     set jobs {}
     foreach condition $conditions {
         lassign $condition name vdd temp
-        set key [Env SIGNOFF_CORNER]_${vdd}_$temp
-        lappend jobs [list ${key}_drawn $nominalHeader [list [namespace current]::nominalRun \
+        set key($name) [Env SIGNOFF_CORNER]_${vdd}_$temp
+        lappend jobs [list $key($name)_drawn $nominalHeader [list [namespace current]::nominalRun \
             $vdd $temp [Env SIGNOFF_NETLIST] $nominalHeader {}]]
         if {$sample} {
-            lappend jobs [list ${key}_schematic $nominalHeader [list [namespace current]::nominalRun \
+            lappend jobs [list $key($name)_schematic $nominalHeader [list [namespace current]::nominalRun \
                 $vdd $temp $netlist $nominalHeader $deltaOptions]]
         }
     }
     set shared [sharedEach $jobs]
 
     foreach condition $conditions {
-        lassign $condition name vdd temp
-        set key [Env SIGNOFF_CORNER]_${vdd}_$temp
+        set name [lindex $condition 0]
         set path [file join $folder $name parameters.txt]
         file mkdir [file dirname $path]
         if {$sample} {
-            phasors::write $path [phasors::shift [phasors::read [dict get $shared ${key}_drawn]] \
-                [phasors::read [dict get $shared ${key}_schematic]] [phasors::read $moved($name)]]
+            phasors::write $path [phasors::shift [phasors::read [dict get $shared $key($name)_drawn]] \
+                [phasors::read [dict get $shared $key($name)_schematic]] [phasors::read $moved($name)]]
         } else {
-            file copy -force [dict get $shared ${key}_drawn] $path
+            file copy -force [dict get $shared $key($name)_drawn] $path
         }
         dict set paths $name $path
     }

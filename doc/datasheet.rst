@@ -247,6 +247,6 @@ Layout
 
 .. image:: img/lo_core_layout.png
 
-The lo core (doubler, the C and S couplings, the four combiner cells and the four lanes) is 254.8 by 166.4 um (42404 um2), drawn by layout/lo_core.tcl from the kit's device generators: cells placed by coordinates, the doubler's input pairs as cross-quads, each combiner cell's six input devices interleaved in three rows about one centroid with dummies at the row ends, the four combiner cells in a 2 x 2 group mirrored about its centre, interdigitated rppd loads, and one lane drawn once and placed four times beside its cell. It passes the kit's DRC and matches its schematic in LVS, and the planted fault (two phase routes swapped in the script) fails LVS (signoff run of signoff/lo_core.toml). On its extracted netlist the core row reads 0.26, 0.05 and 0.38 degree at typical, slow and fast against 0.5 (core bench). The wiring of its 1.2 GHz nodes exceeds the budgets of the plan on the shared combiner nodes (42 to 53 fF against 15) and on the squarer, combiner, limiter-gate and lane-output nodes (11 to 17 fF against 10); the four phases agree within 0.28 fF on every node but the lanes' first-rank gates (0.57 fF against 0.5; make wiring). Every stage is sized for the drawn load.
+The lo core (doubler, the C and S couplings, the four combiner cells and the four lanes) is 254.8 by 166.4 um (42404 um2), drawn by layout/lo_core.tcl from the kit's device generators: cells placed by coordinates, the doubler's input pairs as cross-quads, each combiner cell's six input devices interleaved in three rows about one centroid with dummies at the row ends, the four combiner cells in a 2 x 2 group mirrored about its centre, interdigitated rppd loads, and one lane drawn once and placed four times beside its cell. It passes the kit's DRC and matches its schematic in LVS, and the planted fault (two phase routes swapped in the script) fails LVS (signoff run of signoff/lo_core.toml). On its extracted netlist the core row reads 0.26, 0.05 and 0.38 degree at typical, slow and fast against 0.5 with 10 ps steps, and 0.40 degree at fast with 20 ps steps (core bench). The wiring of its 1.2 GHz nodes exceeds the budgets of the plan on the shared combiner nodes (42 to 53 fF against 15) and on the squarer, combiner, limiter-gate and lane-output nodes (11 to 17 fF against 10); the four phases agree within 0.28 fF on every node but the lanes' first-rank gates (0.57 fF against 0.5; make wiring). Every stage is sized for the drawn load.
 
 The plots are generated through ``make datasheet`` and ``make layout-image``.

@@ -44,7 +44,7 @@ Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C, wcs resistors a
 
 In a signoff run on the earlier machine the nominal characterisations took 70 to 140 s of wall time each on the extracted core against 51 to 111 s on the schematic core (file times under build/signoff/ondquad/spec/nominal), and the whole run took 123 CPU-minutes with its 50 sample characterisations (one at typical, two at slow and fast for each sample) on the schematic core. Those 50 on the extracted core would add about a third of their time, which would take CI past 150 CPU-minutes. So each corner's nominal laws come from the extracted core, and each mismatch sample adds what the sample moves on the schematic core (phasors::shift in tcl/phasors.tcl; model_trim and trim_confirm with --schematic-deltas lo_core). The nominal characterisations are run once per corner and shared by every sample and bench of the run.
 
-The drawn lo core has its own configuration (signoff/lo_core.toml, kind analog): DRC, LVS and extraction of its cells, the planted layout fault (two phase routes swapped in the script, caught by LVS), and the core row, the I/Q phase error of its four 1.2 GHz outputs on the extracted netlist against 0.5 degree: 0.26, 0.05 and 0.38 degree at typical, slow and fast (signoff run of signoff/lo_core.toml, SIGNOFF PASS). It is 254.8 by 166.4 um (42404 um2).
+The drawn lo core has its own configuration (signoff/lo_core.toml, kind analog): DRC, LVS and extraction of its cells, the planted layout fault (two phase routes swapped in the script, caught by LVS), and the core row, the I/Q phase error of its four 1.2 GHz outputs on the extracted netlist against 0.5 degree: 0.26, 0.05 and 0.38 degree at typical, slow and fast (signoff run of signoff/lo_core.toml with 10 ps steps, SIGNOFF PASS), and 0.40 degree at fast with 20 ps steps on the core bench alone. It is 254.8 by 166.4 um (42404 um2).
 
 Open items, each with its best figure and the attempts made, are in signoff/pending, which CI prints: the untrimmed phase drift over supply and temperature (0.32 degree against 0.2), the conversion-gain spread (4.99 dB against 4), the 2.4 GHz tail-current spread (7.2 dB against 1.5), the limiter's margin at ff, 1.08 V, 85 C, and the extracted wiring of the 1.2 GHz nodes against its budgets. None of them is a locked row. The list also names the core row of signoff/lo_core.toml, which is met but is the project's own and awaits locking (core_phase_lock).
 
